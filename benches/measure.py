@@ -1,0 +1,192 @@
+"""Figures of the sloop-front benches, computed from the tables that the decks write."""
+
+import math
+import sys
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+# TABLES
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    header, rows = lines[0], lines[1:]
+    if len(header) != columns:
+        raise MeasureError(f"{path}: {len(header)} columns, expected {columns}")
+    try:
+        data = np.array([[float(value) for value in row] for row in rows])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line: {error}") from error
+    if data.ndim != 2 or data.shape[1] != columns:
+        raise MeasureError(f"{path}: ragged rows")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: scale is not increasing")
+    return data
+
+
+def complex_columns(data):
+    """Scale and the complex vectors that follow it as real, imaginary pairs."""
+    return data[:, 0], [data[:, k] + 1j * data[:, k + 1] for k in range(1, data.shape[1], 2)]
+
+
+def band(freq, low, high):
+    mask = (freq >= low * (1 - 1e-9)) & (freq <= high * (1 + 1e-9))
+    if mask.sum() < 2:
+        raise MeasureError(f"fewer than two points between {low:g} and {high:g} Hz")
+    return mask
+
+
+def db20(value):
+    return 20 * np.log10(np.abs(value))
+
+
+# S-PARAMETERS
+
+def s21_min_db(freq, s21, low=0.3e9, high=1.0e9):
+    return float(db20(s21[band(freq, low, high)]).min())
+
+
+def s11_max_db(freq, s11, low=0.3e9, high=1.0e9):
+    return float(db20(s11[band(freq, low, high)]).max())
+
+
+def f3db_ghz(freq, s21, low=0.3e9, high=1.0e9):
+    """Upper edge where S21 falls 3 dB below its largest value in the band."""
+    gain = db20(s21)
+    reference = gain[band(freq, low, high)].max()
+    above = np.nonzero(freq > high)[0]
+    for k in above:
+        if gain[k] < reference - 3.0:
+            before = k - 1
+            x0, x1 = math.log10(freq[before]), math.log10(freq[k])
+            y0, y1 = gain[before] - reference + 3.0, gain[k] - reference + 3.0
+            return 10 ** (x0 + (x1 - x0) * y0 / (y0 - y1)) / 1e9
+    raise MeasureError("S21 never falls 3 dB below the band within the sweep")
+
+
+def rollett(s11, s12, s21, s22):
+    """Rollett K and the edge factor mu, point by point."""
+    delta = s11 * s22 - s12 * s21
+    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+    mu = (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+    return k, mu
+
+
+def stability_min(freq, s11, s12, s21, s22, low=10e6, high=10e9):
+    mask = band(freq, low, high)
+    k, mu = rollett(s11[mask], s12[mask], s21[mask], s22[mask])
+    return float(k.min()), float(mu.min())
+
+
+# NOISE
+
+def nf_db(input_noise_v2, source_ohms=50.0):
+    """Noise figure from the input-referred density of a bench whose source resistor is noiseless.
+
+    The source's own noise is referred to 290 K at every temperature."""
+    if input_noise_v2 <= 0 or not math.isfinite(input_noise_v2):
+        raise MeasureError(f"input noise {input_noise_v2} is not a positive density")
+    source = 4 * BOLTZMANN * T0 * source_ohms
+    return 10 * math.log10(1 + input_noise_v2 / source)
+
+
+# LOOP GAIN
+
+def tian_loop_gain(v1, i1, v2, i2):
+    """Return ratio from the two runs of a Tian probe.
+
+    Run 1 drives the series source (1 V), run 2 the shunt current source (1 A) into the
+    load-side node. v is that node's voltage, i the current through the series source
+    from the load side to the driver side. T is positive real for negative feedback."""
+    d = 2 * (i1 * v2 - v1 * i2) + v1 + i2
+    return -1 / (1 - 1 / d)
+
+
+def phase_margin(freq, loop):
+    """Least phase margin over the unity crossings of the loop gain, and the peak gain.
+
+    A loop that never reaches unity has no crossing and is given 180 degrees."""
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase -= 360 * round(phase[0] / 360)
+    peak = float(magnitude.max())
+    if magnitude[-1] >= 1:
+        raise MeasureError("loop gain is still above unity at the end of the sweep")
+    above = magnitude >= 1
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if len(crossings) == 0:
+        return 180.0, peak
+    margins = []
+    for k in crossings:
+        y0, y1 = math.log10(magnitude[k]), math.log10(magnitude[k + 1])
+        share = y0 / (y0 - y1)
+        at_unity = phase[k] + (phase[k + 1] - phase[k]) * share
+        margins.append(180.0 + at_unity)
+    return float(min(margins)), peak
+
+
+# SETTLING
+
+def settle_time(time, signal, start, tolerance, level=None, floor=None, tail=200e-9):
+    """Time from start after which signal stays within tolerance of its final value.
+
+    A run that ends still moving (spread over the tail wider than the tolerance), or whose
+    level ends below floor (an operating point that was never reached), counts as never
+    settled and gives the whole time from start to the end of the run."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 3:
+        raise MeasureError("settling needs matching time and signal of three points or more")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the run")
+    never = time[-1] - start
+    if level is not None and floor is not None and float(np.asarray(level)[-1]) < floor:
+        return never
+    final = signal[-1]
+    window = signal[time >= time[-1] - tail]
+    if window.max() - window.min() > tolerance:
+        return never
+    outside = np.nonzero((np.abs(signal - final) > tolerance) & (time >= start))[0]
+    if len(outside) == 0:
+        return 0.0
+    k = outside[-1]
+    if k + 1 >= len(time):
+        return never
+    return float(time[k + 1] - start)
+
+
+def worst(values, key=min):
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to judge")
+    return key(values)
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def main(argv):
+    raise SystemExit("use the bench scripts in benches/")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

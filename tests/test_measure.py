@@ -1,0 +1,232 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import measure  # noqa: E402
+
+
+def write_table(path, header, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(header) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def tian_runs(loop, driver=1.0, load=1.0):
+    """The two probe runs that a loop of return ratio `loop` gives, from its node equations."""
+    gain = -loop * (driver + load)
+    v1 = driver / (driver + load - gain)
+    i1 = -load * v1
+    v2 = 1 / (driver + load - gain)
+    i2 = -(gain - driver) * v2
+    return v1, i1, v2, i2
+
+
+# TABLES
+
+def test_table_reads_pairs(tmp_path):
+    path = tmp_path / "t.txt"
+    write_table(path, ["frequency", "a", "a"], [[1, 2, 3], [2, 4, 5], [3, 6, 7]])
+    freq, (a,) = measure.complex_columns(measure.read_table(path, 3))
+    assert list(freq) == [1, 2, 3]
+    assert a[1] == 4 + 5j
+
+
+def test_table_missing_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "none.txt", 3)
+
+
+def test_table_garbled_fails(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text("frequency a a\n1 2 3\n2 4.0e 5\n3 1 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, 3)
+
+
+def test_table_wrong_columns_fails(tmp_path):
+    path = tmp_path / "t.txt"
+    write_table(path, ["frequency", "a"], [[1, 2], [2, 3], [3, 4]])
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, 3)
+
+
+def test_table_unsorted_scale_fails(tmp_path):
+    path = tmp_path / "t.txt"
+    write_table(path, ["frequency", "a", "a"], [[1, 2, 3], [3, 4, 5], [2, 6, 7]])
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, 3)
+
+
+# S-PARAMETERS
+
+FREQ = np.logspace(7, 10.3, 400)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_extremes_in_both_orders(order):
+    freq = np.array([0.3e9, 0.5e9, 0.7e9, 1.0e9])
+    gain = np.array([5.0, 4.0, 6.0, 5.5])[::order]
+    match = np.array([0.1, 0.3, 0.2, 0.05])[::order]
+    assert measure.s21_min_db(freq, gain) == pytest.approx(20 * math.log10(4.0))
+    assert measure.s11_max_db(freq, match) == pytest.approx(20 * math.log10(0.3))
+
+
+def test_band_ignores_points_outside():
+    freq = np.array([0.1e9, 0.3e9, 1.0e9, 2e9])
+    gain = np.array([0.01, 5.0, 5.0, 0.01])
+    assert measure.s21_min_db(freq, gain) == pytest.approx(20 * math.log10(5.0))
+
+
+def test_edge_of_one_pole():
+    pole = 2e9
+    s21 = 10 / (1 + 1j * FREQ / pole)
+    expected = pole * math.sqrt(1 + 2 * (0.3e9 / pole) ** 2) / 1e9
+    assert measure.f3db_ghz(FREQ, s21) == pytest.approx(expected, rel=0.01)
+
+
+def test_edge_missing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.f3db_ghz(FREQ, np.full(FREQ.shape, 3.0))
+
+
+def test_rollett_of_attenuator():
+    half = np.array([0.5 + 0j])
+    zero = np.array([0j])
+    k, mu = measure.rollett(zero, half, half, zero)
+    assert k[0] == pytest.approx(2.125)
+    assert mu[0] == pytest.approx(4.0)
+
+
+def test_rollett_of_active_port():
+    k, mu = measure.rollett(np.array([1.2 + 0j]), np.array([0.1 + 0j]), np.array([3 + 0j]), np.array([0j]))
+    assert k[0] < 1
+    assert mu[0] < 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stability_takes_worst_point(order):
+    freq = np.array([1e7, 1e8, 1e9])
+    s12 = np.array([0.5, 0.5, 0.5], dtype=complex)
+    s21 = s12.copy()
+    s11 = np.array([0, 0.5, 0], dtype=complex)[::order]
+    s22 = np.zeros(3, dtype=complex)
+    k_min, mu_min = measure.stability_min(freq, s11, s12, s21, s22)
+    k, mu = measure.rollett(s11, s12, s21, s22)
+    assert k_min == pytest.approx(k.min())
+    assert mu_min == pytest.approx(mu.min())
+    assert k_min < 2.125
+
+
+# NOISE
+
+def test_noise_figure_of_resistor_noise():
+    source = 4 * measure.BOLTZMANN * measure.T0 * 50
+    assert measure.nf_db(source) == pytest.approx(10 * math.log10(2), abs=1e-6)
+    assert measure.nf_db(3 * source) == pytest.approx(6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-18, float("nan")])
+def test_noise_figure_rejects_bad_density(value):
+    with pytest.raises(measure.MeasureError):
+        measure.nf_db(value)
+
+
+# LOOP GAIN
+
+def test_tian_recovers_return_ratio():
+    loop = 10 / (1 + 1j * FREQ / 1e8) / (1 + 1j * FREQ / 3e9)
+    got = measure.tian_loop_gain(*tian_runs(loop, driver=2e-3, load=5e-4))
+    assert np.allclose(got, loop)
+
+
+def test_one_pole_loop_below_unity():
+    loop = 0.8 / (1 + 1j * FREQ / 1e9)
+    margin, peak = measure.phase_margin(FREQ, measure.tian_loop_gain(*tian_runs(loop)))
+    assert margin == 180.0
+    assert peak == pytest.approx(0.8, rel=1e-3)
+
+
+def test_three_pole_loop_margin():
+    pole = 1e8
+    loop = 10 / (1 + 1j * FREQ / pole) ** 3
+    x = math.sqrt(10 ** (2 / 3) - 1)
+    expected = 180 - 3 * math.degrees(math.atan(x))
+    margin, peak = measure.phase_margin(FREQ, measure.tian_loop_gain(*tian_runs(loop)))
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert expected < 0
+
+
+def test_one_pole_loop_with_gain_margin():
+    loop = 100 / (1 + 1j * FREQ / 1e7)
+    margin, _ = measure.phase_margin(FREQ, loop)
+    assert margin == pytest.approx(180 - math.degrees(math.atan(math.sqrt(100 ** 2 - 1))), abs=0.5)
+
+
+def test_loop_above_unity_at_end_fails():
+    loop = 100 / (1 + 1j * FREQ / 1e12)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(FREQ, loop)
+
+
+# SETTLING
+
+def test_settle_of_exponential():
+    time = np.linspace(0, 3e-6, 30001)
+    tau = 100e-9
+    start = 1e-6
+    signal = np.where(time < start, 0.5, 0.1 * np.exp(-(time - start) / tau))
+    got = measure.settle_time(time, signal, start, 2e-3)
+    assert got == pytest.approx(tau * math.log(0.1 / 2e-3), rel=0.01)
+
+
+def test_settle_dead_operating_point_never_settles():
+    time = np.linspace(0, 3e-6, 3001)
+    flat = np.zeros_like(time)
+    got = measure.settle_time(time, flat, 1e-6, 2e-3, level=flat, floor=0.3)
+    assert got == pytest.approx(2e-6)
+
+
+def test_settle_still_moving_never_settles():
+    time = np.linspace(0, 3e-6, 3001)
+    ramp = time * 1e5
+    assert measure.settle_time(time, ramp, 1e-6, 2e-3) == pytest.approx(2e-6)
+
+
+def test_settle_garbled_time_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time([0, 2, 1, 3], [0, 0, 0, 0], 0.5, 1e-3)
+
+
+# POST SCRIPT
+
+def run_post(bench, folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), bench],
+                          capture_output=True, text=True, env=env)
+
+
+def test_post_noise_prints_figure(tmp_path):
+    (tmp_path / "noise.txt").write_text(f"input_noise_v2 {4 * measure.BOLTZMANN * 290 * 50:.6e}\n")
+    result = run_post("noise", tmp_path)
+    assert result.returncode == 0
+    assert result.stdout.strip() == "nf_db = 3.0103"
+
+
+@pytest.mark.parametrize("bench", ["sp", "noise", "stab"])
+def test_post_missing_table_fails(tmp_path, bench):
+    result = run_post(bench, tmp_path)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_post_garbled_noise_fails(tmp_path):
+    (tmp_path / "noise.txt").write_text("input_noise_v2 abc\n")
+    assert run_post("noise", tmp_path).returncode != 0
