@@ -155,7 +155,7 @@ def settle_time(time, signal, start, tolerance, level=None, floor=None, tail=200
         raise MeasureError("settling needs matching time and signal of three points or more")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time is not increasing")
-    if not time[0] <= start < time[-1]:
+    if not 0 <= start < time[-1]:
         raise MeasureError(f"start {start:g} s lies outside the run")
     never = time[-1] - start
     if level is not None and floor is not None and float(np.asarray(level)[-1]) < floor:
@@ -171,6 +171,73 @@ def settle_time(time, signal, start, tolerance, level=None, floor=None, tail=200
     if k + 1 >= len(time):
         return never
     return float(time[k + 1] - start)
+
+
+# WAVEFORMS
+
+def crossings(time, signal, level, rising=True):
+    """Times at which signal crosses level in one direction, by linear interpolation."""
+    signal = np.asarray(signal, dtype=float) - level
+    if rising:
+        index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    else:
+        index = np.nonzero((signal[:-1] > 0) & (signal[1:] <= 0))[0]
+    t0, t1 = time[index], time[index + 1]
+    y0, y1 = signal[index], signal[index + 1]
+    return t0 + (t1 - t0) * y0 / (y0 - y1)
+
+
+def first_after(times, start):
+    later = [t for t in times if t > start]
+    if not later:
+        raise MeasureError(f"no edge after {start:g} s")
+    return later[0]
+
+
+def edges_between(edges, start, stop):
+    """Number of edges in the half-open span (start, stop]."""
+    edges = np.asarray(edges)
+    return int(((edges > start) & (edges <= stop)).sum())
+
+
+def window(time, start, stop, least=3):
+    mask = (time >= start) & (time <= stop)
+    if mask.sum() < least:
+        raise MeasureError(f"fewer than {least} points between {start:g} and {stop:g} s")
+    return mask
+
+
+def window_mean(time, signal, start, stop):
+    """Time average by the trapezoid rule, which does not weight the simulator's dense steps."""
+    mask = window(time, start, stop)
+    return float(np.trapezoid(signal[mask], time[mask]) / (time[mask][-1] - time[mask][0]))
+
+
+def tone_amplitude(time, signal, freq, start, stop):
+    """Amplitude of one tone by a least-squares fit with an offset and a drift."""
+    mask = window(time, start, stop, least=20)
+    t = time[mask] - start
+    basis = np.column_stack([np.cos(2 * np.pi * freq * t), np.sin(2 * np.pi * freq * t),
+                             np.ones_like(t), t])
+    coefficients, *_ = np.linalg.lstsq(basis, signal[mask], rcond=None)
+    return float(math.hypot(coefficients[0], coefficients[1]))
+
+
+def code_at(time, bits, at, threshold):
+    """Integer code from the bit waveforms, least significant first, at one instant."""
+    code = 0
+    for weight, bit in enumerate(bits):
+        if np.interp(at, time, bit) > threshold:
+            code |= 1 << weight
+    return code
+
+
+def slope(x, y):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) < 2 or np.ptp(x) == 0:
+        raise MeasureError("a slope needs two different codes")
+    return float(np.polyfit(x, y, 1)[0])
 
 
 def worst(values, key=min):

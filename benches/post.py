@@ -53,7 +53,88 @@ def stab(path):
     return figures
 
 
-BENCHES = {"sp": sp, "noise": noise, "stab": stab}
+STARTUP_CASES = [("ramp", 1e-6), ("held", 0.0), ("stuck", 0.0), ("dip", 3.85e-6)]
+SETTLE_VOLTS = 2e-3
+OPERATING_FLOOR = 0.3
+
+
+def startup(path):
+    data = measure.read_table(os.path.join(path, "startup.txt"), 1 + 2 * len(STARTUP_CASES))
+    time = data[:, 0]
+    settle = {}
+    for k, (name, start) in enumerate(STARTUP_CASES):
+        rfout, rep = data[:, 1 + 2 * k], data[:, 2 + 2 * k]
+        settle[name] = measure.settle_time(time, rfout - rep, start, SETTLE_VOLTS,
+                                           level=rep, floor=OPERATING_FLOOR) * 1e9
+    return {
+        "settle_ns": max(settle["ramp"], settle["held"]),
+        "settle_stuck_ns": settle["stuck"],
+        "settle_dip_ns": settle["dip"],
+    }
+
+
+CHAIN_COLUMNS = ["clk", "en", "done", "cmp_clk", "rfout", "rep", "p2", "src", "idd",
+                 "d0", "d1", "d2", "d3", "d4", "d5"]
+CLOCK_HZ = 10e6
+TONE_HZ = 0.9e9
+
+
+def chain(path, tone_start=None):
+    data = measure.read_table(os.path.join(path, "chain.txt"), 1 + len(CHAIN_COLUMNS))
+    time = data[:, 0]
+    wave = dict(zip(CHAIN_COLUMNS, data[:, 1:].T))
+    supply = float(os.environ.get("SIGNOFF_VDD", "0")) or wave["clk"].max()
+    half = supply / 2
+    offset = wave["rfout"] - wave["rep"]
+    bits = [wave[f"d{k}"] for k in range(6)]
+    if tone_start is None:
+        tone_start = float(os.environ.get("CHAIN_TONE_S", "5.4e-6"))
+
+    # calibration span
+    enable = measure.crossings(time, wave["en"], half)
+    if len(enable) != 1:
+        raise measure.MeasureError(f"en rose {len(enable)} times, expected once")
+    done = measure.first_after(measure.crossings(time, wave["done"], half), enable[0])
+    clock = measure.crossings(time, wave["clk"], half)
+    cycles = measure.edges_between(clock, enable[0], done)
+
+    # each strobe: trial code against rfout - rep
+    strobes = [t for t in measure.crossings(time, wave["cmp_clk"], half) if enable[0] < t < done]
+    if len(strobes) != 6:
+        raise measure.MeasureError(f"{len(strobes)} strobes during calibration, expected 6")
+    codes, before = [], []
+    for edge in strobes:
+        codes.append(measure.code_at(time, bits, edge, half))
+        before.append(measure.window_mean(time, offset, edge - 10e-9, edge - 1e-9))
+    step = measure.slope(codes, before)
+
+    # after calibration, comparator idle, before the tone
+    settled = done + 300e-9
+    quiet = tone_start - 10e-9
+    if settled >= quiet:
+        raise measure.MeasureError("calibration ended too late to leave a quiet window before the tone")
+    final = measure.code_at(time, bits, quiet, half)
+    residual = measure.window_mean(time, offset, settled, quiet)
+    current = measure.window_mean(time, wave["idd"], settled, quiet)
+
+    # tone
+    tone_from = tone_start + 10e-9
+    gain = 2 * measure.tone_amplitude(time, wave["p2"], TONE_HZ, tone_from, time[-1]) / \
+        measure.tone_amplitude(time, wave["src"], TONE_HZ, tone_from, time[-1])
+
+    return {
+        "cal_cycles": cycles,
+        "offset_mv": abs(residual) * 1e3,
+        "offset_pre_mv": abs(before[0]) * 1e3,
+        "gain_db": 20 * measure.math.log10(gain),
+        "idd_ma": current * 1e3,
+        "trim_code": final,
+        "trim_step_mv": abs(step) * 1e3,
+        "trim_range_mv": abs(step) * 32e3,
+    }
+
+
+BENCHES = {"sp": sp, "noise": noise, "stab": stab, "startup": startup, "chain": chain}
 
 
 def main(argv):

@@ -8,17 +8,43 @@ xc1 in g1 sky130_fd_pr__cap_mim_m3_1 w=58 l=58                                  
 xr1 g1 vbp vss sky130_fd_pr__res_high_po w=0.35 l=7.2                                        $ 7.9 kOhm, high-pass at 3 MHz
 
 * INV2, transimpedance stage
-xn2 y x vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=50 ad=36.3 as=36.3 pd=265 ps=265     $ 3.0 mA, so that Rf times this current exceeds Vgs_n
+xn2 y x vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=50 ad=36.3 as=36.3 pd=265 ps=265     $ 3.0 mA; with x low, Rf x 3 mA holds y above Vgs_n, so rfin has one DC state
 xp2 y g2 vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=100 ad=72.5 as=72.5 pd=529 ps=529   $ 3.0 mA at J_p
 xc2 x g2 sky130_fd_pr__cap_mim_m3_1 w=61 l=61
 xr2 g2 vbp vss sky130_fd_pr__res_high_po w=0.35 l=6.5
-xrf y x vss sky130_fd_pr__res_high_po w=5.73 l=5.5                                          $ Rf, 380 Ohm
+xrf y x vss sky130_fd_pr__res_high_po w=5.73 l=7.2                                          $ Rf, 470 Ohm; Rf x I(INV2) clears Vgs_n at every corner
 
 * INV3, active feedback to the input
-xn3 fb y vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 48 uA, gm3 near 1/(50 Ohm x core gain)
-xp3 fb g3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xc3 y g3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xr3 g3 vbp vss sky130_fd_pr__res_high_po w=0.35 l=400
+* Its PMOS is a plain current source. The NMOS alone gives the feedback gm, so the current that charges
+* the input coupling is twice what a coupled PMOS would allow.
+xn3 fb y vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ 60 uA at J_n, gm3 0.75 mS near 1/(50 Ohm x core gain)
+xp3 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6   $ 60 uA at J_p
+
+* input start-up
+* Rfin low after power-up leaves y low, rfin high leaves it high. Outside a window of about 90 mV
+* around the operating point of y, one of two boosters of 1.2 mA drives rfin back toward it. The
+* detector NMOS trip at three times and one third of J_n, so the window tracks y over corners.
+* The filter is short, because a booster that keeps running past the window overshoots rfin.
+xryf y yf vss sky130_fd_pr__res_high_po w=0.35 l=19                                              $ 20 kOhm and 0.1 pF, 2 ns
+xcyf yf vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xpn nb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ 12 uA into a J_n diode, gate bias of the sink
+xnn nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* y low: source
+xnl dl yf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58       $ dl rises where the NMOS falls to J_n / 3
+xpl dl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xil dlb dl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xjl dlb dl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc sc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=29 pd=212 ps=212         $ 1.2 mA, off while the bias is down
+xps in dlb sc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
+
+* y high: sink
+xnh dh yf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ dh falls where the NMOS reaches 3 J_n
+xph dh vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xih dhb dh vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xjh dhb dh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xns in dhb kc vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
+xnc kc nb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=106 ps=106      $ 1.2 mA at J_n
 
 * input network
 xcin in vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28                                             $ 1.57 pF, moves the open-input loop crossover below the x and y poles

@@ -230,3 +230,86 @@ def test_post_missing_table_fails(tmp_path, bench):
 def test_post_garbled_noise_fails(tmp_path):
     (tmp_path / "noise.txt").write_text("input_noise_v2 abc\n")
     assert run_post("noise", tmp_path).returncode != 0
+
+
+# CHAIN
+
+def synthetic_chain(path, enable_at=0.9e-6, cycles=39, residual=0.004, gain=8.0, drop_strobe=False):
+    """A chain table with known answers: a SAR that decides bit by bit toward code 45."""
+    coarse = np.arange(0, 5.4e-6, 1e-9)
+    fine = np.arange(5.4e-6, 5.45e-6, 10e-12)
+    time = np.concatenate([coarse, fine])
+    vdd = 1.8
+    period = 100e-9
+    clk = np.where(((time - 50e-9) % period) < period / 2, vdd, 0.0) * (time >= 50e-9)
+    en = np.where(time >= enable_at, vdd, 0.0)
+    first = 50e-9 + period * math.ceil((enable_at - 50e-9) / period)
+    done_at = first + (cycles - 1) * period + 1e-9
+    done = np.where(time >= done_at, vdd, 0.0)
+    target = 45
+    step = -0.002
+    code = np.full(time.shape, 32)
+    strobe = np.zeros(time.shape)
+    trial = 0
+    start = first + 14 * period
+    for bit in range(5, -1, -1):
+        set_at = start + (5 - bit) * 4 * period + 1e-9
+        trial |= 1 << bit
+        code[time >= set_at] = trial
+        on = set_at + 3 * period
+        if not (drop_strobe and bit == 0):
+            strobe[(time >= on) & (time < on + period)] = vdd
+        if trial > target:
+            trial &= ~(1 << bit)
+        code[time >= on + period] = trial
+    offset = step * (code - target) + residual
+    rep = np.full(time.shape, 0.8)
+    rfout = rep + offset
+    src = np.where(time >= 5.4e-6, 0.01 * np.sin(2 * np.pi * 0.9e9 * (time - 5.4e-6)), 0.0)
+    p2 = gain / 2 * src
+    idd = np.full(time.shape, 9.5e-3)
+    bits = [np.where((code >> k) & 1, vdd, 0.0) for k in range(6)]
+    columns = [clk, en, done, strobe, rfout, rep, p2, src, idd] + bits
+    header = ["time"] + [f"c{k}" for k in range(len(columns))]
+    write_table(path / "chain.txt", header, np.column_stack([time] + columns))
+    return step, residual
+
+
+def test_chain_known_answers(tmp_path, monkeypatch):
+    import post
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    step, residual = synthetic_chain(tmp_path, residual=0.004, gain=8.0)
+    figures = post.chain(str(tmp_path))
+    assert figures["cal_cycles"] == 39
+    assert figures["trim_code"] == 45
+    assert figures["offset_mv"] == pytest.approx(4.0, abs=0.05)
+    assert figures["offset_pre_mv"] == pytest.approx(abs(step * (32 - 45) + residual) * 1e3, abs=0.05)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(8.0), abs=0.05)
+    assert figures["idd_ma"] == pytest.approx(9.5, abs=1e-3)
+    assert figures["trim_step_mv"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_chain_sign_of_offset_is_magnitude(tmp_path, monkeypatch):
+    import post
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    synthetic_chain(tmp_path, residual=-0.007)
+    assert post.chain(str(tmp_path))["offset_mv"] == pytest.approx(7.0, abs=0.05)
+
+
+def test_chain_counts_cycles(tmp_path, monkeypatch):
+    import post
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    synthetic_chain(tmp_path, enable_at=0.5e-6, cycles=45)
+    assert post.chain(str(tmp_path))["cal_cycles"] == 45
+
+
+def test_chain_missing_strobe_fails(tmp_path, monkeypatch):
+    import post
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    synthetic_chain(tmp_path, drop_strobe=True)
+    with pytest.raises(measure.MeasureError):
+        post.chain(str(tmp_path))
+
+
+def test_post_chain_missing_table_fails(tmp_path):
+    assert run_post("chain", tmp_path).returncode != 0

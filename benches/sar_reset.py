@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = ["rtl/sloop_sar.sv", "benches/sar_reset.sv"]
+OUTPUT_BITS = 8     # trim[5:0], cmp_clk, done
+
+SAMPLE = re.compile(r"^SAMPLE (\w+) ([01xzXZ]{6}) ([01xzXZ]) ([01xzXZ])$")
+END = re.compile(r"^END samples=(\d+)$")
+
+
+class ResetError(Exception):
+    pass
+
+
+def count_unknown(text):
+    samples = []
+    ends = []
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("SAMPLE"):
+            match = SAMPLE.match(line)
+            if not match:
+                raise ResetError(f"garbled sample: {line}")
+            samples.append("".join(match.group(2, 3, 4)).lower())
+        elif line.startswith("END"):
+            match = END.match(line)
+            if not match:
+                raise ResetError(f"garbled end line: {line}")
+            ends.append(int(match.group(1)))
+
+    if len(ends) != 1:
+        raise ResetError(f"expected one end line, found {len(ends)}")
+    if not samples:
+        raise ResetError("no samples")
+    if ends[0] != len(samples):
+        raise ResetError(f"end line counts {ends[0]} samples, log has {len(samples)}")
+
+    unknown = [False] * OUTPUT_BITS
+    for bits in samples:
+        for position, value in enumerate(bits):
+            if value in "xz":
+                unknown[position] = True
+    return len(samples), sum(unknown)
+
+
+def run(work):
+    work.mkdir(parents=True, exist_ok=True)
+    image = work / "sar_reset.vvp"
+    log = work / "sar_reset.log"
+
+    compile_cmd = ["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / s) for s in SOURCES]
+    result = subprocess.run(compile_cmd, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ResetError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=work)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ResetError(f"vvp exited with {result.returncode}, see {log}")
+    return count_unknown(result.stdout)
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "sar_reset"))
+    try:
+        samples, unknown = run(work)
+    except (ResetError, OSError) as error:
+        print(f"sar_reset: {error}", file=sys.stderr)
+        return 1
+
+    print(f"sar_reset: {samples} samples")
+    print(f"x_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
