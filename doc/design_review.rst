@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and again by reading it against the
+specification. Each finding below gives the failing case, its severity, what was done and the
+run that covers it. Figures named here come from the schematic, as run by the benches in
+``signoff/sloop_front.toml``. DR1 to DR12 are the findings of the first review, DR13 to DR16
+those of the second, and DR17 to DR20 are faults that the first transistor runs exposed in the
+plan itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR1
+     - Self-biased inverters at ss, 1.62 V, -40 C keep 4 to 11 % of their current, and S21 and
+       S11 fail.
+     - blocks s21, s11
+     - Every gain-path PMOS gate is coupled through MIM and biased from ``ip/bias.sp``, so the
+       NMOS gm follows the bias loop. INV3's PMOS is a plain current source (DR19).
+     - ``sp``, ``noise`` at the 27 points of each corner; ``chain`` at ss_cold
+   * - DR2
+     - With rfin open the active loop is a ring of three inverters with about 11 degrees of
+       margin.
+     - blocks mu, k
+     - 1.57 pF of MIM on the input and a 100 Ohm, 0.3 pF snubber move the crossover below the
+       x and y poles and keep the input resistance positive above the band.
+     - ``stab.loop_pm_deg`` at 27 points a corner
+   * - DR3
+     - Loop figures without a unity crossing are undefined.
+     - blocks buf_pm, loop_pm
+     - The Tian probe runs from 1 kHz to 50 GHz with the port open. Without a crossing the
+       script prints 180 degrees and the peak gain; a loop still above unity at 50 GHz fails.
+     - ``tests/test_measure.py`` (one-pole loop of 0.8, three-pole loop of 10, garbled input)
+   * - DR4
+     - DC blocks sized for 10 MHz charge through INV3 alone and settle in about 2 us.
+     - blocks startup, offset
+     - Transient benches use 300 pF. INV3 is too small to charge even that in time, so two
+       start-up boosters now do it (DR18).
+     - ``startup`` (four cases); ``chain`` raises en during the ramp
+   * - DR5
+     - One settle cycle per bit into a DC-blocked load misreads bit 4.
+     - blocks offset
+     - 300 pF couplings and two settle cycles per bit, 39 of 64 cycles.
+     - ``chain.cal_cycles``, ``chain.offset_mv``
+   * - DR6
+     - Comparator kickback on rep biases the trip by 35 mV or more.
+     - blocks centred, offset
+     - 2 pF MIM on rep; input RC filters in the comparator.
+     - ``benches/cmp_trip.sp`` fed through 30 and 400 Ohm
+   * - DR7
+     - Noise at z is under-referred; NF reaches 4.9 to 5.6 dB at ss, 85 C, 1.62 V.
+     - can block nf
+     - The core gain is now about 15, so the buffer's noise is divided by its square and INV4
+       can be small (0.3 mA). INV1 carries 2.7 mA.
+     - ``noise.nf_db`` at 27 points a corner
+   * - DR8
+     - Node z is the dominant pole, and the edge falls to 1.66 GHz at ss_cold.
+     - can block f3db
+     - The high core gain lets the buffer be small, so z is light; the edge is set by the core.
+     - ``sp.f3db_ghz`` at 27 points a corner
+   * - DR9
+     - The PMOS gate networks set start-up at 1 MHz.
+     - blocks startup
+     - Gate high-pass near 3 MHz (about 53 ns).
+     - ``startup``
+   * - DR10
+     - A start-up bench from zero nodes starts the bias even without its start-up device.
+     - start-up proof missing
+     - A case begins in the zero-current state with the supply held (DR15). The planted fault
+       ``bias_no_startup`` must fail it.
+     - ``startup``; fault ``bias_no_startup``
+   * - DR11
+     - INV4 copies INV3's current at unequal drain voltages.
+     - can block offset, centred
+     - One NMOS density, one length and one finger width (5 um) for INV1 to INV5 and the
+       replica. Finger width matters because the kit's models bin by it.
+     - ``chain.offset_pre_mv``; ``chain.offset_mv`` at each corner
+   * - DR12
+     - The trim step spreads 1.2 to 2.3 mV if the unit is sized at tt.
+     - degrades margin
+     - The unit is sized at ss_cold. The bias loop runs in weak to moderate inversion, so its
+       current follows T/R rather than 1/(mu Cox R^2); the step is measured, not assumed.
+     - ``chain.trim_step_mv`` and ``chain.trim_range_mv`` at each corner
+   * - DR13
+     - The core's DC loop has a second stable state with rfin at vdd: x collapses, INV2 turns
+       off and Rf times INV2's current leaves y below Vgs_n.
+     - blocks every row after a supply dip
+     - Shown on the first cut at all three corners. Rf times INV2's current (470 Ohm, 3 mA) now
+       exceeds Vgs_n at every corner, so with x low y is high and INV3 discharges rfin.
+     - ``startup.settle_stuck_ns``, ``startup.settle_dip_ns`` (project rows)
+   * - DR14
+     - Binding RF rows are never run on the extracted core.
+     - blocks sign-off after layout
+     - Not built yet: the core is not drawn. Once it is, every transistor bench includes the
+       extracted ``sloop_core`` and the wire-load estimates go with that change.
+     - listed in ``signoff/pending``
+   * - DR15
+     - The zero-current start-up case ramps the supply, which pulls vbp down through the PMOS
+       junctions and starts the generator without its start-up device.
+     - start-up proof missing
+     - The case holds the supply at its corner value from t = 0, with vbp at vdd and the
+       generator's NMOS gate at 0 V.
+     - ``startup`` (case held); fault ``bias_no_startup``
+   * - DR16
+     - With en rising with the supply, the first comparison may come before rfout settles.
+     - can block offset
+     - en may rise only once vdd has reached 1.62 V; the chain bench raises it at that moment.
+     - ``chain``
+   * - DR17
+     - With a 50 Ohm source the active feedback turns the input resistance negative at 4 to
+       6 GHz (S11 above 0 dB, K below 1).
+     - blocks k, mu
+     - The input snubber of 100 Ohm and 0.3 pF. An internal snubber at x or y did not help.
+     - ``sp.k_min``, ``sp.mu_min``
+   * - DR18
+     - INV3 (tens of uA) alone charges the 300 pF input coupling: 2 to 3 us of settling.
+     - blocks startup
+     - Two boosters of 1.2 mA, one sourcing and one sinking, run while y is outside a window
+       set by NMOS detectors at three times and one third of J_n. They draw no current in
+       operation, so they add no noise.
+     - ``startup``
+   * - DR19
+     - Channel-length modulation at L = 0.15 makes the core PMOS currents spread 4x over the
+       corners while the vbp diode sits at its own Vsg.
+     - blocks idd margin, DR13 at ss_cold
+     - vbp is set by a replica inverter held at the core's drain voltage.
+     - ``bias`` bench, ``pmos_density_ua_um`` at each corner
+   * - DR20
+     - A booster that keeps running past its window overshoots rfin and starts the other.
+     - limit cycle
+     - The detectors' filter is 2 ns, and the window sits in y, where the DC loop gain makes it
+       wide in current terms.
+     - ``startup``

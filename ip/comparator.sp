@@ -1,0 +1,60 @@
+.subckt comparator inp inn clk q vdd vss
+
+* INPUT FILTERS
+* Each input reaches its gate through 10 kOhm and 0.5 pF, so the kickback charge
+* lands on two equal capacitors and not on the unequal source impedances of
+* rfout and rep, where it would shift the trip point by a few mV.
+xr1 inp gate_p vss sky130_fd_pr__res_high_po w=0.69 l=20
+xr2 inn gate_n vss sky130_fd_pr__res_high_po w=0.69 l=20
+xc1 gate_p vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xc2 gate_n vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+
+* INPUT PAIR AND TAIL
+* Low-threshold input devices keep the resolution time at 0.6 V input and
+* ss_cold within a few ns. W L of 6.6 um2 gives about 3 mV of offset sigma.
+xm1 mid_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.55 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xm2 mid_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.55 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xm0 tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* CROSS-COUPLED LATCH
+xm3 out_p out_n mid_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4 out_n out_p mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5 out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6 out_n out_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PRECHARGE
+xm7 out_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm8 out_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm9 mid_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm10 mid_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* OUTPUT INVERTERS
+xm11 set out_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm12 set out_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm13 reset out_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm14 reset out_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* NOR SR LATCH
+* The inverters isolate it, so out_p and out_n see equal loads whatever state it
+* holds. A latch loading them directly gave a state-dependent trip point.
+xm15 q reset stack_q vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm16 stack_q qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm17 q reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm18 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm19 qb set stack_qb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm20 stack_qb q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm21 qb set vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm22 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ESTIMATED WIRE LOADS
+cw1 mid_p vss 1f
+cw2 mid_n vss 1f
+cw3 out_p vss 2f
+cw4 out_n vss 2f
+cw5 tail vss 1f
+cw6 set vss 1f
+cw7 reset vss 1f
+cw8 q vss 2f
+cw9 qb vss 2f
+
+.ends
