@@ -7,6 +7,7 @@ sloop-front whole circuit: supply ramp, calibration by the SAR, then a 0.9 GHz t
 .param ten={tramp*min(1.62/vdd, 1)}
 .param ttone=5.4u
 .param vtone=10m
+.param ccpl=300p
 
 * SUPPLY, ramped from zero; en rises as soon as vdd reaches 1.62 V
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -22,8 +23,8 @@ ren en_src en 1k
 * RF PORTS, 300 pF couplings; the source carries the tone after calibration
 vsrc src 0 dc 0 sin(0 {vtone} 0.9g {ttone} 0)
 rsrc src p1 50
-cb1 p1 rfin 300p
-cb2 rfout p2 300p
+cb1 p1 rfin {ccpl}
+cb2 rfout p2 {ccpl}
 rload p2 0 50
 
 * THE IP AND ITS LOGIC

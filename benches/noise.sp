@@ -23,8 +23,9 @@ ccmp cmp 0 5f
 xdut rfin rfout d0 d1 d2 d3 d4 d5 clk cmp vdd 0 sloop_front
 
 .control
-noise v(p2) vs lin 1 0.9e9 0.9e9
+noise v(p2) vs lin 1 0.9e9 0.9e9 1
 let input_noise = inoise_spectrum^2
 echo "input_noise_v2 $&input_noise" > noise.txt
+print all > contributions.txt
 .endc
 .end

@@ -134,7 +134,31 @@ def chain(path, tone_start=None):
     }
 
 
-BENCHES = {"sp": sp, "noise": noise, "stab": stab, "startup": startup, "chain": chain}
+NODE_NAMES = ["in", "x", "y", "z", "out"]
+VOLTAGE_NAMES = NODE_NAMES + ["rep", "vbp"]
+
+
+def nodes(path):
+    name = os.path.join(path, "voltages.txt")
+    try:
+        with open(name) as handle:
+            words = handle.read().split()
+        values = [float(word) for word in words]
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"cannot read {name}: {error}") from error
+    if len(values) != len(VOLTAGE_NAMES) + 1:
+        raise measure.MeasureError(f"{name}: {len(values)} values, expected {len(VOLTAGE_NAMES) + 1}")
+    figures = {f"v_{node}_v": value for node, value in zip(VOLTAGE_NAMES, values)}
+    figures["idd_op_ma"] = values[-1] * 1e3
+    freq, waves = measure.complex_columns(
+        measure.read_table(os.path.join(path, "nodes.txt"), 1 + 2 * len(NODE_NAMES)))
+    for node, wave in zip(NODE_NAMES, waves):
+        figures[f"edge_{node}_ghz"] = measure.f3db_ghz(freq, wave)
+    return figures
+
+
+BENCHES = {"sp": sp, "noise": noise, "stab": stab, "startup": startup, "chain": chain,
+           "nodes": nodes}
 
 
 def main(argv):

@@ -313,3 +313,30 @@ def test_chain_missing_strobe_fails(tmp_path, monkeypatch):
 
 def test_post_chain_missing_table_fails(tmp_path):
     assert run_post("chain", tmp_path).returncode != 0
+
+
+# NODES
+
+def test_nodes_known_answers(tmp_path):
+    import post
+    (tmp_path / "voltages.txt").write_text("0.78 0.77 0.79 0.80 0.81 0.82 0.94 0.0087\n")
+    poles = [8e9, 5e9, 3e9, 2.5e9, 2e9]
+    columns = []
+    for pole in poles:
+        wave = 1 / (1 + 1j * FREQ / pole)
+        columns += [wave.real, wave.imag]
+    write_table(tmp_path / "nodes.txt", ["frequency"] + ["v"] * 10, np.column_stack([FREQ] + columns))
+    figures = post.nodes(str(tmp_path))
+    assert figures["v_x_v"] == pytest.approx(0.77)
+    assert figures["v_vbp_v"] == pytest.approx(0.94)
+    assert figures["idd_op_ma"] == pytest.approx(8.7)
+    for node, pole in zip(post.NODE_NAMES, poles):
+        expected = pole * math.sqrt(1 + 2 * (0.3e9 / pole) ** 2) / 1e9
+        assert figures[f"edge_{node}_ghz"] == pytest.approx(expected, rel=0.01)
+
+
+def test_nodes_short_voltage_line_fails(tmp_path):
+    import post
+    (tmp_path / "voltages.txt").write_text("0.78 0.77\n")
+    with pytest.raises(measure.MeasureError):
+        post.nodes(str(tmp_path))
