@@ -1,0 +1,69 @@
+.subckt bias vbp ibias vdd vss
+
+* CONSTANT-GM LOOP
+* The loop uses L = 1 devices. At L = 0.15 the drain voltages of xm2 and xm3 follow vdd,
+* and DIBL and CLM then moved the current by 63 % between 1.62 and 1.98 V at tt.
+xm1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ reference, about 1 uA/um
+xm2 vpg ng vr vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ K = 4
+xr1 vr vss vss sky130_fd_pr__res_high_po w=5.73 l=51 $ 3.0 kOhm, the width of Rf and Rf_b
+xm3 ng vpg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xm4 vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ Vsg 1.20 V at ss_cold
+
+* START-UP
+* wake is high only while ng carries less than about a third of its current, and xms then
+* injects into ng. The detector watches ng rather than vbp, because vbp has no defined level
+* while the replica loop is off.
+xpu wake vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsn wake ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms vdd wake ng vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* REPLICA LOOP
+* xpr is a core PMOS, and xsk sets its current. The amplifier moves vbp until the drain of xpr
+* sits at refn, which is Vgs_n of the J_n diode xnb and so the level of the core PMOS drains.
+* xrc carries no current at balance and sets the loop gain. A second J_n diode at rep would do
+* the same, but its mismatch with xnb would then reach the core current directly.
+xm8 refn vpg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ about J_n in xnb, L = 0.5 to keep vpg light
+xnb refn refn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpr rep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xsk rep ng vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 3 x reference
+xrc rep refn vss sky130_fd_pr__res_high_po w=1.41 l=16.8 $ 3.9 kOhm
+
+* error amplifier
+xmt tail ng vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 3 x reference
+xia oa rep tail vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xib vbp refn tail vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xla oa oa vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+xlb vbp oa vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+xc1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF decoupling
+
+* SLEW BOOST
+* The gate networks hang about 30 pF on vbp, which the amplifier alone slews down from vdd in
+* about a microsecond. xcd copies a third of the current of xia and xsd sinks a twelfth of the
+* tail current, so the diode xdd carries their difference only while xpr is starved, and xbd
+* sinks about 90 times that difference from vbp. The boost needs ng, so it is off while the loop
+* is down. A starved xpr lets xsk pull rep, and through xrc refn, low enough to turn the
+* amplifier off, so xbd also restarts the replica loop.
+xcd sd oa vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xsd sd ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdd sd sd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbm bm sd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbn bm bm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbd vbp bm vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8
+
+* IBIAS
+xm5 ibias ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ I_ref, 10 uA at tt
+
+* ESTIMATED WIRE LOADS
+cw1 ng vss 10f
+cw2 vpg vss 10f
+cw3 vr vss 5f
+cw4 wake vss 5f
+cw5 vbp vss 10f
+cw6 ibias vss 5f
+cw7 refn vss 5f
+cw8 rep vss 5f
+cw9 oa vss 5f
+cw10 tail vss 5f
+cw11 sd vss 2f
+cw12 bm vss 2f
+.ends
