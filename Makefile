@@ -8,11 +8,20 @@ all: build
 # BUILD
 build: rtl tables
 
-rtl: build/rtl/sloop_sar.vvp
+COSIM_DIR ?= build/rtl/cosim
 
-build/rtl/sloop_sar.vvp: rtl/sloop_sar.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+rtl: $(COSIM_DIR)/sloop_sar_cosim.so
+
+# Verilator image of the SAR for d_cosim. vlnggen takes only .v sources and builds in its
+# working folder. It exits 0 on failure, so the old image is removed first and the new one checked.
+# --x-initial-edge gives the two-state model the time-zero edge on rst_n that resets it.
+$(COSIM_DIR)/sloop_sar_cosim.so: rtl/sloop_sar_cosim.sv rtl/sloop_sar.sv
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cp rtl/sloop_sar_cosim.sv $(COSIM_DIR)/sloop_sar_cosim.v
+	cp rtl/sloop_sar.sv $(COSIM_DIR)/sloop_sar.v
+	cd $(COSIM_DIR) && ngspice vlnggen -- -sv --x-initial-edge --top-module sloop_sar_cosim -j 2 sloop_sar_cosim.v sloop_sar.v
+	test -f $@
 
 tables:
 	$(PYTHON) tools/gmid.py build

@@ -1,9 +1,10 @@
 * SAR LOGIC IMAGE
-* Built by iverilog -g2012 -o build/rtl/sloop_sar.vvp rtl/sloop_sar.sv before any deck that includes this file.
-.model sloop_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sloop_sar.vvp"] delay=100p
+* Verilator model of rtl/sloop_sar_cosim.sv, built by ngspice vlnggen before any deck that includes this file.
+* It is two-state and runs only on an input change, so it keeps no time of its own and survives a rejected timestep.
+.model sloop_sar_logic d_cosim simulation="$ROOT/build/rtl/cosim/sloop_sar_cosim.so" delay=100p
 
 * BRIDGES
-* One threshold at vdd/2 so that no input edge passes through X, which Verilog would count as a second clock edge.
+* One threshold at vdd/2, so that no input passes through the unknown state, which the two-state model ignores.
 .model sloop_sar_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model sloop_sar_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 

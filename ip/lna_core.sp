@@ -35,8 +35,18 @@ xnl dl yf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.5
 xpl dl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xil dlb dl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xjl dlb dl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc sc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=29 pd=212 ps=212         $ 1.2 mA, off while the bias is down
-xps in dlb sc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
+xpc sc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=58 pd=423 ps=423         $ 2.4 mA, off while the bias is down
+xps in dlb sc vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.3 ps=42.3
+
+* y a little low: a small source for the last tens of mV, which INV3 alone would take 0.5 us to slew
+xryg y yg vss sky130_fd_pr__res_high_po w=0.35 l=19                                              $ 20 kOhm and 0.5 pF, 10 ns
+xcyg yg vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xnm dm yg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58     $ dm rises where the NMOS falls to J_n / 1.5
+xpm dm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6.7 l=0.15 nf=1 ad=1.94 as=1.94 pd=14 ps=14
+xim dmb dm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xjm dmb dm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcm scm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.3 ps=42.3     $ 0.24 mA
+xpsm in dmb scm vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * y high: sink
 xnh dh yf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ dh falls where the NMOS reaches 3 J_n
