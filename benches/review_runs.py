@@ -11,6 +11,7 @@ import measure
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/sloop_front.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+NOMINAL = {"tt": "temp=27 vdd=1.8", "ss_cold": "temp=-40 vdd=1.62", "ff_hot": "temp=85 vdd=1.98"}
 OUT = os.path.join(ROOT, "build", "review")
 REPORT = os.path.join(ROOT, "doc", "review_runs.md")
 
@@ -40,8 +41,9 @@ def sim(bench, corner, tag, extra=()):
     return out, result.stdout
 
 
-def figures_of(stdout, bench, corner):
-    pattern = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}(?: [^:]*)?: (.*)$", re.M)
+def figures_of(stdout, bench, corner, point=""):
+    where = f"{corner} {point}" if point else corner
+    pattern = re.compile(rf"^{re.escape(bench)} {re.escape(where)}: (.*)$", re.M)
     match = pattern.search(stdout)
     if not match:
         raise measure.MeasureError(f"no figures for {bench} at {corner}")
@@ -49,7 +51,12 @@ def figures_of(stdout, bench, corner):
     return {name.strip(): value.strip() for name, value in pairs}
 
 
+SUFFIXES = (".id", ".1overf", ".rd", ".rs", ".rg", ".igs", ".igd", ".igb", ".rbpb", ".rbpd",
+            ".rbps", ".rbdb", ".rbsb", "_thermal", "_1overf")
+
+
 def noise_groups(path):
+    """Share of the output noise power by block, from ngspice's per-device spectral densities."""
     totals = {name: 0.0 for name, _ in GROUPS}
     totals["other"] = 0.0
     whole = None
@@ -59,17 +66,17 @@ def noise_groups(path):
             name = name.strip()
             if name == "onoise_spectrum":
                 whole = float(value) ** 2
-            if not name.startswith("onoise.") or name.count(".") < 2:
                 continue
-            device = name[len("onoise."):]
-            if re.search(r"\.(id|1overf|rd|rs|rg|igs|igd|igb|rbpb|rbpd|rbps|rbdb|rbsb)$", device):
+            if not (name.startswith("onoise.") or name.startswith("onoise_")) or name.endswith(SUFFIXES):
                 continue
+            device = name.split(".", 1)[1] if "." in name else name
+            power = float(value) ** 2
             for group, pattern in GROUPS:
                 if re.search(pattern, device):
-                    totals[group] += float(value)
+                    totals[group] += power
                     break
             else:
-                totals["other"] += float(value)
+                totals["other"] += power
     if not whole:
         raise measure.MeasureError(f"{path}: no total output noise")
     return {group: value / whole for group, value in totals.items()}
@@ -96,14 +103,17 @@ def main():
     lines += ["", "Voltages in V, edges in GHz (the -3 dB edge of each node's transfer from the source).", ""]
 
     lines += ["## Noise contributions at 0.9 GHz (DR7)", "",
-              "Share of the output noise, source excluded (its resistor is noiseless in the bench).", ""]
+              "Share of the output noise power, source excluded (its resistor is noiseless in the bench),",
+              "at each corner's own temperature and supply.", ""]
     header = "| block | " + " | ".join(CORNERS) + " |"
     shares = {}
     nf = {}
     for corner in CORNERS:
         out, stdout = sim("noise", corner, "noise")
-        nf[corner] = figures_of(stdout, "noise", corner)["nf_db"]
-        shares[corner] = noise_groups(os.path.join(out, "spec", "noise", corner, "contributions.txt"))
+        nf[corner] = figures_of(stdout, "noise", corner, NOMINAL[corner])["nf_db"]
+        point = NOMINAL[corner].replace("=", "_").replace(" ", "_")
+        shares[corner] = noise_groups(os.path.join(out, "spec", "noise", f"{corner}_{point}",
+                                                   "contributions.txt"))
     lines += [header, "|---|" + "---|" * len(CORNERS)]
     for group in [name for name, _ in GROUPS] + ["other"]:
         lines.append(f"| {group} | " + " | ".join(f"{100 * shares[c][group]:.1f} %" for c in CORNERS) + " |")
@@ -113,7 +123,7 @@ def main():
     lines += ["## Calibration with 1 nF couplings (DR5)", ""]
     try:
         _, stdout = sim("chain", "tt", "chain_1n", ["--at", "ccpl=1n", "--samples", "0"])
-        f = figures_of(stdout, "chain", "tt")
+        f = figures_of(stdout, "chain", "tt", "ccpl=1n")
         lines.append("| figure | value |")
         lines.append("|---|---|")
         for key, value in f.items():

@@ -22,13 +22,14 @@ plan itself.
        S11 fail.
      - blocks s21, s11
      - Every gain-path PMOS gate is coupled through MIM and biased from ``ip/bias.sp``, so the
-       NMOS gm follows the bias loop. INV3's PMOS is a plain current source (DR19).
+       NMOS gm follows the bias loop. INV3's PMOS is coupled through 15 fF, about its own gate
+       capacitance, so it adds half its gm.
      - ``sp``, ``noise`` at the 27 points of each corner; ``chain`` at ss_cold
    * - DR2
      - With rfin open the active loop is a ring of three inverters with about 11 degrees of
        margin.
      - blocks mu, k
-     - 1.57 pF of MIM on the input and a 100 Ohm, 0.3 pF snubber move the crossover below the
+     - 1.8 pF of MIM on the input and a 100 Ohm, 0.3 pF snubber move the crossover below the
        x and y poles and keep the input resistance positive above the band.
      - ``stab.loop_pm_deg`` at 27 points a corner
    * - DR3
@@ -67,7 +68,9 @@ plan itself.
    * - DR9
      - The PMOS gate networks set start-up at 1 MHz.
      - blocks startup
-     - Gate high-pass near 3 MHz (about 53 ns).
+     - The plan's 3 MHz was tried and left the output coupling slow to charge, because a rising
+       z lifts INV5's PMOS gate for 53 ns at a time. The gate networks now turn over near
+       10 MHz (16 ns), well below the band.
      - ``startup``
    * - DR10
      - A start-up bench from zero nodes starts the bias even without its start-up device.
@@ -121,9 +124,9 @@ plan itself.
    * - DR18
      - INV3 (tens of uA) alone charges the 300 pF input coupling: 2 to 3 us of settling.
      - blocks startup
-     - Two boosters of 1.2 mA, one sourcing and one sinking, run while y is outside a window
-       set by NMOS detectors at three times and one third of J_n. They draw no current in
-       operation, so they add no noise.
+     - A 2.4 mA source and a 1.2 mA sink run while y is outside a window set by NMOS
+       detectors at one third and three times J_n, and a 0.36 mA source finishes the last tens
+       of mV (detector at J_n / 1.5, 10 ns filter). They carry no current in operation.
      - ``startup``
    * - DR19
      - Channel-length modulation at L = 0.15 makes the core PMOS currents spread 4x over the

@@ -15,5 +15,10 @@ Tried first and dropped:
 
 Fix: a window on y. With rfin low, y is low, and with rfin high, y is high. NMOS detectors at
 three times and one third of J_n switch a 1.2 mA source or sink on rfin. They draw no current in
-operation. INV3's PMOS became a plain current source, so INV3 carries twice the current for the
-same feedback gm.
+operation. INV3's PMOS is coupled through only 15 fF, about its own gate capacitance, so INV3
+carries more current for the same feedback gm than a fully coupled inverter would.
+
+With the boosters the start-up still took 1.07 us at ss_cold. The output coupling was the slow
+part: as z rose it lifted INV5's PMOS gate through its coupling, and the 53 ns gate networks of the
+plan kept that current low for the whole charge. The gate networks now turn over at 10 MHz, and
+the start-up takes 754 ns at ss_cold (schematic, startup bench).
