@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from icarus import ROOT, compile_and_run
+
 SOURCES = ["rtl/sloop_sar.sv", "benches/sar_reset.sv"]
 OUTPUT_BITS = 8     # trim[5:0], cmp_clk, done
 
@@ -49,20 +49,7 @@ def count_unknown(text):
 
 
 def run(work):
-    work.mkdir(parents=True, exist_ok=True)
-    image = work / "sar_reset.vvp"
-    log = work / "sar_reset.log"
-
-    compile_cmd = ["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / s) for s in SOURCES]
-    result = subprocess.run(compile_cmd, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise ResetError(f"iverilog failed:\n{result.stdout}{result.stderr}")
-
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=work)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ResetError(f"vvp exited with {result.returncode}, see {log}")
-    return count_unknown(result.stdout)
+    return count_unknown(compile_and_run(SOURCES, work, "sar_reset", ResetError))
 
 
 def main():

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from icarus import ROOT, compile_and_run
+
 SOURCES = ["rtl/sloop_sar.sv", "benches/sar_front_model.sv", "benches/sar_tb.sv"]
 
 SUMMARY = re.compile(r"^SUMMARY checks=(\d+) failures=(\d+)$")
@@ -41,20 +41,7 @@ def parse_log(text):
 
 
 def run(work):
-    work.mkdir(parents=True, exist_ok=True)
-    image = work / "sar_tb.vvp"
-    log = work / "sar_tb.log"
-
-    compile_cmd = ["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / s) for s in SOURCES]
-    result = subprocess.run(compile_cmd, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")
-
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=work)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"vvp exited with {result.returncode}, see {log}")
-    return parse_log(result.stdout)
+    return parse_log(compile_and_run(SOURCES, work, "sar_tb", BenchError))
 
 
 def main():
