@@ -9,7 +9,7 @@ vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
 cb1 p1 rfin 3.3n
 cb2 rfout p2 3.3n
 
-* code 100000 and a low clock, each through 1 kOhm
+* CODE 100000 AND A LOW CLOCK, EACH THROUGH 1 KOHM
 vhi hi 0 {vdd}
 rd0 d0 0 1k
 rd1 d1 0 1k

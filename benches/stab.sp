@@ -8,13 +8,13 @@ cb1 p1 rfin 3.3n
 cb2 rfout p2 3.3n
 rload p2 0 50
 
-* probes, each a series source and a shunt current into the load side
+* PROBES, EACH A SERIES SOURCE AND A SHUNT CURRENT INTO THE LOAD SIDE
 vtl in rfin dc 0 ac 0
 itl 0 in dc 0 ac 0
 vtb zg z dc 0 ac 0
 itb 0 zg dc 0 ac 0
 
-* the blocks of sloop_front, with both loops brought out
+* THE BLOCKS OF SLOOP_FRONT, WITH BOTH LOOPS BROUGHT OUT
 xcore in rfin z zg rfout rep vbp vdd 0 sloop_core
 xbias vbp ibias vdd 0 bias
 xdac t0 t1 t2 t3 t4 t5 ibias z vdd 0 trim_dac
@@ -37,7 +37,7 @@ cwrfout rfout 0 20f
 set wr_singlescale
 set wr_vecnames
 
-* active loop, rfin open
+* ACTIVE LOOP, RFIN OPEN
 alter rsrc 1e12
 alter vtl ac = 1
 ac dec 40 1k 50g
@@ -48,7 +48,7 @@ alter itl ac = 1
 ac dec 40 1k 50g
 wrdata loop.txt ac1.v1 ac1.i1 v(in) i(vtl)
 
-* buffer loop, rfout open
+* BUFFER LOOP, RFOUT OPEN
 alter itl ac = 0
 alter rsrc 50
 alter rload 1e12

@@ -1,4 +1,3 @@
-* sloop-front replica: a finger group of INV5 with its NMOS diode-connected
 .subckt replica rep vbp vdd vss
 xnr rep rep vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.2 as=2.2 pd=16 ps=16      $ three INV5 fingers, same density
 xpr rep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.4 as=4.4 pd=32 ps=32

@@ -1,4 +1,3 @@
-* sloop-front drawn core: gain stage, buffer and replica
 .subckt sloop_core in fb z zg out rep vbp vdd vss
 xcore in fb y vbp vdd vss lna_core
 xbuf y z zg out vbp vdd vss buffer
