@@ -92,8 +92,8 @@ matters, and holds every figure to the specification. Its last line is the verdi
 
 ## Use
 
-Two commands do all the work, after the set-up that `.ci/run` performs (Python packages numpy,
-scipy, matplotlib, gdstk and pytest):
+Two commands do all the work, after the set-up that `.ci/run` performs (the Python packages numpy
+and pytest, which the benches and tests import):
 
 | command | what it does |
 |---|---|
