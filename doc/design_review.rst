@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was designed, and again by reading it a
 specification. Each finding below gives the failing case, its severity, what was done and the
 run that covers it. Figures named here come from the schematic, as run by the benches in
 ``signoff/sloop_front.toml``. DR1 to DR12 are the findings of the first review, DR13 to DR16
-those of the second, and DR17 to DR20 are faults that the first transistor runs exposed in the
-plan itself.
+those of the second, DR17 to DR20 are faults that the first transistor runs exposed in the plan
+itself, and DR21 to DR24 come from a review of the design as built, which added parasitic
+capacitors, blockers and detector mismatch to copies of the benches.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +127,7 @@ plan itself.
      - blocks startup
      - A 2.4 mA source and a 1.2 mA sink run while y is outside a window set by NMOS
        detectors at one third and three times J_n, and a 0.36 mA source finishes the last tens
-       of mV (detector at J_n / 1.5, 10 ns filter). They carry no current in operation.
+       of mV (detector at J_n / 2, 10 ns filter). They carry no current in operation.
      - ``startup``
    * - DR19
      - Channel-length modulation at L = 0.15 makes the core PMOS currents spread 4x over the
@@ -140,3 +141,30 @@ plan itself.
      - The detectors' filter is 2 ns, and the window sits in y, where the DC loop gain makes it
        wide in current terms.
      - ``startup``
+   * - DR21
+     - The active-loop margin is 49.1 degrees at ss, 85 C, 1.98 V, and extra wiring capacitance
+       at x and y costs about 1 degree for every 20 fF on both; 80 fF leaves 45.05 degrees.
+     - can block loop_pm after extraction
+     - Not fixed yet. The layout gets a budget for x and y, with INV1 and INV2 abutted, and the
+       stab bench then runs on the extracted core.
+     - ``stab`` on the extracted core; listed under ``extracted_core`` in ``signoff/pending``
+   * - DR22
+     - INV3's 15 fF PMOS coupling is a divider that parasitics on g3 move: 10 fF more takes S11
+       at ff, 85 C, 1.62 V from -10.8 to -9.9 dB.
+     - degrades the s11 margin
+     - Not fixed yet. g3 is drawn short, and the split is made deliberate (a larger coupling with
+       a MIM shunt) if extraction shows a shift.
+     - ``sp`` on the extracted core; listed under ``extracted_core``
+   * - DR23
+     - The small source booster tripped 30 mV below y's operating point at ss_cold, with a
+       mismatch sigma of 8 mV, about 3.5 sigma of margin that no CI run looked at.
+     - degrades noise and offset if it conducts at rest
+     - Its detector now trips at J_n / 2. Start-up is unchanged at 763 ns at ss_cold.
+     - ``startup``; a mismatch run of the window margins is not built yet
+   * - DR24
+     - A -20 dBm tone during calibration moves the mean of rfout - rep by about 44 mV, beyond the
+       trim range of +/-29 to +/-37 mV.
+     - application limit
+     - The datasheet must state that calibration needs a quiet input. With a tone present the
+       boosters carry current (3 mA more supply at -20 dBm) and reduce compression.
+     - not run through the chain; listed under ``datasheet``

@@ -22,10 +22,10 @@ xc3 y g3 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75                               
 xr3 g3 vbp vss sky130_fd_pr__res_high_po w=0.35 l=167                                         $ 177 kOhm, high-pass near 30 MHz
 
 * INPUT START-UP
-* Rfin low after power-up leaves y low, rfin high leaves it high. Outside a window of about 90 mV
-* around the operating point of y, one of two boosters of 1.2 mA drives rfin back toward it. The
-* detector NMOS trip at three times and one third of J_n, so the window tracks y over corners.
-* The filter is short, because a booster that keeps running past the window overshoots rfin.
+* Rfin low after power-up leaves y low, rfin high leaves it high. Outside a window around the
+* operating point of y, a 2.4 mA source or a 1.2 mA sink drives rfin back toward it. Their detector
+* NMOS trip at one third and three times J_n, so the window tracks y over corners. The filter is
+* short, because a booster that keeps running past the window overshoots rfin.
 xryf y yf vss sky130_fd_pr__res_high_po w=0.35 l=19                                              $ 20 kOhm and 0.1 pF, 2 ns
 xcyf yf vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xpn nb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ 12 uA into a J_n diode, gate bias of the sink
@@ -43,8 +43,8 @@ xps in dlb sc vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.3
 * It finishes the last tens of mV, which INV3 alone would take 0.5 us to slew.
 xryg y yg vss sky130_fd_pr__res_high_po w=0.35 l=19                                              $ 20 kOhm and 0.5 pF, 10 ns
 xcyg yg vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xnm dm yg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58     $ dm rises where the NMOS falls to J_n / 1.5
-xpm dm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6.7 l=0.15 nf=1 ad=1.94 as=1.94 pd=14 ps=14
+xnm dm yg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58     $ dm rises where the NMOS falls to J_n / 2
+xpm dm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xim dmb dm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xjm dmb dm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcm scm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=63.5 ps=63.5     $ 0.36 mA
