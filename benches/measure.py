@@ -1,7 +1,6 @@
 """Figures of the sloop-front benches, computed from the tables that the decks write."""
 
 import math
-import sys
 
 import numpy as np
 
@@ -240,20 +239,5 @@ def slope(x, y):
     return float(np.polyfit(x, y, 1)[0])
 
 
-def worst(values, key=min):
-    values = list(values)
-    if not values:
-        raise MeasureError("no values to judge")
-    return key(values)
-
-
 def emit(name, value):
     print(f"{name} = {value:.6g}")
-
-
-def main(argv):
-    raise SystemExit("use the bench scripts in benches/")
-
-
-if __name__ == "__main__":
-    main(sys.argv)

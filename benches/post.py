@@ -75,11 +75,11 @@ def startup(path):
 
 CHAIN_COLUMNS = ["clk", "en", "done", "cmp_clk", "rfout", "rep", "p2", "src", "idd",
                  "d0", "d1", "d2", "d3", "d4", "d5"]
-CLOCK_HZ = 10e6
 TONE_HZ = 0.9e9
+TONE_START_S = 5.4e-6     # ttone of benches/chain.sp
 
 
-def chain(path, tone_start=None):
+def chain(path, tone_start=TONE_START_S):
     data = measure.read_table(os.path.join(path, "chain.txt"), 1 + len(CHAIN_COLUMNS))
     time = data[:, 0]
     wave = dict(zip(CHAIN_COLUMNS, data[:, 1:].T))
@@ -87,8 +87,6 @@ def chain(path, tone_start=None):
     half = supply / 2
     offset = wave["rfout"] - wave["rep"]
     bits = [wave[f"d{k}"] for k in range(6)]
-    if tone_start is None:
-        tone_start = float(os.environ.get("CHAIN_TONE_S", "5.4e-6"))
 
     # calibration span
     enable = measure.crossings(time, wave["en"], half)
