@@ -29,7 +29,7 @@ set wr_vecnames
 op
 let idd = -i(vdd)
 let vin = v(rfin)
-let vx = v(xdut.xcore.xcore.x)
+let vx = v(xdut.xcore.x)
 let vy = v(xdut.xcore.y)
 let vz = v(xdut.z)
 let vout = v(rfout)
@@ -37,6 +37,6 @@ let vrep = v(xdut.rep)
 let vbp = v(xdut.vbp)
 echo "$&vin $&vx $&vy $&vz $&vout $&vrep $&vbp $&idd" > voltages.txt
 ac dec 40 10meg 20g
-wrdata nodes.txt v(rfin) v(xdut.xcore.xcore.x) v(xdut.xcore.y) v(xdut.z) v(rfout)
+wrdata nodes.txt v(rfin) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.z) v(rfout)
 .endc
 .end

@@ -1,5 +1,6 @@
 sloop-front loop gains by Tian probes, active loop with rfin open, buffer loop with rfout open
 .include ip/sloop_core.sp
+.include ip/sloop_front.sp
 .option num_threads=1
 
 vdd vdd 0 {vdd}
@@ -15,7 +16,9 @@ vtb zg z dc 0 ac 0
 itb 0 zg dc 0 ac 0
 
 * THE BLOCKS OF SLOOP_FRONT, WITH BOTH LOOPS BROUGHT OUT
-xcore in rfin z zg rfout rep vbp vdd 0 sloop_core
+xcore in rfin yf yg z zg rfout rep vbp vdd 0 sloop_core
+xstart in yf yg vbp vdd 0 input_start
+xnets in yf yg z rep rfout 0 sloop_nets
 xbias vbp ibias vdd 0 bias
 xdac t0 t1 t2 t3 t4 t5 ibias z vdd 0 trim_dac
 xcmp rfout rep clk q vdd 0 comparator
@@ -29,9 +32,6 @@ xb4 lo 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_2
 xb5 hi 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_2
 xbc lo 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 xbq q 0 0 vdd vdd cmp sky130_fd_sc_hd__buf_2
-cwz z 0 30f
-cwrep rep 0 20f
-cwrfout rfout 0 20f
 
 .control
 set wr_singlescale

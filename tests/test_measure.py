@@ -350,10 +350,10 @@ def test_noise_groups_known_shares(tmp_path):
     path.write_text(
         "frequency = 9.0e+08\n"
         "onoise_spectrum = 5.0e-09\n"
-        "onoise.m.xdut.xcore.xcore.xn1.msky130_fd_pr__nfet_01v8 = 4.0e-09\n"
-        "onoise.m.xdut.xcore.xcore.xn1.msky130_fd_pr__nfet_01v8.id = 3.9e-09\n"
-        "onoise_r.xdut.xcore.xcore.xrf.rbody = 3.0e-09\n"
-        "onoise_r.xdut.xcore.xcore.xrf.rbody_thermal = 3.0e-09\n")
+        "onoise.m.xdut.xcore.xn1.msky130_fd_pr__nfet_01v8 = 4.0e-09\n"
+        "onoise.m.xdut.xcore.xn1.msky130_fd_pr__nfet_01v8.id = 3.9e-09\n"
+        "onoise_r.xdut.xcore.xrf.rbody = 3.0e-09\n"
+        "onoise_r.xdut.xcore.xrf.rbody_thermal = 3.0e-09\n")
     shares = review_runs.noise_groups(str(path))
     assert shares["INV1"] == pytest.approx(0.64)
     assert shares["Rf"] == pytest.approx(0.36)
@@ -363,7 +363,7 @@ def test_noise_groups_known_shares(tmp_path):
 def test_noise_groups_without_total_fails(tmp_path):
     import review_runs
     path = tmp_path / "contributions.txt"
-    path.write_text("onoise.m.xdut.xcore.xcore.xn1.msky130_fd_pr__nfet_01v8 = 4.0e-09\n")
+    path.write_text("onoise.m.xdut.xcore.xn1.msky130_fd_pr__nfet_01v8 = 4.0e-09\n")
     with pytest.raises(measure.MeasureError):
         review_runs.noise_groups(str(path))
 
@@ -371,6 +371,6 @@ def test_noise_groups_without_total_fails(tmp_path):
 def test_noise_groups_garbled_value_fails(tmp_path):
     import review_runs
     path = tmp_path / "contributions.txt"
-    path.write_text("onoise_spectrum = 5.0e-09\nonoise.m.xdut.xcore.xcore.xn1.m = 4.0e-0x\n")
+    path.write_text("onoise_spectrum = 5.0e-09\nonoise.m.xdut.xcore.xn1.m = 4.0e-0x\n")
     with pytest.raises(ValueError):
         review_runs.noise_groups(str(path))
