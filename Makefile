@@ -5,8 +5,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: build
 
+# PYTHON PACKAGES
+# Every target that runs the project's Python depends on this stamp, so a fresh clone needs no
+# set-up of its own.
+DEPS := build/.requirements
+
+$(DEPS): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	mkdir -p build
+	cp requirements.txt $@
+
 # BUILD
-build: rtl tables
+build: $(DEPS) rtl tables
 
 COSIM_DIR ?= build/rtl/cosim
 
@@ -23,7 +33,7 @@ $(COSIM_DIR)/sloop_sar_cosim.so: rtl/sloop_sar_cosim.sv rtl/sloop_sar.sv
 	cd $(COSIM_DIR) && ngspice vlnggen -- -sv --x-initial-edge --top-module sloop_sar_cosim -j 2 sloop_sar_cosim.v sloop_sar.v
 	test -f $@
 
-tables:
+tables: $(DEPS)
 	$(PYTHON) tools/gmid.py build
 
 # TESTS
