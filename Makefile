@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl tables test signoff results check review-runs clean
+.PHONY: all build rtl tables layout test signoff results check review-runs clean
 
 all: build
 
@@ -16,7 +16,7 @@ $(DEPS): requirements.txt
 	cp requirements.txt $@
 
 # BUILD
-build: $(DEPS) rtl tables
+build: $(DEPS) rtl tables layout
 
 COSIM_DIR ?= build/rtl/cosim
 
@@ -35,6 +35,13 @@ $(COSIM_DIR)/sloop_sar_cosim.so: rtl/sloop_sar_cosim.sv rtl/sloop_sar.sv
 
 tables: $(DEPS)
 	$(PYTHON) tools/gmid.py build
+
+# LAYOUT OF THE CORE
+# Magic's device generators and gdstk; the GDS is built here and never committed.
+layout: build/layout/sloop_core.gds
+
+build/layout/sloop_core.gds: layout/sloop_core.py layout/devices.tcl ip/sloop_core.sp $(DEPS)
+	$(PYTHON) layout/sloop_core.py $@
 
 # TESTS
 test: build

@@ -70,10 +70,4 @@ xcyf yf vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xryg y yg vss sky130_fd_pr__res_high_po w=0.35 l=19                                              $ 20 kOhm and 0.5 pF, 10 ns
 xcyg yg vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* WIRE LOADS (ESTIMATE)
-cwx x vss 25f
-cwy y vss 20f
-cwz z vss 25f
-cwout out vss 40f
-cwrep rep vss 10f
 .ends sloop_core

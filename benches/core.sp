@@ -1,0 +1,21 @@
+sloop-front drawn core alone: S21 at 0.9 GHz with its loops closed, biased by the bias block
+.include ip/bias.sp
+.option num_threads=1
+
+vdd vdd 0 {vdd}
+vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
+vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
+cb1 p1 rfin 3.3n
+cb2 rfout p2 3.3n
+
+xcore rfin rfin yf yg z z rfout rep vbp vdd 0 sloop_core
+xbias vbp ibias vdd 0 bias
+vibias ibias vdd 0
+.nodeset v(rfin)=0.8 v(rfout)=0.8 v(z)=0.8 v(xcore.y)=0.8 v(rep)=0.8
+
+.control
+sp lin 1 0.9g 0.9g
+let gain = db(s_2_1)
+echo "core_s21_db = $&gain"
+.endc
+.end
