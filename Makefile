@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl tables layout test signoff results check review-runs clean
+.PHONY: all build rtl tables layout layout-picture test signoff results check review-runs clean
 
 all: build
 
@@ -42,6 +42,10 @@ layout: build/layout/sloop_core.gds
 
 build/layout/sloop_core.gds: layout/sloop_core.py layout/devices.tcl ip/sloop_core.sp $(DEPS)
 	$(PYTHON) layout/sloop_core.py $@
+
+# The picture in doc/ is committed; this target renews it.
+layout-picture: build/layout/sloop_core.gds
+	klayout -zz -rd gds=$< -rd png=doc/plots/layout.png -r layout/render.py
 
 # TESTS
 test: build

@@ -245,6 +245,8 @@ def mos_part(library, name, device):
         strap = rect(cell, M2, left - 1.2, y0, x1, y1)
         via(cell, VIA1, bar, strap)
         gate_boxes.append(strap)
+        if row > 0:
+            gate_top = strap
     top = max(b[3] for b in gate_boxes)
     bottom = min(b[1] for b in gate_boxes)
     gate = rect(cell, M2, left - 1.2, bottom, left - 0.4, top)
@@ -271,7 +273,8 @@ def mos_part(library, name, device):
     (bx0, by0), (bx1, by1) = base.bounding_box()
     bbox = (min(bx0, left - 1.2), by0, bx1, by1)
     library.add(cell)
-    return Part(cell, {"g": gate, "s": source, "d": drain, "span": (left, right)}, bbox)
+    return Part(cell, {"g": gate, "gt": gate_top, "s": source, "d": drain, "span": (left, right)},
+                bbox)
 
 
 def res_part(library, name, device):
@@ -361,6 +364,18 @@ class Core:
                 return
         raise LayoutError(f"no trunk of {net} at y {y}")
 
+    def clear(self, x, y0, y1, width, space=0.35):
+        """True where a met3 wire at x from y0 to y1 keeps its spacing to every met3 shape."""
+        x0, x1 = x - width / 2 - space, x + width / 2 + space
+        y0, y1 = min(y0, y1) - width / 2 - space, max(y0, y1) + width / 2 + space
+        for polygon in self.top.polygons:
+            if (polygon.layer, polygon.datatype) != M3:
+                continue
+            (a0, b0), (a1, b1) = polygon.bounding_box()
+            if a0 < x1 and x0 < a1 and b0 < y1 and y0 < b1:
+                return False
+        return True
+
     def label(self, net, layer, box):
         x, y = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
         self.top.add(gdstk.Label(net, (snap(x), snap(y)), layer=LABEL[layer][0],
@@ -388,6 +403,7 @@ def build(output):
 # FLOORPLAN AND WIRING
 
 GAP = 7.0            # between columns, room for Rf, Rf_b and the wires that climb to the capacitors
+SPACE = 3.0          # between passives of one column
 ROW_GAP = 16.0       # channel between the NMOS and PMOS rows
 
 CHANNEL_B = ["in", "x", "y", "fb", "z", "zg", "out", "rep"]
@@ -399,18 +415,11 @@ def piece_pitch(parts, column):
     return max(max(parts[a].width, parts[b].width) for a, b in zip(*column)) + 1.5
 
 
-def column_positions(parts, columns):
-    """x of each column's left edge; a column of pieces keeps NMOS and PMOS pieces aligned."""
-    x = 0.0
-    placed = []
-    for column in columns:
-        if len(column[0]) > 1:
-            width = len(column[0]) * piece_pitch(parts, column) - 1.5
-        else:
-            width = max(parts[row[0]].width for row in column)
-        placed.append((x, width))
-        x += width + GAP
-    return placed, x - GAP
+def column_width(parts, column):
+    """Width of a column's devices; a column of pieces keeps NMOS and PMOS pieces aligned."""
+    if len(column[0]) > 1:
+        return len(column[0]) * piece_pitch(parts, column) - 1.5
+    return max(parts[row[0]].width for row in column)
 
 
 def draw(core, devices, parts):
@@ -423,23 +432,12 @@ def draw(core, devices, parts):
         (["xn5a", "xnra", "xn5b", "xnrb", "xn5c", "xnrc", "xn5d"],
          ["xp5a", "xpra", "xp5b", "xprb", "xp5c", "xprc", "xp5d"]),
     ]
-    placed, total = column_positions(parts, columns)
+    widths = [column_width(parts, column) for column in columns]
     n_height = max(parts[n].height for c in columns for n in c[0])
     p_height = max(parts[n].height for c in columns for n in c[1])
     y_n, y_p = 0.0, n_height + ROW_GAP
-    for (x, width), (n_row, p_row) in zip(placed, columns):
-        for row, y, height in ((n_row, y_n, n_height), (p_row, y_p, p_height)):
-            pitch = piece_pitch(parts, (n_row, p_row)) if len(row) > 1 else 0
-            for k, name in enumerate(row):
-                part = parts[name]
-                if len(row) > 1:
-                    left = x + k * pitch + (pitch - 1.5 - part.width) / 2
-                else:
-                    left = x + (width - part.width) / 2
-                core.place(part, left, y + (height - part.height) / 2, name)
 
     # channel B between the rows, channel C above the PMOS row
-    x0, x1 = -8.0, total + 8.0
     b_base = y_n + n_height + 2.0
     for k, net in enumerate(CHANNEL_B):
         core.trunk(net, b_base + k * TRUNK_PITCH)
@@ -452,14 +450,36 @@ def draw(core, devices, parts):
     y_of["vss"] = y_n - 3.0
     y_of["vss_c"] = c_base + 1.0 + len(CHANNEL_C[1:]) * TRUNK_PITCH
 
+    # capacitors and gate networks above channel D, a group over each column; each column is as
+    # wide as its group or its devices
+    d_base = y_of["vss_c"] + 2.5
+    for k, net in enumerate(CHANNEL_D):
+        box = core.trunk(net + "_d", d_base + k * TRUNK_PITCH)
+        y_of[net + "_d"] = (box[1] + box[3]) / 2
+    caps_y = d_base + len(CHANNEL_D) * TRUNK_PITCH + 3.0
+    placed = draw_passives(core, devices, parts, widths, caps_y, y_of)
+    x0, x1 = -8.0, placed[-1][0] + placed[-1][1] + 8.0
+
+    for (x, width), (n_row, p_row) in zip(placed, columns):
+        for row, y, height in ((n_row, y_n, n_height), (p_row, y_p, p_height)):
+            pitch = piece_pitch(parts, (n_row, p_row)) if len(row) > 1 else 0
+            for k, name in enumerate(row):
+                part = parts[name]
+                if len(row) > 1:
+                    left = x + (width - len(row) * pitch + 1.5) / 2 + k * pitch \
+                        + (pitch - 1.5 - part.width) / 2
+                else:
+                    left = x + (width - part.width) / 2
+                core.place(part, left, y + (height - part.height) / 2, name)
+
     # inverters: drains joined across channel B, sources to the rails, gates to their nets
     def inverter(n_names, p_names, output, n_gate, p_gate):
         for n_name, p_name in zip(n_names, p_names):
             n, p = core.pins[n_name], core.pins[p_name]
             span = (max(n["span"][0], p["span"][0]), min(n["span"][1], p["span"][1]))
             count = max(1, int((span[1] - span[0]) // 3.0))
-            for k in range(count):
-                x = span[0] + (k + 0.5) * (span[1] - span[0]) / count
+            xs = [span[0] + (k + 0.5) * (span[1] - span[0]) / count for k in range(count)]
+            for x in xs:
                 wire = core.drop(n["d"], x, (p["d"][1] + p["d"][3]) / 2)
                 via(core.top, VIA2, p["d"], wire)
                 core.tap(output, wire, y_of[output])
@@ -468,8 +488,28 @@ def draw(core, devices, parts):
             gate_x = (n["g"][0] + n["g"][2]) / 2
             if n_gate is not None:
                 core.drop(n["g"], gate_x, y_of[n_gate], n_gate, width=0.6)
-            gate_x = (p["g"][0] + p["g"][2]) / 2
-            core.drop(p["g"], gate_x, y_of[p_gate], p_gate, width=0.6)
+            # the PMOS gate climbs to channel C from its strap, or from the first free place on
+            # its top bar between the supply wires
+            strap = p["g"]
+            strap_x = (strap[0] + strap[2]) / 2
+            top = p["gt"]
+            between = [(a + b) / 2 for a, b in zip(xs, xs[1:])] + [xs[-1] + 1.0]
+            outside = [strap_x - 1.0 * k for k in (1, 2, 3)]
+            for gate_x in [strap_x] + between + outside:
+                if gate_x in outside:
+                    pin = (gate_x - 0.4, top[1], strap[2], top[3])
+                elif gate_x == strap_x:
+                    pin = strap
+                else:
+                    pin = top
+                if pin[0] + 0.3 <= gate_x <= pin[2] - 0.3 and \
+                        core.clear(gate_x, pin[1], y_of[p_gate], 0.6):
+                    if gate_x in outside:
+                        rect(core.top, M2, *pin)
+                    core.drop(pin, gate_x, y_of[p_gate], p_gate, width=0.6)
+                    break
+            else:
+                raise LayoutError(f"no free place for the gate of {p_name}")
 
     inverter(["xn1"], ["xp1"], "x", "in", "g1")
     inverter(["xn2"], ["xp2"], "y", "x", "g2")
@@ -501,23 +541,15 @@ def draw(core, devices, parts):
             centre = (box[0] + box[2]) / 2 + side * (box[2] - box[0]) / 4
             core.drop(box, centre, y_of[net], net)
 
-    # channel D above channel C: the nets that climb to the capacitors, each joined to its
-    # channel B trunk by one wire in a gap between columns or at an edge
-    d_base = y_of["vss_c"] + 2.5
+    # the climbing nets, each joined to its channel B trunk by one wire in a gap or at an edge
     gaps = {"in": x0 + 2.4, "x": placed[0][0] + placed[0][1] + GAP / 2,
             "y": placed[1][0] + placed[1][1] + GAP / 2, "zg": placed[3][0] + placed[3][1] + GAP / 2,
             "rep": x1 - 2.4}
-    for k, net in enumerate(CHANNEL_D):
-        box = core.trunk(net + "_d", d_base + k * TRUNK_PITCH)
-        y_of[net + "_d"] = (box[1] + box[3]) / 2
+    for net in CHANNEL_D:
         wire = rect(core.top, M3, gaps[net] - WIRE / 2, y_of[net] - WIRE / 2,
                     gaps[net] + WIRE / 2, y_of[net + "_d"] + WIRE / 2)
         core.tap(net, wire, y_of[net])
         core.tap(net + "_d", wire, y_of[net + "_d"])
-
-    # capacitors and gate networks above channel D
-    caps_y = d_base + len(CHANNEL_D) * TRUNK_PITCH + 3.0
-    draw_passives(core, devices, parts, placed, caps_y, y_of, total)
 
     # ports, on the left end of each trunk
     core.finish()
@@ -526,9 +558,11 @@ def draw(core, devices, parts):
         core.label(net, M4, (box[0], box[1], box[0] + 1.0, box[3]))
 
 
-def draw_passives(core, devices, parts, placed, caps_y, y_of, total):
+def draw_passives(core, devices, parts, widths, caps_y, y_of):
+    """Draw the passive groups left to right and return each column's left edge and width."""
     library = core.library
     cursor = [0.0]
+    spans = []
 
     def bank(names, top_net, bottom_net, columns=2):
         """Capacitors in parallel, top plates joined on met4 and bottom plates on met3."""
@@ -567,7 +601,7 @@ def draw_passives(core, devices, parts, placed, caps_y, y_of, total):
             rect(core.top, M4, a[0] + 2.0, a[3] - 1.0, a[2] - 2.0, b[1] + 1.0)
             rect(core.top, M3, a[0] + 2.0, a[3] - 1.0, a[2] - 2.0, b[1] + 1.0)
         span = (left, left + min(columns, len(names)) * (width + gap) - gap)
-        cursor[0] = span[1] + GAP
+        cursor[0] = span[1] + SPACE
         # bottom plates down to their trunk, top plates down through a tab below the bank
         bottom = bottom_boxes[0]
         x = bottom[0] + 3.0
@@ -594,30 +628,38 @@ def draw_passives(core, devices, parts, placed, caps_y, y_of, total):
         x = a[0] - 1.0
         jog = rect(core.top, M2, x - 0.5, a[1], a[2], a[3])
         core.drop(jog, x, y_of[net_a], net_a)
-        cursor[0] = left + part.width + 1.5 + GAP
+        cursor[0] = left + part.width + 1.5 + SPACE
         return pins
 
-    def over(column):
-        cursor[0] = max(cursor[0], placed[column][0])
+    def group(column):
+        if spans:
+            start, _ = spans[-1]
+            width = max(cursor[0] - SPACE - start, widths[column - 1])
+            spans[-1] = (start, width)
+            cursor[0] = start + width + GAP
+        if column < len(widths):
+            spans.append((cursor[0], 0.0))
 
-    over(0)
+    group(0)
     bank(["xc1a", "xc1b", "xc1c", "xc1d"], "in", "g1")
     resistor("xr1", "vbp", "g1")
-    over(1)
+    group(1)
     bank(["xc2a", "xc2b", "xc2c", "xc2d"], "x", "g2")
     resistor("xr2", "vbp", "g2")
-    over(2)
+    group(2)
     bank(["xc3"], "y", "g3", columns=1)
     chain = ["xr3a", "xr3b", "xr3c", "xr3d", "xr3e", "xr3f"]
     resistor_chain(core, parts, chain, cursor, caps_y, y_of, "g3", "vbp")
-    over(3)
+    group(3)
     bank(["xc4"], "y", "g4", columns=1)
     resistor("xr4", "vbp", "g4")
     filters(core, devices, parts, cursor, caps_y, y_of)
-    over(4)
+    group(4)
     bank(["xc5a", "xc5b"], "zg", "g5", columns=1)
     resistor("xr5", "vbp", "g5")
     bank(["xcra", "xcrb"], "rep", "vss", columns=1)
+    group(5)
+    return spans
 
 
 def resistor_chain(core, parts, chain, cursor, caps_y, y_of, first, last):
@@ -642,7 +684,7 @@ def resistor_chain(core, parts, chain, cursor, caps_y, y_of, first, last):
         x = stop[2] + 1.0
         jog = rect(core.top, M2, stop[0], stop[1], x + 0.5, stop[3])
         core.drop(jog, x, y_of[last], last)
-    cursor[0] = left + len(chain) * (parts[chain[0]].width + 1.0) + GAP
+    cursor[0] = left + len(chain) * (parts[chain[0]].width + 1.0) + SPACE
 
 
 def filters(core, devices, parts, cursor, caps_y, y_of):
@@ -677,7 +719,7 @@ def filters(core, devices, parts, cursor, caps_y, y_of):
         wire = rect(core.top, M3, xb - WIRE / 2, y_of["vss_c"] - WIRE / 2, xb + WIRE / 2,
                     outline[1] + 0.5)
         core.tap("vss", wire, y_of["vss_c"])
-        cursor[0] = max(x + bx1, left + part.width + 3.0) + GAP
+        cursor[0] = max(x + bx1, left + part.width + 3.0) + SPACE
 
 
 def main(argv):
