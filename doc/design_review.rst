@@ -168,3 +168,34 @@ capacitors, blockers and detector mismatch to copies of the benches.
      - The datasheet must state that calibration needs a quiet input. With a tone present the
        boosters carry current (3 mA more supply at -20 dBm) and reduce compression.
      - not run through the chain; listed under ``datasheet``
+   * - DR30
+     - On a fresh machine ``make results`` and ``make check`` relied on the package step of
+       ``.ci/run``.
+     - a first run fails
+     - ``requirements.txt`` and one Makefile prerequisite that installs it, on which every
+       target that runs the project's Python depends. ``.ci/run`` calls ``make check`` alone.
+     - ``.ci/run`` in a fresh clone with an empty HOME
+   * - DR31
+     - Moving the boosters out of the drawn core, as first planned with ``y`` as a port, puts
+       the y wire beside the input. y is non-inverting to in (about 15), so y-to-in coupling is
+       positive feedback: 10 fF took the active-loop margin at ss_cold, 85 C, 1.98 V from 49.1 to
+       43.9 degrees (schematic, stab with a capacitor added), and neither wire was extracted.
+     - blocks loop_pm
+     - The detector filters (20 kOhm with 0.1 and 0.5 pF) stay in the drawn core, whose ports are
+       the filtered yf and yg. y never leaves the core.
+     - ``stab`` on the extracted core
+   * - DR32
+     - ``benches/stab.sp`` builds its own top level, so it would have lost the input network and
+       the top-level wire loads when they left the core (loop margin -4.5 degrees with the
+       network removed).
+     - blocks loop_pm, silently for the wire loads
+     - The stab bench places ``input_start`` on the INV1 side of its probe, and the wire loads
+       between blocks are one subcircuit, ``sloop_nets``, that both top levels place.
+     - ``stab``
+   * - DR33
+     - The drawn core first loaded x and y with about 180 fF each (finger metal of the wide
+       inverters), and the loop margin at tt fell by 6.6 degrees.
+     - blocks loop_pm and f3db after extraction
+     - Local-interconnect stripes with metal only under narrow bars, capacitor groups over
+       their own columns. See ``doc/failures/finger-wiring-capacitance.rst``.
+     - ``signoff/sloop_core.toml`` (extraction); every row of ``signoff/sloop_front.toml``
