@@ -24,7 +24,7 @@ CUTS = {VIA1: (0.15, 0.17, 0.085, 0.055), VIA2: (0.2, 0.2, 0.085, 0.065),
 BELOW = {VIA1: M1, VIA2: M2, VIA3: M3}
 ABOVE = {VIA1: M2, VIA2: M3, VIA3: M4}
 
-WIRE = 0.8          # met3 and met4 signal wires
+WIRE = 0.6          # met3 and met4 signal wires
 CAP_CLEAR = 2.0     # met3 of another net to a capacitor's bottom plate, rule capm.11 asks 1.34
 TRUNK_PITCH = 1.8
 
@@ -406,9 +406,10 @@ GAP = 7.0            # between columns, room for Rf, Rf_b and the wires that cli
 SPACE = 3.0          # between passives of one column
 ROW_GAP = 16.0       # channel between the NMOS and PMOS rows
 
-CHANNEL_B = ["in", "x", "y", "fb", "z", "zg", "out", "rep"]
+# in, x and y are never neighbours: y is non-inverting to in, and x to y is across INV2
+CHANNEL_B = ["fb", "in", "z", "x", "rep", "y", "out", "zg"]
 CHANNEL_C = ["vdd", "g1", "g2", "g3", "g4", "g5", "vbp", "vss"]
-CHANNEL_D = ["in", "x", "y", "zg", "rep"]
+CHANNEL_D = ["x", "zg", "in", "rep", "y"]
 
 
 def piece_pitch(parts, column):
