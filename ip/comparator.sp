@@ -1,40 +1,33 @@
 .subckt comparator inp inn clk q vdd vss
 
 * INPUT FILTERS
-* Each input reaches its gate through 2.2 kOhm, with 0.5 pF and the
-* preamplifier's own 1.8 pF of gate capacitance behind it, so any kickback
-* lands on two equal capacitors and not on the unequal source impedances of
-* rfout and rep. The corner stays near 30 MHz, where 10 kOhm and 0.5 pF put it
-* before the preamplifier was added, so the inputs still settle 1 mV within
-* 75 ns of a 21 mV step.
-xr1 inp gate_p vss sky130_fd_pr__res_high_po w=0.69 l=3.5
+* The kickback charge lands on two equal capacitors and not on the unequal
+* source impedances of rfout and rep. The preamplifier's gate is most of the
+* capacitance, so 2.2 kOhm keeps the corner near 30 MHz and a 21 mV step
+* settles to well within 1 mV before the next strobe.
+xr1 inp gate_p vss sky130_fd_pr__res_high_po w=0.69 l=3.5                    $ 2.2 kOhm
 xr2 inn gate_n vss sky130_fd_pr__res_high_po w=0.69 l=3.5
-xc1 gate_p vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xc1 gate_p vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                      $ 0.5 pF beside 1.8 pF of gate
 xc2 gate_n vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * PREAMPLIFIER
-* A resistor-loaded pair sets the offset, because the StrongARM alone gave
-* 3.7 mV of sigma. At 500 um2 a device the pair's threshold mismatch is
-* 0.35 mV of sigma. The lvt devices keep the tail in saturation at 0.6 V
-* input and ss_cold. Each side runs at 19 uA in moderate inversion and drops
-* 0.93 V on 50 kOhm, for a gain of 17 to 18 at every corner, which makes the
-* StrongARM's own offset a few tenths of a mV and puts its input at 0.83 to
-* 0.96 V. The preamplifier is not clocked because it must have settled before
-* the strobe, and clk is the only timing that reaches the block.
-xm31 pre_n gate_p ptail vss sky130_fd_pr__nfet_01v8_lvt w=200 l=2.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+* It sets the offset, since the StrongARM alone has 3.7 mV of sigma. It is not
+* clocked because it must have settled before the strobe, and clk is the only
+* timing that reaches the block, so it draws 42 uA at tt even when idle.
+xm31 pre_n gate_p ptail vss sky130_fd_pr__nfet_01v8_lvt w=200 l=2.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38   $ 500 um2 for 0.35 mV of pair sigma; lvt leaves the tail its headroom at 0.6 V and ss_cold
 xm32 pre_p gate_n ptail vss sky130_fd_pr__nfet_01v8_lvt w=200 l=2.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
-xr3 vdd pre_n vss sky130_fd_pr__res_high_po w=0.69 l=105
+xr3 vdd pre_n vss sky130_fd_pr__res_high_po w=0.69 l=105                     $ 50 kOhm drops 0.93 V at 19 uA for a gain of 17 to 18
 xr4 vdd pre_p vss sky130_fd_pr__res_high_po w=0.69 l=105
 
 * PREAMPLIFIER BIAS
-* The tail copies (vdd - Vgs) / 230 kOhm eight times over, so the load drop is
-* a resistor ratio times vdd - Vgs and the gain holds over the corners.
-xr5 vdd pbias vss sky130_fd_pr__res_high_po w=0.35 l=230
+* The load drop is a resistor ratio times vdd - Vgs, so the gain holds over
+* the corners.
+xr5 vdd pbias vss sky130_fd_pr__res_high_po w=0.35 l=230                     $ 230 kOhm, 4.9 uA at tt
 xm33 pbias pbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm30 ptail pbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xm30 ptail pbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9   $ eight times the reference
 
 * INPUT PAIR AND TAIL
-* Low-threshold input devices resolve within a few ns at ss_cold.
+* The pair sits at the preamplifier's output, 0.83 to 0.96 V over the corners.
 xm1 mid_p pre_p tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.55 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 xm2 mid_n pre_n tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.55 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 xm0 tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
