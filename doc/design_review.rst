@@ -168,3 +168,14 @@ capacitors, blockers and detector mismatch to copies of the benches.
      - The datasheet must state that calibration needs a quiet input. With a tone present the
        boosters carry current (3 mA more supply at -20 dBm) and reduce compression.
      - not run through the chain; listed under ``datasheet``
+   * - DR26
+     - Over the 20 mismatch samples at tt the offset at rfout falls only from 5.3 to 3.9 mV RMS
+       with calibration, and 9 samples end worse than they began, because the comparator's own
+       offset (3.7 mV of sigma) is as large as the offset that it trims.
+     - degrades offset
+     - A static resistor-loaded preamplifier ahead of the StrongARM, with an lvt pair of 200/2.5
+       and a gain of 17 to 18, drawing 42 uA at tt. The comparator's sigma is 0.53 mV, and the
+       offset after calibration is 0.77 mV RMS. The 3 samples that end worse than they began all
+       began within one trim step (1.15 mV). The input filters are 2.2 kOhm, because the pair's
+       gate capacitance is now most of the filter.
+     - ``cmp_offset`` (project row, 20 samples at tt); ``cmp_trip``; ``chain`` over 20 samples
