@@ -1,19 +1,35 @@
 .subckt comparator inp inn clk q vdd vss
 
 * INPUT FILTERS
-* Each input reaches its gate through 10 kOhm and 0.5 pF, so the kickback charge
-* lands on two equal capacitors and not on the unequal source impedances of
-* rfout and rep, where it would shift the trip point by a few mV.
-xr1 inp gate_p vss sky130_fd_pr__res_high_po w=0.69 l=20
-xr2 inn gate_n vss sky130_fd_pr__res_high_po w=0.69 l=20
-xc1 gate_p vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* The kickback charge lands on two equal capacitors and not on the unequal
+* source impedances of rfout and rep. The preamplifier's gate is most of the
+* capacitance, so 2.2 kOhm keeps the corner near 30 MHz and a 21 mV step
+* settles to well within 1 mV before the next strobe.
+xr1 inp gate_p vss sky130_fd_pr__res_high_po w=0.69 l=3.5                    $ 2.2 kOhm
+xr2 inn gate_n vss sky130_fd_pr__res_high_po w=0.69 l=3.5
+xc1 gate_p vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                      $ 0.5 pF beside 1.8 pF of gate
 xc2 gate_n vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
+* PREAMPLIFIER
+* It sets the offset, since the StrongARM alone has 3.7 mV of sigma. It is not
+* clocked because it must have settled before the strobe, and clk is the only
+* timing that reaches the block, so it draws 42 uA at tt even when idle.
+xm31 pre_n gate_p ptail vss sky130_fd_pr__nfet_01v8_lvt w=200 l=2.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38   $ 500 um2 for 0.35 mV of pair sigma; lvt leaves the tail its headroom at 0.6 V and ss_cold
+xm32 pre_p gate_n ptail vss sky130_fd_pr__nfet_01v8_lvt w=200 l=2.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+xr3 vdd pre_n vss sky130_fd_pr__res_high_po w=0.69 l=105                     $ 50 kOhm drops 0.93 V at 19 uA for a gain of 17 to 18
+xr4 vdd pre_p vss sky130_fd_pr__res_high_po w=0.69 l=105
+
+* PREAMPLIFIER BIAS
+* The load drop is a resistor ratio times vdd - Vgs, so the gain holds over
+* the corners.
+xr5 vdd pbias vss sky130_fd_pr__res_high_po w=0.35 l=230                     $ 230 kOhm, 4.9 uA at tt
+xm33 pbias pbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm30 ptail pbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9   $ eight times the reference
+
 * INPUT PAIR AND TAIL
-* Low-threshold input devices keep the resolution time at 0.6 V input and
-* ss_cold within a few ns. W L of 6.6 um2 gives about 3 mV of offset sigma.
-xm1 mid_p gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.55 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-xm2 mid_n gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.55 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+* The pair sits at the preamplifier's output, 0.83 to 0.96 V over the corners.
+xm1 mid_p pre_p tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.55 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xm2 mid_n pre_n tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.55 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 xm0 tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * CROSS-COUPLED LATCH
@@ -52,6 +68,10 @@ cw2 mid_n vss 1f
 cw3 out_p vss 2f
 cw4 out_n vss 2f
 cw5 tail vss 1f
+cw10 pre_p vss 2f
+cw11 pre_n vss 2f
+cw12 ptail vss 1f
+cw13 pbias vss 1f
 cw6 set vss 1f
 cw7 reset vss 1f
 cw8 q vss 2f
