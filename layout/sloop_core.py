@@ -316,6 +316,7 @@ class Core:
         self.trunks = {}
         self.spans = {}
         self.drawn = {}
+        self.boxes = {}
 
     def place(self, part, x, y, name):
         """Place a part with its bounding box's lower left corner at (x, y)."""
@@ -324,7 +325,11 @@ class Core:
         pins = {k: (moved(v, dx, dy) if len(v) == 4 else tuple(c + dx for c in v))
                 for k, v in part.pins.items()}
         self.pins[name] = pins
-        return moved(part.bbox, dx, dy)
+        self.boxes[name] = moved(part.bbox, dx, dy)
+        return self.boxes[name]
+
+    def place_box(self, name):
+        return self.boxes[name]
 
     def trunk(self, net, y, width=WIRE):
         """A met4 row for net at y; it is drawn by finish() between its outermost taps."""
@@ -418,16 +423,16 @@ def piece_pitch(parts, column):
 
 def column_width(parts, column):
     """Width of a column's devices; a column of pieces keeps NMOS and PMOS pieces aligned."""
-    if len(column[0]) > 1:
+    if len(column[0]) > 2:
         return len(column[0]) * piece_pitch(parts, column) - 1.5
-    return max(parts[row[0]].width for row in column)
+    return max(sum(parts[name].width for name in row) + 1.5 * (len(row) - 1) for row in column)
 
 
 def draw(core, devices, parts):
-    # NMOS row below, PMOS row above, pieces of INV5 and the replica alternating
+    # NMOS row below, PMOS row above; INV1 and INV2 abut at x, pieces of INV5 and the replica
+    # alternate
     columns = [
-        (["xn1"], ["xp1"]),
-        (["xn2"], ["xp2"]),
+        (["xn1", "xn2"], ["xp1", "xp2"]),
         (["xn3"], ["xp3"]),
         (["xn4"], ["xp4"]),
         (["xn5a", "xnra", "xn5b", "xnrb", "xn5c", "xnrc", "xn5d"],
@@ -462,7 +467,20 @@ def draw(core, devices, parts):
     x0, x1 = -8.0, placed[-1][0] + placed[-1][1] + 8.0
 
     for (x, width), (n_row, p_row) in zip(placed, columns):
-        for row, y, height in ((n_row, y_n, n_height), (p_row, y_p, p_height)):
+        centre_y = {name: y_n + (n_height - parts[name].height) / 2 for name in n_row}
+        centre_y.update({name: y_p + (p_height - parts[name].height) / 2 for name in p_row})
+        if len(n_row) == 2:
+            # the PMOS pair side by side, each NMOS under its PMOS at the shared edge
+            first, second = parts[p_row[0]], parts[p_row[1]]
+            left = x + (width - first.width - 1.5 - second.width) / 2
+            middle = left + first.width + 0.75
+            core.place(first, left, centre_y[p_row[0]], p_row[0])
+            core.place(second, middle + 0.75, centre_y[p_row[1]], p_row[1])
+            core.place(parts[n_row[0]], middle - 0.75 - parts[n_row[0]].width,
+                       centre_y[n_row[0]], n_row[0])
+            core.place(parts[n_row[1]], middle + 0.75, centre_y[n_row[1]], n_row[1])
+            continue
+        for row in (n_row, p_row):
             pitch = piece_pitch(parts, (n_row, p_row)) if len(row) > 1 else 0
             for k, name in enumerate(row):
                 part = parts[name]
@@ -471,7 +489,7 @@ def draw(core, devices, parts):
                         + (pitch - 1.5 - part.width) / 2
                 else:
                     left = x + (width - part.width) / 2
-                core.place(part, left, y + (height - part.height) / 2, name)
+                core.place(part, left, centre_y[name], name)
 
     # inverters: drains joined across channel B, sources to the rails, gates to their nets
     def inverter(n_names, p_names, output, n_gate, p_gate):
@@ -528,12 +546,13 @@ def draw(core, devices, parts):
         core.tap("vss", wire, y_of["vss"])
         core.tap("vss", wire, y_of["vss_c"])
 
-    # resistors in channel B: Rf between INV1 and INV2, Rf_b between INV4 and INV5
-    channel_b = (b_base - 1.0, b_base + len(CHANNEL_B) * TRUNK_PITCH)
-    for name, after, nets in (("xrf", 0, ("y", "x")), ("xrfb", 3, ("out", "z"))):
+    # resistors in the NMOS row: Rf beside INV1, Rf_b between INV4 and INV5
+    first_n = core.place_box("xn1")
+    for name, x, nets in (("xrf", first_n[0] - 3.0 - parts["xrf"].width, ("y", "x")),
+                          ("xrfb", placed[2][0] + placed[2][1] + (GAP - parts["xrfb"].width) / 2,
+                           ("out", "z"))):
         part = parts[name]
-        x = placed[after][0] + placed[after][1] + (GAP - part.width) / 2
-        if part.width > GAP:
+        if name == "xrfb" and part.width > GAP:
             raise LayoutError(f"{name} is wider than the gap between columns")
         core.place(part, x, y_n + (n_height - part.height) / 2, name)
         pins = core.pins[name]
@@ -543,8 +562,9 @@ def draw(core, devices, parts):
             core.drop(box, centre, y_of[net], net)
 
     # the climbing nets, each joined to its channel B trunk by one wire in a gap or at an edge
-    gaps = {"in": x0 + 2.4, "x": placed[0][0] + placed[0][1] + GAP / 2,
-            "y": placed[1][0] + placed[1][1] + GAP / 2, "zg": placed[3][0] + placed[3][1] + GAP / 2,
+    first_p = core.place_box("xp1")
+    gaps = {"in": x0 + 2.4, "x": first_p[0] - 2.0,
+            "y": placed[0][0] + placed[0][1] + GAP / 2, "zg": placed[2][0] + placed[2][1] + GAP / 2,
             "rep": x1 - 2.4}
     for net in CHANNEL_D:
         wire = rect(core.top, M3, gaps[net] - WIRE / 2, y_of[net] - WIRE / 2,
@@ -642,24 +662,23 @@ def draw_passives(core, devices, parts, widths, caps_y, y_of):
             spans.append((cursor[0], 0.0))
 
     group(0)
-    bank(["xc1a", "xc1b", "xc1c", "xc1d"], "in", "g1")
-    resistor("xr1", "vbp", "g1")
-    group(1)
     bank(["xc2a", "xc2b", "xc2c", "xc2d"], "x", "g2")
     resistor("xr2", "vbp", "g2")
-    group(2)
+    resistor("xr1", "vbp", "g1")
+    bank(["xc1a", "xc1b", "xc1c", "xc1d"], "in", "g1")
+    group(1)
     bank(["xc3"], "y", "g3", columns=1)
     chain = ["xr3a", "xr3b", "xr3c", "xr3d", "xr3e", "xr3f"]
     resistor_chain(core, parts, chain, cursor, caps_y, y_of, "g3", "vbp")
-    group(3)
+    group(2)
     bank(["xc4"], "y", "g4", columns=1)
     resistor("xr4", "vbp", "g4")
     filters(core, devices, parts, cursor, caps_y, y_of)
-    group(4)
+    group(3)
     bank(["xc5a", "xc5b"], "zg", "g5", columns=1)
     resistor("xr5", "vbp", "g5")
     bank(["xcra", "xcrb"], "rep", "vss", columns=1)
-    group(5)
+    group(4)
     return spans
 
 
