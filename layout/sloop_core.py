@@ -625,12 +625,16 @@ def draw_passives(core, devices, parts, widths, caps_y, y_of):
         cursor[0] = span[1] + SPACE
         # bottom plates down to their trunk, top plates down through a tab below the bank
         bottom = bottom_boxes[0]
-        x = bottom[0] + 3.0
+        plate = top_boxes[0]
+        bottom_x = bottom[0] + min(3.0, 0.2 + WIRE / 2)
+        top_x = plate[2] - min(3.0, 1.0)
+        if top_x - bottom_x < WIRE + 0.4:
+            raise LayoutError(f"{names[0]} is too small for its two wires")
+        x = bottom_x
         level = y_of["vss_c" if bottom_net == "vss" else bottom_net]
         wire = rect(core.top, M3, x - WIRE / 2, level - WIRE / 2, x + WIRE / 2, bottom[1] + 0.5)
         core.tap(bottom_net, wire, level)
-        plate = top_boxes[0]
-        x = plate[2] - 3.0
+        x = top_x
         tab = rect(core.top, M4, x - 1.0, bottom[1] - 4.0, x + 1.0, plate[1] + 1.0)
         wire = rect(core.top, M3, x - WIRE / 2, y_of[top_net + "_d"] - WIRE / 2, x + WIRE / 2,
                     bottom[1] - CAP_CLEAR)
