@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl tables test signoff results check review-runs clean
+.PHONY: all build rtl tables test signoff results check review-runs iip3 clean
 
 all: build
 
@@ -50,6 +50,13 @@ check: test signoff
 # COVERING RUNS OF THE DESIGN REVIEW
 review-runs: build
 	$(PYTHON) benches/review_runs.py
+
+# RECORDED SWEEPS, OUTSIDE CI
+# TITLE names the section of the record that a run writes or replaces.
+TITLE ?= Current design
+
+iip3: build
+	$(PYTHON) benches/iip3_sweep.py --title "$(TITLE)"
 
 clean:
 	rm -rf build
