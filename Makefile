@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl tables test signoff results check review-runs iip3 clean
+.PHONY: all build rtl tables test signoff results check review-runs iip3 crossings clean
 
 all: build
 
@@ -57,6 +57,9 @@ TITLE ?= Current design
 
 iip3: build
 	$(PYTHON) benches/iip3_sweep.py --title "$(TITLE)"
+
+crossings: build
+	$(PYTHON) benches/crossings.py --title "$(TITLE)"
 
 clean:
 	rm -rf build

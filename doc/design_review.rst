@@ -7,7 +7,8 @@ run that covers it. Figures named here come from the schematic, as run by the be
 ``signoff/sloop_front.toml``. DR1 to DR12 are the findings of the first review, DR13 to DR16
 those of the second, DR17 to DR20 are faults that the first transistor runs exposed in the plan
 itself, and DR21 to DR24 come from a review of the design as built, which added parasitic
-capacitors, blockers and detector mismatch to copies of the benches.
+capacitors, blockers and detector mismatch to copies of the benches. DR27 and DR28 come from a
+review of the first build, which ran the crossed corners and two-tone transients at tt.
 
 .. list-table::
    :header-rows: 1
@@ -168,3 +169,23 @@ capacitors, blockers and detector mismatch to copies of the benches.
      - The datasheet must state that calibration needs a quiet input. With a tone present the
        boosters carry current (3 mA more supply at -20 dBm) and reduce compression.
      - not run through the chain; listed under ``datasheet``
+   * - DR27
+     - ff with res and cap high, 85 C, 1.62 V: S11 -7.92 dB at 1 GHz, NF 4.73 dB, edge 1.61 GHz.
+       The input resistance follows the resistor corner, and the slow core leaves the input
+       capacitive at 1 GHz.
+     - blocks s11 at a crossing that the ranges allow
+     - INV3's PMOS coupled through 75 fF with Rf at 390 Ohm (DR28), and 1.5 pF in place of 1.8 pF
+       on rfin. S11 there is -8.9 dB and NF 4.62 dB. Every crossing of sp, noise, stab, startup
+       and chain is recorded before and after in ``doc/crossings.md``.
+     - ``signoff/crossings.toml``, row ``s11_crossed`` at ss and ff with crossed passives, -40
+       and 85 C, 1.62 and 1.98 V
+   * - DR28
+     - S21 is 21.4 dB at tt against 14, and the two-tone sweep gives an IIP3 of -24.5 dBm against
+       the stretch row's -12. IM3 holds its 3:1 slope only up to -45 dBm. INV3, driven from y,
+       puts its second-order current straight on the input.
+     - stretch row missed; surplus gain unused
+     - INV3's PMOS coupled through 75 fF, so its square-law terms largely cancel, and Rf lowered
+       to hold the match. IIP3 is now -22.3 dBm at 20.0 dB of gain, and INV5 sets IM3. Widening
+       INV5 or shrinking INV4 was tried and dropped (little IIP3, or NF at the crossing). The
+       stretch row stays unmet.
+     - ``make iip3``, recorded in ``doc/iip3_sweep.md``

@@ -17,15 +17,17 @@ xc2b x g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2c x g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2d x g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xr2 g2 vbp vss sky130_fd_pr__res_high_po w=0.35 l=1.2                                        $ 2.2 kOhm, 10 MHz
-xrf y x vss sky130_fd_pr__res_high_po w=5.73 l=7.2                                          $ Rf, 470 Ohm; Rf x I(INV2) clears Vgs_n at every corner
+xrf y x vss sky130_fd_pr__res_high_po w=5.73 l=5.75                                         $ Rf, 390 Ohm; Rf x I(INV2) clears Vgs_n at every corner
 
 * INV3, ACTIVE FEEDBACK TO THE INPUT
-* Its PMOS gate is coupled to y through a capacitor near its own gate capacitance, so the PMOS adds
-* about half its gm. A full coupling would raise the loop gain too far; none leaves rfin above 50 Ohm.
+* Its PMOS gate is coupled to y through about four times its own gate capacitance, so the PMOS adds
+* most of its gm and the square-law terms of the two devices largely cancel. INV3 sees the largest
+* swing in the core, and with the PMOS half coupled its second-order current at rfin set the IM3.
+* Rf is lowered with it to hold the input match.
 xn3 fb y vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ 60 uA at J_n
 xp3 fb g3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6    $ 60 uA at J_p
-xc3 y g3 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75                                            $ 15 fF
-xr3a g3 g3a vss sky130_fd_pr__res_high_po w=0.35 l=27.8                                       $ six bars of 29.5 kOhm, 177 kOhm, high-pass near 30 MHz
+xc3 y g3 sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                                  $ 75 fF
+xr3a g3 g3a vss sky130_fd_pr__res_high_po w=0.35 l=27.8                                       $ six bars of 29.5 kOhm, 177 kOhm, high-pass near 10 MHz
 xr3b g3a g3b vss sky130_fd_pr__res_high_po w=0.35 l=27.8
 xr3c g3b g3c vss sky130_fd_pr__res_high_po w=0.35 l=27.8
 xr3d g3c g3d vss sky130_fd_pr__res_high_po w=0.35 l=27.8

@@ -101,7 +101,10 @@ and pytest, which the benches and tests import):
 | `make check` | builds, runs the tests, then `signoff run` on every configuration; this is what CI runs |
 
 `make review-runs` runs the covering runs of the design review outside CI and writes
-`doc/review_runs.md`.
+`doc/review_runs.md`. Two more recorded sweeps run outside CI: `make crossings` runs the block
+benches with transistors and passives on opposite corners (`doc/crossings.md`), and `make iip3`
+runs the two-tone level sweep at tt (`doc/iip3_sweep.md`). `TITLE=...` names the section that a
+run writes.
 
 Tools used where they are installed: ngspice 45 with its d_cosim model and vlnggen, Verilator,
 Icarus Verilog, Yosys, OpenROAD-flow-scripts (`$FLOW_HOME`) and the SKY130 kit (`$PDK_ROOT`).

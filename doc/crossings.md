@@ -1,0 +1,48 @@
+# Crossed corners
+
+The block benches `sp`, `noise`, `stab`, `startup` and `chain` are run once, outside CI, with
+transistors and passives on opposite corners: ss with res and cap low (ss_low) and ff with res
+and cap high (ff_high), each at -40 and 85 C and at 1.62 and 1.98 V. The crossings that the
+locked corners already cover with matched passives (ss at -40 C and 1.62 V, ff at 85 C and
+1.62 V, both with their own passives) run beside them, since the transient benches otherwise
+see ff_hot only at 1.98 V. `make crossings` runs them through `signoff sim` on the schematic
+and writes this record. A figure outside the specification's limit is marked with an asterisk.
+A crossing that missed keeps a row in `signoff/crossings.toml`, which CI runs.
+
+## Before the mend
+
+Run on 2026-12-24 from the saved output of `signoff sim` runs of the same benches and points, schematic.
+
+| corner | C, V | S21 dB | S11 dB | edge GHz | K | mu | NF dB | loop PM deg | buffer PM deg | settle ns | stuck ns | dip ns | cycles | offset mV | gain dB | idd mA |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_high | -40, 1.62 | 20.33 | -10.92 | 1.931 | 7.446 | 2.279 | 3.15 | 63.35 | 73.84 | 715.5 | 651.5 | 366.6 | 39 | 0.8113 | 19.89 | 6.084 |
+| ff_high | -40, 1.98 | 21.06 | -12.13 | 2.047 | 7.142 | 2.364 | 3.087 | 61.67 | 73.83 | 599.1 | 831.1 | 491 | 39 | 0.8166 | 20.6 | 6.591 |
+| ff_high | 85, 1.62 | 18.43 | -7.916 * | 1.614 | 9.582 | 2.132 | 4.729 | 67.82 | 77.21 | 635.8 | 761.8 | 539 | 39 | 0.9381 | 18.38 | 8.263 |
+| ff_high | 85, 1.98 | 19.05 | -8.665 | 1.685 | 9.268 | 2.182 | 4.654 | 66.75 | 76.82 | 473 | 890 | 543 | 39 | 1.111 | 18.97 | 8.769 |
+| ff_hot | 85, 1.62 | 18.05 | -10.91 | 2.159 | 10.88 | 2.988 | 4.16 | 66.81 | 77.56 | 445.1 | 519.1 | 363 | 39 | 0.752 | 17.95 | 11.5 |
+| ss_cold | -40, 1.62 | 22.58 | -15.46 | 2.27 | 4.942 | 1.925 | 3.147 | 51.8 | 63.61 | 761 | 741 | 439 | 39 | 0.8417 | 22.3 | 6.191 |
+| ss_low | -40, 1.62 | 21.42 | -15.16 | 3.005 | 5.638 | 2.599 | 2.745 | 50.49 | 63.93 | 559.2 | 507.2 | 255 | 39 | 0.7656 | 21.14 | 8.646 |
+| ss_low | -40, 1.98 | 22.02 | -13.2 | 3.195 | 5.332 | 2.662 | 2.679 | 48.15 | 63.75 | 424.9 | 410.9 | 313 | 39 | 0.01729 | 21.82 | 9.32 |
+| ss_low | 85, 1.62 | 21.52 | -15.59 | 2.901 | 5.879 | 2.444 | 3.874 | 49.01 | 64.43 | 524.7 | 336.7 | 359 | 39 | 0.8723 | 21.36 | 11.6 |
+| ss_low | 85, 1.98 | 22.01 | -13.89 | 3.07 | 3.046 | 1.96 | 3.799 | 47.24 | 63.87 | 417.7 | 473.7 | 319 | 39 | 1.409 | 21.89 | 12.24 |
+
+Misses: S11 dB -7.916 at ff_high 85 1.62.
+
+## After the mend
+
+Run on 2026-12-24 with `make crossings`, schematic.
+
+| corner | C, V | S21 dB | S11 dB | edge GHz | K | mu | NF dB | loop PM deg | buffer PM deg | settle ns | stuck ns | dip ns | cycles | offset mV | gain dB | idd mA |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_high | -40, 1.62 | 19.25 | -12.25 | 2.132 | 8.783 | 2.279 | 3.062 | 62.75 | 73.83 | 726.7 | 644.7 | 361.2 | 39 | 0.8148 | 18.97 | 6.084 |
+| ff_high | -40, 1.98 | 19.97 | -13.59 | 2.26 | 8.388 | 2.363 | 2.997 | 61.12 | 73.82 | 612.1 | 860.1 | 519 | 39 | 0.8197 | 19.65 | 6.59 |
+| ff_high | 85, 1.62 | 17.43 | -8.906 | 1.774 | 11.54 | 2.132 | 4.624 | 67.16 | 77.19 | 680.6 | 800.6 | 575 | 39 | 0.9411 | 17.43 | 8.263 |
+| ff_high | 85, 1.98 | 18.03 | -9.733 | 1.85 | 11.11 | 2.182 | 4.544 | 66.13 | 76.8 | 507 | 926.1 | 581 | 39 | 1.114 | 18.01 | 8.769 |
+| ff_hot | 85, 1.62 | 16.89 | -12.22 | 2.402 | 12.71 | 2.988 | 4.157 | 65.65 | 77.54 | 472.4 | 548.5 | 388.4 | 39 | 0.7552 | 16.85 | 11.5 |
+| ss_cold | -40, 1.62 | 21.27 | -16.86 | 2.517 | 5.789 | 1.924 | 3.035 | 52.02 | 63.6 | 780.3 | 740.3 | 439 | 39 | 0.8408 | 21.02 | 6.192 |
+| ss_low | -40, 1.62 | 20.01 | -15.97 | 3.341 | 6.549 | 2.599 | 2.71 | 49.86 | 63.92 | 572 | 508 | 259 | 39 | 0.7642 | 19.84 | 8.647 |
+| ss_low | -40, 1.98 | 20.61 | -13.77 | 3.556 | 5.202 | 2.567 | 2.641 | 47.41 | 63.74 | 441.1 | 453.1 | 318.7 | 39 | 0.01592 | 20.49 | 9.32 |
+| ss_low | 85, 1.62 | 20.14 | -16.68 | 3.212 | 6.843 | 2.443 | 3.823 | 48.81 | 64.42 | 405.4 | 433.4 | 383 | 39 | 0.8711 | 20.03 | 11.6 |
+| ss_low | 85, 1.98 | 20.63 | -14.74 | 3.401 | 3.414 | 2.055 | 3.746 | 47 | 63.86 | 441.1 | 497.1 | 343 | 39 | 1.407 | 20.57 | 12.24 |
+
+Misses: none.
