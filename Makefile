@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl tables layout layout-picture test signoff results check review-runs clean
+.PHONY: all build rtl tables layout layout-picture test signoff results check review-runs iip3 crossings clean
 
 all: build
 
@@ -71,6 +71,16 @@ check: test signoff
 # COVERING RUNS OF THE DESIGN REVIEW
 review-runs: build
 	$(PYTHON) benches/review_runs.py
+
+# RECORDED SWEEPS, OUTSIDE CI
+# TITLE names the section of the record that a run writes or replaces.
+TITLE ?= Current design
+
+iip3: build
+	$(PYTHON) benches/iip3_sweep.py --title "$(TITLE)"
+
+crossings: build
+	$(PYTHON) benches/crossings.py --title "$(TITLE)"
 
 clean:
 	rm -rf build
