@@ -34,7 +34,10 @@ xns in dhb kc vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.2
 xnc kc nb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=106 ps=106      $ 1.2 mA at J_n
 
 * INPUT NETWORK
-xcin in vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                             $ 1.5 pF, moves the open-input loop crossover below the x and y poles
-xrsn in sn vss sky130_fd_pr__res_high_po w=5.73 l=0.5                                        $ 100 Ohm snubber keeps the input resistance positive above the band
-xcsn sn vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+* The snubber is the lead network of the active loop with rfin open: above its zero the input is
+* resistive, so the loop gain stops integrating before the x and y poles add their phase. Moving
+* capacitance from xcin into it widened the margin on the extracted core and improved S11 too.
+xcin in vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                             $ 1.0 pF
+xrsn in sn vss sky130_fd_pr__res_high_po w=5.73 l=0.5                                        $ 100 Ohm, also keeps the input resistance positive above the band
+xcsn sn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                             $ 0.8 pF, zero near 2 GHz
 .ends input_start
