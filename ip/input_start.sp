@@ -39,5 +39,5 @@ xnc kc nb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=
 * capacitance from xcin into it widened the margin on the extracted core and improved S11 too.
 xcin in vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                             $ 1.0 pF
 xrsn in sn vss sky130_fd_pr__res_high_po w=5.73 l=0.5                                        $ 100 Ohm, also keeps the input resistance positive above the band
-xcsn sn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                             $ 0.8 pF, zero near 2 GHz
+xcsn sn vss sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5                                         $ 0.76 pF, zero near 2 GHz
 .ends input_start
