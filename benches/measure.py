@@ -172,6 +172,97 @@ def settle_time(time, signal, start, tolerance, level=None, floor=None, tail=200
     return float(time[k + 1] - start)
 
 
+# SWITCHING
+
+def switchings(time, drive, start=0.0, least_swing=0.2, band=0.2):
+    """On and off transitions of a booster's drive from start to the end of the run.
+
+    The drive is the gate voltage of the output device measured from its off rail, so it rises
+    as the booster turns on. A transition is a crossing of the mid-level between the least and
+    the greatest drive after start, with a band of that share of the swing around it so that
+    noise is not counted. Counting begins once the drive has been off, which leaves out an
+    output that starts on only because the run starts from zero nodes. A drive that never
+    swings by least_swing volts did not switch."""
+    time = np.asarray(time, dtype=float)
+    drive = np.asarray(drive, dtype=float)
+    if time.shape != drive.shape or time.size < 3:
+        raise MeasureError("switching needs matching time and drive of three points or more")
+    if not np.all(np.isfinite(drive)):
+        raise MeasureError("drive has non-finite values")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    if not 0 <= start < time[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the run")
+    wave = drive[time >= start]
+    low, high = float(wave.min()), float(wave.max())
+    swing = high - low
+    if swing < least_swing:
+        return 0
+    off_below = low + swing * (0.5 - band / 2)
+    on_above = low + swing * (0.5 + band / 2)
+    state = None
+    count = 0
+    for value in wave:
+        if value <= off_below:
+            if state == "on":
+                count += 1
+            state = "off"
+        elif value >= on_above and state is not None:
+            if state == "off":
+                count += 1
+            state = "on"
+    return count
+
+
+# BOOSTER WINDOW
+
+def rest_point(sweep, current):
+    """Swept input at which the forcing source carries no current, the AC-coupled input's rest."""
+    sweep = np.asarray(sweep, dtype=float)
+    current = np.asarray(current, dtype=float)
+    sign = np.sign(current)
+    changes = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
+    if len(changes) != 1:
+        raise MeasureError(f"forcing current changes sign {len(changes)} times, expected once")
+    k = changes[0]
+    return float(sweep[k] + (sweep[k + 1] - sweep[k]) * current[k] / (current[k] - current[k + 1]))
+
+
+def log_at(sweep, current, at):
+    """Current at one point of the sweep, interpolated on a log scale."""
+    floor = 1e-15
+    return float(np.exp(np.interp(at, sweep, np.log(np.maximum(np.abs(current), floor)))))
+
+
+def trip_margin(sweep, gate, current, rest, below, threshold):
+    """Distance in gate voltage from rest to where a booster's output reaches threshold.
+
+    sweep rises, gate is the detector's gate voltage at each point, current the booster's output
+    current, rest the sweep value at rest. A booster acting below rest (a source) is searched
+    downward, one acting above (a sink) upward. The margin is positive while the booster is off
+    at rest and negative by the distance to its turn-off when it already conducts there."""
+    sweep = np.asarray(sweep, dtype=float)
+    gate = np.asarray(gate, dtype=float)
+    size = np.log(np.maximum(np.abs(np.asarray(current, dtype=float)), 1e-15))
+    if not sweep[0] < rest < sweep[-1]:
+        raise MeasureError(f"rest {rest:g} lies outside the sweep")
+    gate_rest = float(np.interp(rest, sweep, gate))
+    level = math.log(threshold)
+    size_rest = float(np.interp(rest, sweep, size))
+    conducting = size_rest >= level
+    downward = below != conducting
+    index = np.arange(len(sweep))
+    order = index[sweep < rest][::-1] if downward else index[sweep > rest]
+    previous_gate, previous_size = gate_rest, size_rest
+    for k in order:
+        if (size[k] >= level) != conducting:
+            share = (level - previous_size) / (size[k] - previous_size)
+            trip = previous_gate + (gate[k] - previous_gate) * share
+            return (gate_rest - trip) if below else (trip - gate_rest)
+        previous_gate, previous_size = gate[k], size[k]
+    raise MeasureError("the booster never crosses its threshold within the sweep")
+
+
 # WAVEFORMS
 
 def crossings(time, signal, level, rising=True):

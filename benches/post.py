@@ -53,24 +53,73 @@ def stab(path):
     return figures
 
 
-STARTUP_CASES = [("ramp", 1e-6), ("held", 0.0), ("stuck", 0.0), ("dip", 3.85e-6)]
+STARTUP_CASES = [("ramp", 1e-6, 0.0), ("held", 0.0, 0.0), ("stuck", 0.0, 0.0)]
+DIP_CASES = [("dip", 3.85e-6, 2.5e-6)]
+STARTUP_COLUMNS = ["rfout", "rep", "supply", "source", "fine", "sink"]
 SETTLE_VOLTS = 2e-3
 OPERATING_FLOOR = 0.3
 
 
-def startup(path):
-    data = measure.read_table(os.path.join(path, "startup.txt"), 1 + 2 * len(STARTUP_CASES))
+def startup_cases(name, cases):
+    """Settling time and booster switchings of each case, from the table that its deck wrote.
+
+    A case settles from its first time and counts switchings from its second."""
+    width = len(STARTUP_COLUMNS)
+    data = measure.read_table(name, 1 + width * len(cases))
     time = data[:, 0]
-    settle = {}
-    for k, (name, start) in enumerate(STARTUP_CASES):
-        rfout, rep = data[:, 1 + 2 * k], data[:, 2 + 2 * k]
-        settle[name] = measure.settle_time(time, rfout - rep, start, SETTLE_VOLTS,
-                                           level=rep, floor=OPERATING_FLOOR) * 1e9
-    return {
+    settle, switches = {}, {}
+    for k, (case, settle_from, switch_from) in enumerate(cases):
+        wave = dict(zip(STARTUP_COLUMNS, data[:, 1 + width * k:1 + width * (k + 1)].T))
+        settle[case] = measure.settle_time(time, wave["rfout"] - wave["rep"], settle_from,
+                                           SETTLE_VOLTS, level=wave["rep"],
+                                           floor=OPERATING_FLOOR) * 1e9
+
+        # the sources are PMOS, so their drive is counted from the supply down
+        drives = [wave["supply"] - wave["source"], wave["supply"] - wave["fine"], wave["sink"]]
+        switches[case] = max(measure.switchings(time, drive, switch_from) for drive in drives)
+    return settle, switches
+
+
+def startup(path):
+    settle, switches = startup_cases(os.path.join(path, "startup.txt"), STARTUP_CASES)
+    figures = {
         "settle_ns": max(settle["ramp"], settle["held"]),
         "settle_stuck_ns": settle["stuck"],
-        "settle_dip_ns": settle["dip"],
     }
+    for case, count in switches.items():
+        figures[f"switches_{case}"] = count
+    figures["switches"] = max(switches.values())
+    return figures
+
+
+def startup_dip(path):
+    settle, switches = startup_cases(os.path.join(path, "startup_dip.txt"), DIP_CASES)
+    return {"settle_dip_ns": settle["dip"], "switches": switches["dip"]}
+
+
+WINDOW_THRESHOLD_A = 10e-6
+WINDOW_BOOSTERS = [("source", True), ("fine", True), ("sink", False)]
+
+
+def window(path):
+    data = measure.read_table(os.path.join(path, "window.txt"), 6)
+    rfin, yg, forcing = data[:, 0], data[:, 1], data[:, 2]
+    rest = measure.rest_point(rfin, forcing)
+    figures = {}
+    margins, currents = [], []
+    for k, (name, below) in enumerate(WINDOW_BOOSTERS):
+        current = data[:, 3 + k]
+        gate = yg if name == "fine" else rfin
+        margin = measure.trip_margin(rfin, gate, current, rest, below, WINDOW_THRESHOLD_A) * 1e3
+        leak = measure.log_at(rfin, current, rest) * 1e9
+        figures[f"margin_{name}_mv"] = margin
+        figures[f"rest_{name}_na"] = leak
+        margins.append(margin)
+        currents.append(leak)
+    figures["margin_mv"] = min(margins)
+    figures["rest_na"] = max(currents)
+    figures["rfin_rest_v"] = rest
+    return figures
 
 
 CHAIN_COLUMNS = ["clk", "en", "done", "cmp_clk", "rfout", "rep", "p2", "src", "idd",
@@ -155,8 +204,8 @@ def nodes(path):
     return figures
 
 
-BENCHES = {"sp": sp, "noise": noise, "stab": stab, "startup": startup, "chain": chain,
-           "nodes": nodes}
+BENCHES = {"sp": sp, "noise": noise, "stab": stab, "startup": startup, "startup_dip": startup_dip,
+           "chain": chain, "nodes": nodes, "window": window}
 
 
 def main(argv):

@@ -1,14 +1,14 @@
-sloop-front start-up: four copies, from zero nodes, from the bias's zero-current state, with rfin at vdd, and through a supply dip
+sloop-front start-up: three copies, from zero nodes, from the bias's zero-current state, and with rfin at vdd
 .include ip/sloop_core.sp
 .include ip/sloop_front.sp
 .option num_threads=1
+.option klu
 
 * SUPPLIES
-* The ramp rises from 0 to vdd in 1 us. The held supply is at vdd from t = 0. The dip ramps,
-* falls to 0 V at 2.5 us for 300 ns, and rises again in 1 us.
+* The ramp rises from 0 to vdd in 1 us. The held supply is at vdd from t = 0. The run ends 1.3 us
+* after the ramp, so that a start-up slower than 1 us cannot read as settled.
 vramp sramp 0 pwl(0 0 1u {vdd})
 vheld sheld 0 {vdd}
-vdip sdip 0 pwl(0 0 1u {vdd} 2.5u {vdd} 2.55u 0 2.85u 0 3.85u {vdd})
 
 * CODE 100000 AND A LOW CLOCK
 vhi hi 0 {vdd}
@@ -36,20 +36,14 @@ cbs2 rfouts ps2 300p
 rls ps2 0 50
 xstuck rfins rfouts lo lo lo lo lo dhi lo cmps sheld 0 sloop_front
 
-* SUPPLY DIP WITH THE COUPLINGS CHARGED
-cbd1 pd1 rfind 300p
-rsd1 pd1 0 50
-cbd2 rfoutd pd2 300p
-rld pd2 0 50
-xdip rfind rfoutd lo lo lo lo lo dhi lo cmpd sdip 0 sloop_front
-
 .ic v(xheld.vbp)={vdd} v(xheld.xbias.ng)=0 v(rfins)={vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfoutr) v(xramp.rep) v(rfouth) v(xheld.rep) v(rfouts) v(xstuck.rep) v(rfoutd) v(xdip.rep)
-tran 1n 6u 0 2n uic
-wrdata startup.txt v(rfoutr) v(xramp.rep) v(rfouth) v(xheld.rep) v(rfouts) v(xstuck.rep) v(rfoutd) v(xdip.rep)
+save v(rfoutr) v(xramp.rep) v(sramp) v(xramp.xstart.b) v(xramp.xstart.g) v(xramp.xstart.k) v(rfouth) v(xheld.rep) v(sheld) v(xheld.xstart.b) v(xheld.xstart.g) v(xheld.xstart.k) v(rfouts) v(xstuck.rep) v(xstuck.xstart.b) v(xstuck.xstart.g) v(xstuck.xstart.k)
+* a 50 ps step resolves a booster loop that rings near 1 GHz
+tran 1n 2.3u 0 50p uic
+wrdata startup.txt v(rfoutr) v(xramp.rep) v(sramp) v(xramp.xstart.b) v(xramp.xstart.g) v(xramp.xstart.k) v(rfouth) v(xheld.rep) v(sheld) v(xheld.xstart.b) v(xheld.xstart.g) v(xheld.xstart.k) v(rfouts) v(xstuck.rep) v(sheld) v(xstuck.xstart.b) v(xstuck.xstart.g) v(xstuck.xstart.k)
 .endc
 .end

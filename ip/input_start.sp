@@ -1,37 +1,55 @@
 .subckt input_start in yf yg vbp vdd vss
 
 * INPUT START-UP
-* Rfin low after power-up leaves y low, rfin high leaves it high. Outside a window around the
-* operating point of y, a 2.4 mA source or a 1.2 mA sink drives rfin back toward it. Their detector
-* NMOS trip at one third and three times J_n, so the window tracks y over corners. The filter is
-* short, because a booster that keeps running past the window overshoots rfin.
-xpn nb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ 12 uA into a J_n diode, gate bias of the sink
+* Rfin low after power-up leaves y low, rfin high leaves it high. Three boosters drive rfin back
+* toward its operating point. Each is a current comparator whose difference current feeds a diode:
+* an NMOS detector draws against a PMOS reference from vbp, and two mirrors scale what the diode
+* takes to the output. The drive falls smoothly to zero at the trip and stays off past it, so the
+* loop has no relay in it. Trips are set against J_n, so the window tracks the operating point.
+* The source and the sink sense rfin itself. Their current moves rfin through the source and the
+* matched input, about 25 Ohm above 20 MHz, so their loop gain there is at most G x 25 Ohm, about
+* one, and they cannot ring. Sensing y would multiply that by the core gain of about 15.
+* Every device is built of 5 um fingers, the width of the core's, because the kit bins by width. The
+* references are two PMOS in series, which halves J_p and keeps the ratio at a full drain voltage.
+* A diode alone leaves its mirror half on for microseconds as its current dies away, so each output
+* gate has a resistor to its off rail, which takes the first few uA of the mirror.
+* yf is not used.
+
+* RFIN LOW: SOURCE, 2 MA AT TT
+xpa1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6     $ about 50 uA reference
+xpa2 a vbp a1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xna a in vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ trips near 0.7 J_n
+xda a a vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xma b a vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=8 ad=5.8 as=5.8 pd=42.3 ps=42.3          $ x8; L = 0.3 cuts its leakage at rest, which the output multiplies by 10
+xpb b b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xpo in b vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=106 ps=106      $ x10, G about 40 mS at the trip
+xrb b vdd vss sky130_fd_pr__res_high_po w=0.35 l=48                                           $ 50 kOhm holds b at vdd when off, below 10 uA in xma
+
+* Y A LITTLE LOW: SOURCE, 0.4 MA AT TT
+* It finishes the last few mV of rfin below the source's trip, which INV3 alone would slew for a few
+* hundred ns. It senses y, so its loop gain above 20 MHz is about 3 and the 10 ns filter on yg
+* is its dominant pole.
+xpf1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ about 25 uA reference
+xpf2 f vbp f1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnf f yg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ trips near J_n / 2
+xdf f f vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmf g f vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2          $ x4
+xpg g g vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpgo in g vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=11.6 pd=84.6 ps=84.6    $ x16
+xrg g vdd vss sky130_fd_pr__res_high_po w=0.35 l=48                                           $ 50 kOhm
+
+* RFIN HIGH: SINK, 1.5 MA
+* INV3 pulls rfin down hard once y is high, so the sink is soft and trips well above the window.
+xpn nb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ 12 uA into a J_n diode, gate bias of the limiter
 xnn nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Y LOW: SOURCE
-xnl dl yf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58       $ dl rises where the NMOS falls to J_n / 3
-xpl dl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xil dlb dl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xjl dlb dl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc sc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=58 pd=423 ps=423         $ 2.4 mA, off while the bias is down
-xps in dlb sc vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.3 ps=42.3
-
-* Y A LITTLE LOW: SOURCE
-* It finishes the last tens of mV, which INV3 alone would take 0.5 us to slew.
-xnm dm yg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58     $ dm rises where the NMOS falls to J_n / 2
-xpm dm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xim dmb dm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xjm dmb dm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpcm scm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=63.5 ps=63.5     $ 0.36 mA
-xpsm in dmb scm vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* Y HIGH: SINK
-xnh dh yf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ dh falls where the NMOS reaches 3 J_n
-xph dh vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xih dhb dh vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xjh dhb dh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xns in dhb kc vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
-xnc kc nb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=106 ps=106      $ 1.2 mA at J_n
+xph h vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2       $ 120 uA reference
+xnh h in hs vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58        $ long, so that it draws a tenth of the reference at rest and h sits at vdd
+xnl hs nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.3 ps=42.3       $ 480 uA limit, so at most about 0.3 mA reach the diode
+xdh h h vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
+xmh k h vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
+xdk k k vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
+xno in k vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=106 ps=106      $ x5
+xrk k vss vss sky130_fd_pr__res_high_po w=0.35 l=48                                           $ 50 kOhm
 
 * INPUT NETWORK
 xcin in vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                             $ 1.8 pF, moves the open-input loop crossover below the x and y poles

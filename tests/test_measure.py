@@ -374,3 +374,162 @@ def test_noise_groups_garbled_value_fails(tmp_path):
     path.write_text("onoise_spectrum = 5.0e-09\nonoise.m.xdut.xcore.xn1.m = 4.0e-0x\n")
     with pytest.raises(ValueError):
         review_runs.noise_groups(str(path))
+
+
+# BOOSTER SWITCHING
+
+def burst(time, on_at, off_at, cycles=0, period=2.5e-9):
+    """A drive on from on_at to off_at, then ringing on and off for cycles periods."""
+    drive = np.where((time >= on_at) & (time < off_at), 1.0, 0.35)
+    if cycles:
+        ringing = (time >= off_at) & (time < off_at + cycles * period)
+        drive[ringing] = np.where(((time[ringing] - off_at) % period) < period / 2, 1.0, 0.35)
+    return drive
+
+
+def test_switchings_of_one_turn_on():
+    time = np.linspace(0, 2e-6, 20001)
+    assert measure.switchings(time, burst(time, 0.3e-6, 0.6e-6)) == 2
+
+
+def test_switchings_count_a_limit_cycle():
+    time = np.linspace(0, 2e-6, 200001)
+    assert measure.switchings(time, burst(time, 0.3e-6, 0.6e-6, cycles=20)) == 2 * 20
+
+
+def test_switchings_skip_an_output_that_starts_on():
+    time = np.linspace(0, 2e-6, 20001)
+    drive = burst(time, 0.3e-6, 0.6e-6)
+    drive[time < 20e-9] = 1.0
+    assert measure.switchings(time, drive) == 2
+
+
+def test_switchings_ignore_small_ripple_and_start():
+    time = np.linspace(0, 2e-6, 20001)
+    ripple = 0.35 + 0.05 * np.sin(2 * np.pi * 400e6 * time)
+    assert measure.switchings(time, ripple) == 0
+    assert measure.switchings(time, burst(time, 0.3e-6, 0.6e-6), start=1e-6) == 0
+
+
+@pytest.mark.parametrize("drive", [[0.3, float("nan"), 0.3], [0.3, 0.3]])
+def test_switchings_garbled_drive_fails(drive):
+    with pytest.raises(measure.MeasureError):
+        measure.switchings(np.arange(len(drive)) * 1e-9, drive)
+
+
+STARTUP_TIME = np.arange(0, 5e-6, 0.5e-9)
+
+
+def synthetic_startup(path, cases, cycles, name="startup.txt"):
+    """A start-up table whose cases settle with tau = 50 ns and whose source rings cycles[case] times."""
+    columns = []
+    for (case, settle_from, switch_from), ring in zip(cases, cycles):
+        begin = max(settle_from, switch_from)
+        rep = np.full(STARTUP_TIME.shape, 0.8)
+        rfout = rep + 0.1 * np.exp(-np.maximum(STARTUP_TIME - begin, 0) / 50e-9)
+        supply = np.full(STARTUP_TIME.shape, 1.8)
+        on_at = switch_from + 50e-9
+        source = supply - burst(STARTUP_TIME, on_at, on_at + 100e-9, cycles=ring)
+        fine = supply - burst(STARTUP_TIME, on_at + 150e-9, on_at + 200e-9)
+        sink = np.full(STARTUP_TIME.shape, 0.3)
+        columns += [rfout, rep, supply, source, fine, sink]
+    header = ["time"] + [f"c{k}" for k in range(len(columns))]
+    write_table(path / name, header, np.column_stack([STARTUP_TIME] + columns))
+
+
+def test_startup_known_answers(tmp_path):
+    import post
+    synthetic_startup(tmp_path, post.STARTUP_CASES, [0, 0, 0])
+    figures = post.startup(str(tmp_path))
+    assert figures["settle_ns"] == pytest.approx(50 * math.log(0.1 / 2e-3), abs=1)
+    assert figures["settle_stuck_ns"] == pytest.approx(50 * math.log(0.1 / 2e-3), abs=1)
+    assert figures["switches"] == 2
+
+
+def test_startup_dip_known_answers(tmp_path):
+    import post
+    synthetic_startup(tmp_path, post.DIP_CASES, [5], name="startup_dip.txt")
+    figures = post.startup_dip(str(tmp_path))
+    assert figures["settle_dip_ns"] == pytest.approx(50 * math.log(0.1 / 2e-3), abs=1)
+    assert figures["switches"] == 2 * 5
+
+
+@pytest.mark.parametrize("cycles, worst", [([0, 7, 1], "held"), ([1, 0, 7], "stuck")])
+def test_startup_takes_worst_case_in_both_orders(tmp_path, cycles, worst):
+    import post
+    synthetic_startup(tmp_path, post.STARTUP_CASES, cycles)
+    figures = post.startup(str(tmp_path))
+    assert figures["switches"] == 2 * 7
+    assert figures[f"switches_{worst}"] == 2 * 7
+
+
+@pytest.mark.parametrize("bench", ["startup", "startup_dip"])
+def test_post_startup_garbled_table_fails(tmp_path, bench):
+    (tmp_path / f"{bench}.txt").write_text("time a b\n0 1 2\n1e-9 1 2\n2e-9 1 x\n")
+    assert run_post(bench, tmp_path).returncode != 0
+    assert run_post(bench, tmp_path / "none").returncode != 0
+
+
+# BOOSTER WINDOW
+
+def synthetic_window(path, rest=0.78, source_trip=0.69, fine_trip=0.65, sink_trip=0.93,
+                     gain=20.0):
+    """A window table with exponential booster currents that reach 10 uA at known trips.
+
+    yg follows rfin with the given gain about rest, clipped to the rails."""
+    rfin = np.arange(0.45, 1.35, 0.5e-3)
+    yg = np.clip(0.78 + gain * (rfin - rest), 0.05, 1.75)
+    forcing = 1e-3 * np.tanh((rfin - rest) / 0.01)
+    slope = 0.03
+    source = 10e-6 * np.exp((source_trip - rfin) / slope)
+    fine = 10e-6 * np.exp((fine_trip - yg) / slope)
+    sink = 10e-6 * np.exp((rfin - sink_trip) / slope)
+    write_table(path / "window.txt", ["v", "yg", "i", "a", "b", "c"],
+                np.column_stack([rfin, yg, forcing, source, fine, sink]))
+
+
+def test_window_known_answers(tmp_path):
+    import post
+    synthetic_window(tmp_path)
+    figures = post.window(str(tmp_path))
+    assert figures["rfin_rest_v"] == pytest.approx(0.78, abs=1e-4)
+    assert figures["margin_source_mv"] == pytest.approx(90, abs=0.5)
+    assert figures["margin_fine_mv"] == pytest.approx(130, abs=0.5)
+    assert figures["margin_sink_mv"] == pytest.approx(150, abs=0.5)
+    assert figures["margin_mv"] == pytest.approx(90, abs=0.5)
+    assert figures["rest_sink_na"] == pytest.approx(1e4 * math.exp(-0.15 / 0.03), rel=0.01)
+
+
+@pytest.mark.parametrize("source_trip, sink_trip, worst", [(0.75, 0.93, "source"),
+                                                          (0.69, 0.80, "sink")])
+def test_window_takes_least_margin_in_both_orders(tmp_path, source_trip, sink_trip, worst):
+    import post
+    synthetic_window(tmp_path, source_trip=source_trip, sink_trip=sink_trip)
+    figures = post.window(str(tmp_path))
+    assert figures["margin_mv"] == pytest.approx(30 if worst == "source" else 20, abs=0.5)
+    assert figures["margin_mv"] == figures[f"margin_{worst}_mv"]
+
+
+def test_window_conducting_at_rest_is_negative(tmp_path):
+    import post
+    synthetic_window(tmp_path, source_trip=0.80)
+    figures = post.window(str(tmp_path))
+    assert figures["margin_source_mv"] == pytest.approx(-20, abs=0.5)
+    assert figures["rest_source_na"] > 1e4
+
+
+def test_window_without_rest_or_trip_fails(tmp_path):
+    import post
+    synthetic_window(tmp_path, sink_trip=2.0)
+    with pytest.raises(measure.MeasureError):
+        post.window(str(tmp_path))
+    rfin = np.arange(0.45, 1.35, 0.5e-3)
+    write_table(tmp_path / "window.txt", ["v", "yg", "i", "a", "b", "c"],
+                np.column_stack([rfin] + [np.full(rfin.shape, 1e-3)] * 5))
+    with pytest.raises(measure.MeasureError):
+        post.window(str(tmp_path))
+
+
+def test_post_window_garbled_table_fails(tmp_path):
+    (tmp_path / "window.txt").write_text("v yg i a b c\n0.5 1 2 3 4 5\n0.6 1 2 3 4\n0.7 1 2 3 4 5\n")
+    assert run_post("window", tmp_path).returncode != 0
