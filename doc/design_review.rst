@@ -7,7 +7,8 @@ run that covers it. Figures named here come from the schematic, as run by the be
 ``signoff/sloop_front.toml``. DR1 to DR12 are the findings of the first review, DR13 to DR16
 those of the second, DR17 to DR20 are faults that the first transistor runs exposed in the plan
 itself, and DR21 to DR24 come from a review of the design as built, which added parasitic
-capacitors, blockers and detector mismatch to copies of the benches.
+capacitors, blockers and detector mismatch to copies of the benches. DR25 and DR29 come from a
+second review of the design as built, which ran the start-up at a 20 ps step.
 
 .. list-table::
    :header-rows: 1
@@ -168,3 +169,30 @@ capacitors, blockers and detector mismatch to copies of the benches.
      - The datasheet must state that calibration needs a quiet input. With a tone present the
        boosters carry current (3 mA more supply at -20 dBm) and reduce compression.
      - not run through the chain; listed under ``datasheet``
+   * - DR25
+     - As rfin neared its operating point, the 2.4 mA source booster switched at about 400 MHz
+       for 60 ns (tt) to 180 ns (ff_hot), then the 0.36 mA one. y swung 0.5 to 1.1 V, rfout about
+       0.5 V peak to peak, the supply current peaked at 22 mA, and the burst left through the
+       input port. At tt the relays made 44 and 12 transitions from zero nodes and 52 and 18 from
+       the bias's zero-current state. The startup bench stepped at 2 ns and could not show it.
+     - limit cycle at every enable, emission at the antenna
+     - The relays of DR18 and DR20 are replaced by current-comparator boosters whose drive falls
+       smoothly to zero at the trip (``doc/failures/booster-limit-cycle.rst``). The 2 mA source
+       and the 1.5 mA sink sense rfin, so their loop gain above 20 MHz is about one, and a 0.4 mA
+       source on the 10 ns copy of y finishes the last mV. Every booster now turns on once and
+       off once in every case, at every corner. Start-up settles in 522, 887 and 357 ns at tt,
+       ss_cold and ff_hot (476, 763 and 342 ns before).
+     - project rows ``booster_switches`` and ``booster_switches_dip`` (at most 2 transitions of
+       any booster in any case, 50 ps step, every corner); ``startup``, ``settle_stuck``,
+       ``settle_dip``; sources of 25 and 100 Ohm and 1 nF couplings in
+       ``doc/startup_sources.md``
+   * - DR29
+     - The booster detectors' margins to their trips at rest were never run, over corners or
+       mismatch (DR23). A booster that conducts at rest adds noise and offset.
+     - degrades noise and offset
+     - The window bench forces rfin through its range, finds the rest point where the forcing
+       current is zero, and prints each detector's margin to the point where its booster reaches
+       10 uA, in mV at its gate, and each booster's current at rest.
+     - project rows ``booster_window`` (every corner), ``booster_window_mismatch`` (20 samples at
+       tt), both at least 30 mV, and ``booster_rest`` (at most 3 uA, the output's off-state
+       leakage)
