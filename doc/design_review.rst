@@ -82,7 +82,7 @@ otherwise.
      - start-up proof missing
      - A case begins in the zero-current state with the supply held (DR15). The planted fault
        ``bias_no_startup`` must fail it.
-     - ``startup``; fault ``bias_no_startup``
+     - ``startup``; fault ``bias_no_startup``, which fails ``bias_start`` of the bias bench
    * - DR11
      - INV4 copies INV3's current at unequal drain voltages.
      - can block offset, centred
@@ -261,3 +261,13 @@ otherwise.
      - Local-interconnect stripes with metal only under narrow bars, capacitor groups over
        their own columns. See ``doc/failures/finger-wiring-capacitance.rst``.
      - ``signoff/sloop_core.toml`` (extraction); every row of ``signoff/sloop_front.toml``
+   * - DR34
+     - With the core extracted and the input network of DR27, the active-loop margin was 44.9
+       degrees at ss_cold, 85 C, 1.98 V and 43.0 at ss with low passives, and S11 -7.7 dB at ff
+       with high passives, 85 C, 1.62 V.
+     - blocks loop_pm after extraction
+     - The snubber is the loop's lead network. Input capacitance moved into it (1.5 pF on the
+       input and 0.3 pF in the snubber became 1.0 and 0.76 pF), which restores the margin and
+       lowers the shunt susceptance at 1 GHz. Its cost is NF at the ff crossing, kept under 5 dB.
+       The variants are in ``doc/extracted_margins.md``.
+     - ``stab``, ``sp``, ``noise`` at every point; ``signoff/crossings.toml``
