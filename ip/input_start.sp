@@ -57,5 +57,5 @@ xrk k vss vss sky130_fd_pr__res_high_po w=0.35 l=48                             
 * capacitance from xcin into it widened the margin on the extracted core and improved S11 too.
 xcin in vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                             $ 1.0 pF
 xrsn in sn vss sky130_fd_pr__res_high_po w=5.73 l=0.5                                        $ 100 Ohm, also keeps the input resistance positive above the band
-xcsn sn vss sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5                                         $ 0.76 pF, zero near 2 GHz
+xcsn sn vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5                                         $ 0.7 pF, zero near 2.3 GHz
 .ends input_start

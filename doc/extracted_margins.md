@@ -38,3 +38,11 @@ Loop margins in degrees, S11 and NF in dB, edges in GHz. The figures of z1 at ev
 point are in the CI run of the README. The crossed points keep rows in
 `signoff/crossings.toml`: S11, loop margin, edge and NF at both crossed corners and all four
 points of temperature and supply.
+
+## Inner nodes
+
+One transient of the extracted core at ss_cold with its temperature and supply at 85 C and
+1.98 V, the point of least loop margin, with a 20 mV step through the 50 Ohm source and a 20 ps
+step, saved rfin, x, y and rfout. After the edge y overshoots by 29 % and rings at about 2 GHz
+for two cycles, and every node is settled within 1 ns; what follows is the 300 pF coupling's
+high-pass. The run used a scratch deck that is not kept.
