@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import subprocess
 import sys
 
@@ -593,21 +592,18 @@ def draw_passives(core, devices, parts, widths, caps_y, y_of):
         plates = boxes(base, M4)
         top_plate = max(plates, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
         gap = 2.0
-        rows = math.ceil(len(names) / columns)
         left = cursor[0]
         top_boxes, bottom_boxes = [], []
         for k, name in enumerate(names):
             column, row = k % columns, k // columns
             mirror = columns == 2 and column == 0
+            # the left column is turned by 180 degrees, so that its bottom-plate strips face out
             x = left + column * (width + gap) + (bx1 if mirror else -bx0)
-            y = caps_y + row * (height + gap) - by0
-            core.top.add(gdstk.Reference(base, (snap(x), snap(y)), x_reflection=False,
-                                         rotation=math.pi if mirror else 0))
+            y = caps_y + row * (height + gap) + (by1 if mirror else -by0)
+            core.top.add(gdstk.Reference(base, (snap(x), snap(y)), rotation=math.pi if mirror else 0))
             if mirror:
-                y_mirror = caps_y + row * (height + gap) + by1
-                core.top.references[-1].origin = (snap(x), snap(y_mirror))
-                plate = (x - top_plate[2], y_mirror - top_plate[3], x - top_plate[0], y_mirror - top_plate[1])
-                outline = (x - bx1, y_mirror - by1, x - bx0, y_mirror - by0)
+                plate = (x - top_plate[2], y - top_plate[3], x - top_plate[0], y - top_plate[1])
+                outline = (x - bx1, y - by1, x - bx0, y - by0)
             else:
                 plate = moved(top_plate, x, y)
                 outline = moved((bx0, by0, bx1, by1), x, y)
