@@ -34,7 +34,10 @@ GROUPS = [
 
 def sim(bench, corner, tag, extra=()):
     out = os.path.join(OUT, f"{tag}_{corner}")
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out, *extra]
+    # The noise shares are grouped by device name, which the extracted core renumbers, so every
+    # covering run simulates the schematic.
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic", "--out", out,
+               *extra]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise measure.MeasureError(f"{' '.join(command)} exited {result.returncode}: {result.stderr[-400:]}")
