@@ -105,9 +105,10 @@ otherwise.
    * - DR14
      - Binding RF rows are never run on the extracted core.
      - blocks sign-off after layout
-     - Not built yet: the core is not drawn. Once it is, every transistor bench includes the
-       extracted ``sloop_core`` and the wire-load estimates go with that change.
-     - listed in ``signoff/pending``
+     - The core is drawn (``layout/sloop_core.py``), and ``signoff/sloop_front.toml`` and
+       ``signoff/crossings.toml`` give it its layout key, so every transistor bench that holds it
+       simulates Magic's extraction; its wire-load estimates went with that change.
+     - ``signoff/sloop_core.toml`` (DRC, LVS, extraction); every row of the two configurations
    * - DR15
      - The zero-current start-up case ramps the supply, which pulls vbp down through the PMOS
        junctions and starts the generator without its start-up device.
@@ -149,16 +150,19 @@ otherwise.
      - The active-loop margin is 49.1 degrees at ss, 85 C, 1.98 V, and extra wiring capacitance
        at x and y costs about 1 degree for every 20 fF on both; 80 fF leaves 45.05 degrees.
      - can block loop_pm after extraction
-     - Not fixed yet. The layout gets a budget for x and y, with INV1 and INV2 abutted, and the
-       stab bench then runs on the extracted core.
-     - ``stab`` on the extracted core; listed under ``extracted_core`` in ``signoff/pending``
+     - INV1 and INV2 abut at x, and the finger wiring was cut (DR33), but the extracted x and y
+       still carry about 100 fF each to the rails and the margin fell below 45 degrees (DR34).
+       The snubber change of DR34 restored it: 47.4 degrees at ss_cold, 85 C, 1.98 V and 45.9 at
+       the ss crossing, on the extracted core in the CI run of the README.
+     - ``stab`` on the extracted core at every point; ``signoff/crossings.toml``
    * - DR22
      - INV3's 15 fF PMOS coupling is a divider that parasitics on g3 move: 10 fF more takes S11
        at ff, 85 C, 1.62 V from -10.8 to -9.9 dB.
      - degrades the s11 margin
-     - Not fixed yet. g3 is drawn short, and the split is made deliberate (a larger coupling with
-       a MIM shunt) if extraction shows a shift.
-     - ``sp`` on the extracted core; listed under ``extracted_core``
+     - g3 is drawn within INV3's column and carries 11 fF on the extracted core, and the
+       coupling is now 75 fF (DR28), so the divider moves far less. S11 is -12.0 dB at ff_hot,
+       85 C, 1.62 V and -9.4 dB at the ff crossing on the extracted core.
+     - ``sp`` on the extracted core at every point; ``signoff/crossings.toml``
    * - DR23
      - The small source booster tripped 30 mV below y's operating point at ss_cold, with a
        mismatch sigma of 8 mV, about 3.5 sigma of margin that no CI run looked at.

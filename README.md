@@ -15,46 +15,67 @@ own drain voltage.
 
 ```
  50 ohm --||-- rfin                                             rfout --||-- 50 ohm
-               |                                                  |
-               +--INV1--x--INV2--y--INV4--z    zg--INV5-----------+
-               |         \__Rf__/          |   |    \__Rf_b__/ (rfout to z)
-               +--fb--INV3<-- y            +---+
-               +--start-up boosters (y)    iout <-- trim_dac <-- trim[5:0]
+               |        +------------ sloop_core (drawn) -------------+  |
+               +--------|-INV1--x--INV2--y--INV4--z    zg--INV5-------|--+
+               |        |         \__Rf__/  |      |   |  \__Rf_b__/  |
+               +--fb----|-INV3<-------------+      +---+              |
+               |        |  y --20k-- yf, yg (detector filters)         |
+               |        |  replica (between INV5's fingers) -- rep     |
+               |        +--------------------------------------------+
+               +--input_start: 1.0 pF, snubber, start-up boosters (rfin, yg)
    bias (constant gm, replica-set vbp) --> vbp to every PMOS, unit current to trim_dac
-   replica (INV5 fingers) -- rep (2 pF MIM) --> comparator <-- rfout
+   trim_dac --> z                    rep, rfout --> comparator (preamplifier, StrongARM)
                                                    |  ^
                                                    q  cmp_clk <-- sloop_sar <-- clk, en, rst_n
                                                    +----------------^  (done, trim[5:0] on pins)
 ```
 
+## Blocks
+
+| file | ports | contents |
+|---|---|---|
+| `ip/sloop_core.sp` | in fb yf yg z zg out rep vbp vdd vss | INV1 to INV5, Rf, Rf_b, the PMOS gate couplings and resistors, the replica and its 2 pF, the boosters' detector filters; the drawn block |
+| `ip/input_start.sp` | in yf yg vbp vdd vss | input capacitor, snubber, proportional start-up boosters |
+| `ip/bias.sp` | vbp ibias vdd vss | constant-gm generator with start-up, vbp set by a replica at the core's drain voltage |
+| `ip/trim_dac.sp` | d0 .. d5 ibias iout vdd vss | binary PMOS sources steered to z or a dump, fixed sink of 32 units |
+| `ip/comparator.sp` | inp inn clk q vdd vss | resistor-loaded preamplifier (gain about 17) and StrongARM with an SR latch |
+| `ip/sloop_front.sp` | rfin rfout d0 .. d5 cmp_clk cmp vdd vss | the IP, with kit buffers on the digital pins and the wire loads between blocks |
+| `rtl/sloop_sar.sv` | clk rst_n en cmp trim[5:0] cmp_clk done | SAR search and a registered comparator strobe |
+
 ## Results
 
-The table below is the results table of the CI run `make check` (`signoff run
-signoff/sloop_front.toml`) on commit bcfcfd1, 2026-12-24, copied from that run's
-`build/signoff/sloop_front/spec/table.md`. Every analog figure comes from the schematic, with
-estimated wire loads; the core is not drawn yet. The verdict of that run was `SIGNOFF OPEN`: the
-model's S21 row has no bench yet and stands in `signoff/pending`, with the parts not built yet.
-The worst case over the 27 points of each corner (three temperatures and three supplies) is
-shown where a row runs at every point.
+The tables below are the results tables of the CI run `make check` on commit 790c0fe,
+2026-12-24, on a clean clone with an empty HOME (1946 s on 8 cores), copied from that run's
+`build/signoff/NAME/spec/table.md`. Every figure of a bench that holds the core comes from the
+drawn core's extraction (Magic, capacitance only) with the other blocks as schematics and their
+estimated wire loads; the block benches of the bias, the comparator and the DAC simulate those
+blocks' schematics.
+signoff's status column says "on the schematic" whenever any block of a run is a schematic; its
+notes list the blocks simulated from their SPICE netlists, and sloop_core is not among them. The
+worst case over the 27 points of each corner (three temperatures and three supplies) is shown
+where a row runs at every point.
+
+`signoff/sloop_front.toml`, verdict `SIGNOFF OPEN`. The one open row, the model's S21, has no
+bench yet and stands in `signoff/pending` with the parts not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21, 0.3 to 1.0 GHz, at typical | at least 14 | 21.425 | dB | tt | 21.425 | 21.425 | met on the schematic |
-| gain at 0.9 GHz of the whole circuit after calibration | at least 12 | 18.449 | dB | ff_hot | 18.449 | 22.372 | met on the schematic |
-| output offset after calibration, no mismatch | at most 20 | 1.3756 | mV | ff_hot | 0.10864 | 1.3756 | met on the schematic |
-| S21, 0.3 to 1.0 GHz | at least 12 | 18.083 | dB | ff_hot temp=85 vdd=1.62 | 18.083 | 23.309 | met on the schematic |
-| upper -3 dB edge of S21 | at least 1.5 | 2.1529 | GHz | ff_hot temp=85 vdd=1.62 | 2.1529 | 2.7454 | met on the schematic |
-| noise figure at 0.9 GHz, from .noise | at most 5 | 4.4415 | dB | ss_cold temp=85 vdd=1.62 | 2.7484 | 4.4415 | met on the schematic |
-| S11, 0.3 to 1.0 GHz | at most -8 | -10.838 | dB | ff_hot temp=85 vdd=1.62 | -16.986 | -10.838 | met on the schematic |
-| Rollett K, 10 MHz to 10 GHz | at least 1 | 4.6567 |  | ss_cold temp=-40 vdd=1.98 | 4.6567 | 10.841 | met on the schematic |
-| mu stability factor, 10 MHz to 10 GHz (any passive termination) | at least 1 | 1.9613 |  | ss_cold temp=85 vdd=1.62 | 1.9613 | 3.2434 | met on the schematic |
-| phase margin of the active-feedback loop, input port open | at least 45 | 49.113 | deg | ss_cold temp=85 vdd=1.98 | 49.113 | 66.76 | met on the schematic |
-| phase margin of the buffer's feedback loop, output port open | at least 45 | 63.844 | deg | ss_cold temp=27 vdd=1.98 | 63.844 | 77.937 | met on the schematic |
-| settling of rfout - rep after the supply ramps, from zero nodes and from the bias's zero-current state | at most 1000 | 762.63 | ns | ss_cold | 342.36 | 762.63 | met on the schematic |
+| S21, 0.3 to 1.0 GHz, at typical | at least 14 | 19.817 | dB | tt | 19.817 | 19.817 | met on the schematic |
+| gain at 0.9 GHz of the whole circuit after calibration | at least 12 | 17.175 | dB | ff_hot | 17.175 | 20.596 | met on the schematic |
+| output offset after calibration, no mismatch | at most 20 | 0.72766 | mV | ff_hot | 0.5296 | 0.72766 | met on the schematic |
+| S21, 0.3 to 1.0 GHz | at least 12 | 16.693 | dB | ff_hot temp=85 vdd=1.62 | 16.693 | 21.526 | met on the schematic |
+| upper -3 dB edge of S21 | at least 1.5 | 2.0507 | GHz | ff_hot temp=85 vdd=1.62 | 2.0507 | 2.6697 | met on the schematic |
+| noise figure at 0.9 GHz, from .noise | at most 5 | 4.6327 | dB | ss_cold temp=85 vdd=1.62 | 2.8773 | 4.6327 | met on the schematic |
+| S11, 0.3 to 1.0 GHz | at most -8 | -12.023 | dB | ff_hot temp=85 vdd=1.62 | -21.599 | -12.023 | met on the schematic |
+| Rollett K, 10 MHz to 10 GHz | at least 1 | 5.9287 |  | ss_cold temp=-40 vdd=1.98 | 5.9287 | 13.144 | met on the schematic |
+| mu stability factor, 10 MHz to 10 GHz (any passive termination) | at least 1 | 1.8108 |  | ss_cold temp=85 vdd=1.62 | 1.8108 | 3.1802 | met on the schematic |
+| phase margin of the active-feedback loop, input port open | at least 45 | 47.388 | deg | ss_cold temp=85 vdd=1.98 | 47.388 | 65.542 | met on the schematic |
+| phase margin of the buffer's feedback loop, output port open | at least 45 | 68.078 | deg | ss_cold temp=27 vdd=1.98 | 68.078 | 81.433 | met on the schematic |
+| settling of rfout - rep after the supply ramps, from zero nodes and from the bias's zero-current state | at most 1000 | 966.17 | ns | ss_cold | 347.23 | 966.17 | met on the schematic |
 | calibration time from en to done, 10 MHz clock | at most 64 | 39 | cycles | tt | 39 | 39 | met on the schematic |
-| output offset after calibration, 20 mismatch samples | at most 20 | 8.6711 | mV | tt sample 12 | 0.15642 | 8.6711 | met on the schematic |
-| output offset before calibration, 20 mismatch samples | no limit | 0.23467 | mV | tt sample 1 | 0.037714 | 10.309 | measured on the schematic (stretch) |
-| supply current, comparator idle | at most 11 | 8.7425 | mA | tt | 8.7425 | 8.7425 | met on the schematic |
+| output offset after calibration, 20 mismatch samples | at most 20 | 1.5924 | mV | tt sample 6 | 0.19471 | 1.5924 | met on the schematic |
+| output offset before calibration, 20 mismatch samples | no limit | 0.65721 | mV | tt sample 1 | 0.14133 | 8.2937 | measured on the schematic (stretch) |
+| supply current, comparator idle | at most 11 | 8.7601 | mA | tt | 8.7601 | 8.7601 | met on the schematic |
 | model against transistors, S21 at 0.9 GHz | at most 1 |  | dB |  |  |  | not measured |
 | IIP3, two tones at 1 GHz +/- 1 MHz, from the model | at least -12 |  | dBm |  |  |  | not measured (stretch) |
 | share of 1000 model samples within 20 mV after calibration | no limit |  | % |  |  |  | not measured (stretch) |
@@ -66,20 +87,71 @@ shown where a row runs at every point.
 | SAR setup slack at the fast corner, 5% derate | at least 0 | 59.253 | ns | tt | 59.253 | 59.253 | met |
 | SAR hold slack at the fast corner, 5% derate | at least 0 | 0.0989 | ns | tt | 0.0989 | 0.0989 | met |
 | on-chip variation derate applied in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
-| area of the drawn core | no limit |  | um2 |  |  |  | not measured (stretch) |
-| settling of rfout - rep with rfin started at vdd, supply up | at most 1000 | 740.63 | ns | ss_cold | 570.53 | 740.63 | met on the schematic |
-| settling of rfout - rep after a 300 ns supply dip to 0 V, couplings charged | at most 1000 | 439 | ns | ss_cold | 353 | 439 | met on the schematic |
+| area of the drawn core | no limit | 43280 | um2 | the bounding box of sloop_core | 43280 | 43280 | measured (stretch) |
+| settling of rfout - rep with rfin started at vdd, supply up | at most 1000 | 746.33 | ns | ss_cold | 629.17 | 746.33 | met on the schematic |
+| settling of rfout - rep after a 300 ns supply dip to 0 V, couplings charged | at most 1000 | 482.18 | ns | ss_cold | 386.27 | 482.18 | met on the schematic |
+| on and off transitions of each input booster from zero nodes, the bias's zero-current state and rfin at vdd, worst case, 50 ps step | at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
+| on and off transitions of each input booster after the 300 ns supply dip, worst booster, 50 ps step | at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
+| least margin of the input boosters' detectors to their trips at rest, at the gate | at least 30 | 60.701 | mV | ss_cold | 60.701 | 108.98 | met on the schematic |
+| least margin of the input boosters' detectors to their trips at rest, 20 mismatch samples | at least 30 | 68.395 | mV | tt sample 18 | 68.395 | 97.643 | met on the schematic |
+| largest input booster current at rest, off-state leakage of its output device | at most 3000 | 703.2 | nA | ff_hot | 3.2064e-05 | 703.2 | met on the schematic |
 | bias generator start-up from its zero-current state, supply held | at most 500 | 390.78 | ns | ss_cold | 152.91 | 390.78 | met on the schematic |
-| comparator resolution of 1 mV, clock edge to q, fed through the real source impedances | at most 20 | 4.5 | ns | ss_cold | 1.06 | 4.5 | met on the schematic |
-| comparator trip point with its kickback, fed through 30 and 400 Ohm | at most 3 | 0.045166 | mV | ff_hot | 0.030518 | 0.045166 | met on the schematic |
+| comparator resolution of 1 mV, clock edge to q, fed through the real source impedances | at most 20 | 0.82 | ns | ss_cold | 0.44 | 0.82 | met on the schematic |
+| comparator trip point with its kickback, fed through 30 and 400 Ohm | at most 3 | 0.0012207 | mV | tt | 0.0012207 | 0.0012207 | met on the schematic |
+| comparator input-referred offset sigma at 0.77 V common mode, 20 mismatch samples | at most 1 | 0.53261 | mV | tt, sigma of 20 samples | 0.53261 | 0.53261 | met on the schematic |
 | largest step error of the trim DAC over its 64 codes | at most 0.5 | 3.8584e-07 | LSB | tt | 1.5896e-08 | 3.8584e-07 | met on the schematic |
 
-At typical the whole circuit calibrates in 39 cycles, leaves 0.53 mV of offset without mismatch
-and at most 8.7 mV over 20 mismatch samples, and then amplifies by 21.1 dB at 0.9 GHz while
-drawing 8.74 mA (6.2 mA at ss_cold and 12.2 mA at ff_hot, where the specification sets no
-limit). The trim step is 1.15 mV (0.89 to 1.34 mV over the corners) and the range
-+/-37 mV at typical, 29 mV at ss_cold. The covering runs of the design review are in
-`doc/review_runs.md`, and the review itself in `doc/design_review.rst`.
+`signoff/crossings.toml`, transistors and passives on opposite corners (ss with low resistors and
+capacitors, ff with high ones), verdict `SIGNOFF PASS`:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| S11, 0.3 to 1.0 GHz, passives against transistors | at most -8 | -9.3988 | dB | ff_high temp=85 vdd=1.62 | -18.905 | -9.3988 | met on the schematic |
+| phase margin of the active-feedback loop, input port open, passives against transistors | at least 45 | 45.877 | deg | ss_low temp=85 vdd=1.98 | 45.877 | 67.053 | met on the schematic |
+| upper -3 dB edge of S21, passives against transistors | at least 1.5 | 1.5384 | GHz | ff_high temp=85 vdd=1.62 | 1.5384 | 3.0814 | met on the schematic |
+| noise figure at 0.9 GHz, from .noise, passives against transistors | at most 5 | 4.9183 | dB | ff_high temp=85 vdd=1.62 | 2.8193 | 4.9183 | met on the schematic |
+
+`signoff/sloop_core.toml`, the drawn core alone, verdict `SIGNOFF PASS` (DRC in KLayout and
+Magic, LVS, extraction and the rows below):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| S21 at 0.9 GHz of the drawn core alone, loops closed, biased by the bias block | at least 12 | 17.882 | dB | ff_hot | 17.882 | 21.294 | met |
+| area of the drawn core | no limit | 43280 | um2 | the bounding box of sloop_core | 43280 | 43280 | measured (stretch) |
+
+At typical the whole circuit calibrates in 39 cycles, leaves 0.53 mV of offset without mismatch,
+and then amplifies by 19.6 dB at 0.9 GHz while drawing 8.76 mA (6.1 mA at ss_cold and 12.3 mA at
+ff_hot, where the specification sets no limit). Over the 20 mismatch samples the offset at rfout
+is 4.31 mV RMS before trim and 0.78 mV RMS after it, at most 1.59 mV; three samples end above
+where they began, each of which began within one trim step. The trim step is 1.15 mV (0.86 to
+1.34 mV over the corners) and the range +/-37 mV at typical, +/-28 mV at ss_cold. The comparator's
+own offset is 0.53 mV sigma.
+
+The tightest margins are the start-up at ss_cold (966 ns against 1000), the active-loop margin
+(47.4 degrees at ss_cold, 85 C, 1.98 V, and 45.9 at the ss crossing) and NF (4.63 dB at ss_cold,
+85 C, 1.62 V, and 4.92 dB at the ff crossing). IIP3 from the two-tone sweep of the schematic at tt
+is -22.3 dBm (`doc/iip3_sweep.md`), short of the -12 dBm stretch row, which the model will judge.
+How the extracted margins were reached is in `doc/extracted_margins.md`, the crossed corners in
+`doc/crossings.md`, the design review in `doc/design_review.rst` and its covering runs in
+`doc/review_runs.md`.
+
+## Layout
+
+The core is drawn by `layout/sloop_core.py`, which parses `ip/sloop_core.sp`, has Magic's device
+generators draw each distinct transistor, resistor and MIM capacitor once, and places and wires
+them with gdstk. NMOS devices form the lower row and PMOS the upper one, with the signal nets on
+metal 4 between the rows and the gate and supply nets above the PMOS row. INV1 and INV2 abut at
+x, the replica's single fingers sit between INV5's four pieces in both rows, and each
+inverter's coupling capacitors and gate resistor stand over its own column. Source and drain
+stripes stay in local interconnect with metal only under narrow bars, which keeps the finger
+wiring's capacitance on x and y low. The GDS is built by `make build` and never committed.
+
+![layout of sloop_core](doc/plots/layout.png)
+
+`signoff/sloop_core.toml` (kind analog) checks the drawn core: DRC in KLayout and Magic, LVS,
+extraction, S21 of the core alone at 0.9 GHz and its area. Every transistor bench of
+`signoff/sloop_front.toml` and `signoff/crossings.toml` simulates Magic's extraction of it, with
+capacitance only; the other blocks are still schematics with estimated wire loads.
 
 ## Sign-off
 
@@ -92,32 +164,34 @@ matters, and holds every figure to the specification. Its last line is the verdi
 
 ## Use
 
-Two commands do all the work, after the set-up that `.ci/run` performs (the Python packages numpy
-and pytest, which the benches and tests import):
+Two commands do all the work. Both install the Python packages that the project imports
+(`requirements.txt`) before anything else.
 
 | command | what it does |
 |---|---|
-| `make results` | builds the logic image and the sizing tables, runs every configuration in `signoff/` and prints the results table |
+| `make results` | builds the logic image, the sizing tables and the layout, runs every configuration in `signoff/` and prints the results tables |
 | `make check` | builds, runs the tests, then `signoff run` on every configuration; this is what CI runs |
 
-`make review-runs` runs the covering runs of the design review outside CI and writes
-`doc/review_runs.md`. Two more recorded sweeps run outside CI: `make crossings` runs the block
-benches with transistors and passives on opposite corners (`doc/crossings.md`), and `make iip3`
-runs the two-tone level sweep at tt (`doc/iip3_sweep.md`). `TITLE=...` names the section that a
-run writes.
+Recorded runs outside CI: `make review-runs` (the covering runs of the design review,
+`doc/review_runs.md`), `make crossings` (the block benches with transistors and passives on
+opposite corners, `doc/crossings.md`) and `make iip3` (the two-tone level sweep at tt,
+`doc/iip3_sweep.md`); `TITLE=...` names the section that a run writes. `make layout-picture`
+renews `doc/plots/layout.png`.
 
 Tools used where they are installed: ngspice 45 with its d_cosim model and vlnggen, Verilator,
-Icarus Verilog, Yosys, OpenROAD-flow-scripts (`$FLOW_HOME`) and the SKY130 kit (`$PDK_ROOT`).
+Icarus Verilog, Yosys, Magic, KLayout, OpenROAD-flow-scripts (`$FLOW_HOME`) and the SKY130 kit
+(`$PDK_ROOT`).
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit per block |
+| `layout/` | the gdstk script of the core, the Magic script that draws its devices, the picture script |
 | `rtl/` | the SAR and its co-simulation wrapper |
 | `benches/` | ngspice decks, the scripts that compute their figures, the SAR bench and reset test |
 | `tools/` | gm/ID, fT and delay tables built from the kit |
 | `flow/` | OpenROAD-flow-scripts configuration and the script that runs it |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations (the IP, the drawn core, the crossed corners), the locked limits and the pending list |
 | `tests/` | pytest tests, test cases and planted faults |
-| `doc/` | design review, covering runs and design-failure notes |
+| `doc/` | design review, covering runs, recorded sweeps, design-failure notes and plots |

@@ -46,3 +46,12 @@ Run on 2026-12-24 with `make crossings`, schematic.
 | ss_low | 85, 1.98 | 20.63 | -14.74 | 3.401 | 3.414 | 2.055 | 3.746 | 47 | 63.86 | 441.1 | 497.1 | 343 | 39 | 1.407 | 20.57 | 12.24 |
 
 Misses: none.
+
+## On the extracted core
+
+Since the core is drawn, `signoff/crossings.toml` simulates its extracted netlist, and CI holds
+S11, the active-loop margin, the edge and NF to the specification's limits at both crossed
+corners and all four points; the figures are in the README's CI run and the tuning that brought
+them there in `doc/extracted_margins.md`. The transient benches (startup, chain) have been run at
+the crossed corners on the schematic only, in the runs above; on the extracted core they are not
+run yet, and that stands in `signoff/pending`.
