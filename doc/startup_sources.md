@@ -37,9 +37,10 @@ off once, and start-up settles within 1 us at every corner, the slowest being 94
 with 100 Ohm, which is the slower source at every corner.
 
 With 1 nF couplings no case rings, but start-up misses 1 us at every corner. The boosters deliver
-1 to 2 mA, so charging 0.8 V onto the input coupling alone takes 400 to 800 ns. With rfin started at vdd the sink
-turns on twice, about 150 ns apart, which reads as 4 transitions. It is a slow second pulse while
-the larger coupling discharges, not a limit cycle. The datasheet must state 300 pF as the largest
+1 to 2 mA, so charging 0.8 V onto the input coupling alone takes 400 to 800 ns.
+With rfin started at vdd the count is 4 at
+every corner. At ss_cold the waveform shows the sink turning on twice, about 150 ns apart, a slow
+second pulse while the larger coupling discharges and not a limit cycle. The datasheet must state 300 pF as the largest
 coupling for which start-up is specified, as DR5 asks for calibration.
 
 The supply dip case (`benches/startup_dip.sp`) was not run with these sources.
