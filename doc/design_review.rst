@@ -177,9 +177,9 @@ second review of the design as built, which ran the start-up at a 20 ps step.
        the bias's zero-current state. The startup bench stepped at 2 ns and could not show it.
      - limit cycle at every enable, emission at the antenna
      - The relays of DR18 and DR20 are replaced by current-comparator boosters whose drive falls
-       smoothly to zero at the trip (``doc/failures/booster-limit-cycle.rst``). The 2 mA source
-       and the 1.5 mA sink sense rfin, so their loop gain above 20 MHz is about one, and a 0.4 mA
-       source on the 10 ns copy of y finishes the last mV. Every booster now turns on once and
+       smoothly to zero at the trip (``doc/failures/booster-limit-cycle.rst``). The main source
+       and the sink sense rfin, so their loop gain above 20 MHz is under one, and a small source
+       on the 10 ns copy of y finishes the last mV. Every booster now turns on once and
        off once in every case, at every corner. Start-up settles in 522, 887 and 357 ns at tt,
        ss_cold and ff_hot (476, 763 and 342 ns before).
      - project rows ``booster_switches`` and ``booster_switches_dip`` (at most 2 transitions of

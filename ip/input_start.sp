@@ -7,25 +7,25 @@
 * takes to the output. The drive falls smoothly to zero at the trip and stays off past it, so the
 * loop has no relay in it. Trips are set against J_n, so the window tracks the operating point.
 * The source and the sink sense rfin itself. Their current moves rfin through the source and the
-* matched input, about 25 Ohm above 20 MHz, so their loop gain there is at most G x 25 Ohm, about
-* one, and they cannot ring. Sensing y would multiply that by the core gain of about 15.
-* Every device is built of 5 um fingers, the width of the core's, because the kit bins by width. The
-* references are two PMOS in series, which halves J_p and keeps the ratio at a full drain voltage.
+* matched input, about 25 Ohm above 20 MHz, so their loop gain there is G x 25 Ohm, under one (G is
+* 12 to 31 mS over the corners), and they cannot ring. Sensing y would multiply that by the core gain.
+* Detectors and references are built of 5 um fingers, the width of the core's, because the kit bins
+* by width. The source references are two PMOS in series, which halves J_p and keeps the ratio at a full drain voltage.
 * A diode alone leaves its mirror half on for microseconds as its current dies away, so each output
 * gate has a resistor to its off rail, which takes the first few uA of the mirror.
 * yf is not used.
 
-* RFIN LOW: SOURCE, 2 MA AT TT
-xpa1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6     $ about 50 uA reference
+* RFIN LOW: SOURCE, 0.8 TO 1.5 MA
+xpa1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6     $ stacked pair, about 50 uA
 xpa2 a vbp a1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xna a in vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ trips near 0.7 J_n
+xna a in vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ trips 60 to 110 mV below rfin at rest
 xda a a vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xma b a vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=8 ad=5.8 as=5.8 pd=42.3 ps=42.3          $ x8; L = 0.3 cuts its leakage at rest, which the output multiplies by 10
 xpb b b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xpo in b vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=106 ps=106      $ x10, G about 40 mS at the trip
+xpo in b vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=106 ps=106      $ x10
 xrb b vdd vss sky130_fd_pr__res_high_po w=0.35 l=48                                           $ 50 kOhm holds b at vdd when off, below 10 uA in xma
 
-* Y A LITTLE LOW: SOURCE, 0.4 MA AT TT
+* Y A LITTLE LOW: SOURCE, 0.16 TO 0.9 MA
 * It finishes the last few mV of rfin below the source's trip, which INV3 alone would slew for a few
 * hundred ns. It senses y, so its loop gain above 20 MHz is about 3 and the 10 ns filter on yg
 * is its dominant pole.
@@ -38,7 +38,7 @@ xpg g g vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58
 xpgo in g vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=11.6 pd=84.6 ps=84.6    $ x16
 xrg g vdd vss sky130_fd_pr__res_high_po w=0.35 l=48                                           $ 50 kOhm
 
-* RFIN HIGH: SINK, 1.5 MA
+* RFIN HIGH: SINK, ABOUT 1 MA
 * INV3 pulls rfin down hard once y is high, so the sink is soft and trips well above the window.
 xpn nb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ 12 uA into a J_n diode, gate bias of the limiter
 xnn nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

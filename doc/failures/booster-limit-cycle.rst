@@ -16,9 +16,10 @@ Fix: current-comparator boosters with no relay in the loop (``ip/input_start.sp`
 draws against a PMOS reference, and only the difference current reaches a diode whose mirrors
 drive the output, so the drive falls smoothly to zero at the trip and stays off past it.
 
-- The 2 mA source and the 1.5 mA sink sense rfin itself, not y. Their loop gain above 20 MHz is
-  then G x 25 Ohm, about one, and only the mirror poles are in the loop.
-- A 0.4 mA source on the 10 ns copy of y finishes the last mV of rfin. Its loop gain is about 3,
-  and the filter is its dominant pole.
+- The main source (0.8 to 1.5 mA over the corners) and the sink (about 1 mA) sense rfin itself,
+  not y. Their loop gain above 20 MHz is then G x 25 Ohm, 0.3 to 0.8 with G of 12 to 31 mS
+  (window bench), and only the mirror poles are in the loop.
+- A small source (0.16 to 0.9 mA) on the 10 ns copy of y finishes the last mV of rfin. The filter
+  is its dominant pole.
 - The startup benches step at 50 ps, and a project row counts each booster's on and off
   transitions in every case (``startup.switches``, ``startup_dip.switches``, at most 2).
