@@ -16,7 +16,7 @@
 * yf is not used.
 
 * RFIN LOW: SOURCE, 0.8 TO 1.5 MA
-xpa1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6     $ stacked pair, about 50 uA
+xpa1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6     $ stacked pair, about 17 uA at tt
 xpa2 a vbp a1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xna a in vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ trips 60 to 110 mV below rfin at rest
 xda a a vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -27,9 +27,8 @@ xrb b vdd vss sky130_fd_pr__res_high_po w=0.35 l=48                             
 
 * Y A LITTLE LOW: SOURCE, 0.16 TO 0.9 MA
 * It finishes the last few mV of rfin below the source's trip, which INV3 alone would slew for a few
-* hundred ns. It senses y, so its loop gain above 20 MHz is about 3 and the 10 ns filter on yg
-* is its dominant pole.
-xpf1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ about 25 uA reference
+* hundred ns. It senses y, so the 10 ns filter on yg must be its dominant pole.
+xpf1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ stacked pair, about 15 uA at tt
 xpf2 f vbp f1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnf f yg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ trips near J_n / 2
 xdf f f vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
