@@ -130,10 +130,11 @@ otherwise.
    * - DR18
      - INV3 (tens of uA) alone charges the 300 pF input coupling: 2 to 3 us of settling.
      - blocks startup
-     - A 2.4 mA source and a 1.2 mA sink run while y is outside a window set by NMOS
-       detectors at one third and three times J_n, and a 0.36 mA source finishes the last tens
-       of mV (detector at J_n / 2, 10 ns filter). They carry no current in operation.
-     - ``startup``
+     - Start-up boosters in ``ip/input_start.sp`` drive rfin toward its operating point and
+       carry no current at rest. They were first switched sources on y, which formed a limit
+       cycle (DR25), and are now proportional sources and a sink on rfin with a fine source on
+       yg.
+     - ``startup``, ``startup_dip``, ``window``
    * - DR19
      - Channel-length modulation at L = 0.15 makes the core PMOS currents spread 4x over the
        corners while the vbp diode sits at its own Vsg.
@@ -143,9 +144,9 @@ otherwise.
    * - DR20
      - A booster that keeps running past its window overshoots rfin and starts the other.
      - limit cycle
-     - The detectors' filter is 2 ns, and the window sits in y, where the DC loop gain makes it
-       wide in current terms.
-     - ``startup``
+     - The 2 ns filter did not stop it: the switched boosters still burst at about 400 MHz
+       (DR25). The proportional boosters of DR25 have no relay, and their switchings are counted.
+     - ``startup.switches``, ``startup_dip.switches``
    * - DR21
      - The active-loop margin is 49.1 degrees at ss, 85 C, 1.98 V, and extra wiring capacitance
        at x and y costs about 1 degree for every 20 fF on both; 80 fF leaves 45.05 degrees.
@@ -167,8 +168,10 @@ otherwise.
      - The small source booster tripped 30 mV below y's operating point at ss_cold, with a
        mismatch sigma of 8 mV, about 3.5 sigma of margin that no CI run looked at.
      - degrades noise and offset if it conducts at rest
-     - Its detector now trips at J_n / 2. Start-up is unchanged at 763 ns at ss_cold.
-     - ``startup``; a mismatch run of the window margins is not built yet
+     - Its detector was moved to J_n / 2, and the boosters of DR25 replaced it. Each
+       detector's margin to its trip at rest is now a row at every corner and over 20 mismatch
+       samples (DR29).
+     - ``window`` (rows ``booster_window``, ``booster_window_mismatch``, ``booster_rest``)
    * - DR24
      - A -20 dBm tone during calibration moves the mean of rfout - rep by about 44 mV, beyond the
        trim range of +/-29 to +/-37 mV.
