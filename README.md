@@ -132,8 +132,9 @@ The tightest margins are the start-up at ss_cold (966 ns against 1000), the acti
 85 C, 1.62 V, and 4.92 dB at the ff crossing). IIP3 from the two-tone sweep of the schematic at tt
 is -22.3 dBm (`doc/iip3_sweep.md`), short of the -12 dBm stretch row, which the model will judge.
 How the extracted margins were reached is in `doc/extracted_margins.md`, the crossed corners in
-`doc/crossings.md`, the design review in `doc/design_review.rst` and its covering runs in
-`doc/review_runs.md`.
+`doc/crossings.md`, and the design review in `doc/design_review.rst`. Its covering runs in
+`doc/review_runs.md` were made on the schematic before the changes of DR25 to DR34 and have not
+been run again since.
 
 ## Layout
 
