@@ -52,6 +52,28 @@ Misses: none.
 Since the core is drawn, `signoff/crossings.toml` simulates its extracted netlist, and CI holds
 S11, the active-loop margin, the edge and NF to the specification's limits at both crossed
 corners and all four points; the figures are in the README's CI run and the tuning that brought
-them there in `doc/extracted_margins.md`. The transient benches (startup, chain) have been run at
-the crossed corners on the schematic only, in the runs above; on the extracted core they are not
-run yet, and that stands in `signoff/pending`.
+them there in `doc/extracted_margins.md`.
+
+The transient benches were run once more at the crossed corners on the extracted core, with the
+proportional boosters and the input network of DR34: `signoff sim signoff/crossings.toml
+startup` at all four points of each crossed corner and `chain` at each corner's own point, on
+2026-12-24 (commit 6bb9eda; its circuit equals that of the README's CI run).
+
+| corner | C, V | settle ns | stuck ns | booster switchings | cycles | offset mV | gain dB | idd mA |
+|---|---|---|---|---|---|---|---|---|
+| ss_low | -40, 1.62 | 694.1 | 519.6 | 2 | 39 | 0.58 | 19.48 | 8.56 |
+| ss_low | -40, 1.98 | 561.1 | 485.6 | 2 | | | | |
+| ss_low | 85, 1.62 | 440.0 | 444.6 | 2 | | | | |
+| ss_low | 85, 1.98 | 460.3 | 528.4 | 2 | | | | |
+| ff_high | -40, 1.62 | 1626.6 * | 636.6 | 2 | | | | |
+| ff_high | -40, 1.98 | 1604.8 * | 904.6 | 2 | | | | |
+| ff_high | 85, 1.62 | 737.5 | 833.5 | 2 | 39 | 0.58 | 16.99 | 8.36 |
+| ff_high | 85, 1.98 | 585.7 | 967.4 | 2 | | | | |
+
+The chain ran at each corner's own point only (ss_low at -40 C, 1.62 V; ff_high at 85 C,
+1.62 V). Misses: start-up at ff_high, -40 C, at both supplies. There rfout - rep stays near
+-28 mV for about a microsecond after the main source turns off and then closes slowly: the case
+from the bias's zero-current state settles at 1.63 us, and the ramp is still 10 mV off at the
+end of the 2.3 us run. The fine source, which should finish those last millivolts, does not
+appear to act at this crossing; that was not traced further. The miss stands in
+`signoff/pending`.
