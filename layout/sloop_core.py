@@ -208,9 +208,7 @@ class Part:
 
 
 def mos_part(library, name, device):
-    key = device_key(device)
-    base = load(library, key) if key not in [c.name for c in library.cells] else \
-        [c for c in library.cells if c.name == key][0]
+    base = device_cell(library, device)
     finger = device["params"]["w"] / device["params"]["nf"]
     is_p = device["model"].endswith("pfet_01v8")
     cell = gdstk.Cell(f"{name}_part")
@@ -277,9 +275,7 @@ def mos_part(library, name, device):
 
 
 def res_part(library, name, device):
-    key = device_key(device)
-    base = load(library, key) if key not in [c.name for c in library.cells] else \
-        [c for c in library.cells if c.name == key][0]
+    base = device_cell(library, device)
     cell = gdstk.Cell(f"{name}_part")
     cell.add(gdstk.Reference(base))
     ends = sorted(boxes(base, M1), key=lambda b: b[1])
@@ -298,7 +294,8 @@ def res_part(library, name, device):
     return Part(cell, pins, (bx0, by0, bx1, by1))
 
 
-def cap_base(library, device):
+def device_cell(library, device):
+    """The generated cell of a device, read from its GDS the first time it is asked for."""
     key = device_key(device)
     if key in [c.name for c in library.cells]:
         return [c for c in library.cells if c.name == key][0]
@@ -586,7 +583,7 @@ def draw_passives(core, devices, parts, widths, caps_y, y_of):
 
     def bank(names, top_net, bottom_net, columns=2):
         """Capacitors in parallel, top plates joined on met4 and bottom plates on met3."""
-        base = cap_base(library, devices[names[0]])
+        base = device_cell(library, devices[names[0]])
         (bx0, by0), (bx1, by1) = base.bounding_box()
         width, height = bx1 - bx0, by1 - by0
         plates = boxes(base, M4)
@@ -717,7 +714,7 @@ def filters(core, devices, parts, cursor, caps_y, y_of):
         pins = core.pins[res]
         b, a = pins["b"], pins["a"]
         core.drop(b, (b[0] + b[2]) / 2, y_of["y_d"], "y_d", width=min(WIRE, b[2] - b[0]))
-        base = cap_base(library, devices[cap])
+        base = device_cell(library, devices[cap])
         (bx0, by0), (bx1, by1) = base.bounding_box()
         plates = boxes(base, M4)
         plate = max(plates, key=lambda b_: (b_[2] - b_[0]) * (b_[3] - b_[1]))
