@@ -28,5 +28,12 @@ noise v(p2) vs lin 1 0.9e9 0.9e9 1
 let input_noise = inoise_spectrum^2
 echo "input_noise_v2 $&input_noise" > noise.txt
 print all > contributions.txt
+
+* NF AGAINST FREQUENCY, for the datasheet's curves
+noise v(p2) vs dec 20 100meg 3g
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise_sweep.txt inoise_spectrum
 .endc
 .end
