@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl tables layout layout-picture test signoff results check review-runs iip3 crossings clean
+.PHONY: all build rtl tables layout layout-picture test signoff results check review-runs iip3 crossings datasheet-plots datasheet-table clean
 
 all: build
 
@@ -81,6 +81,14 @@ iip3: build
 
 crossings: build
 	$(PYTHON) benches/crossings.py --title "$(TITLE)"
+
+# DATASHEET
+# RUNS names the run folders that hold the benches' files (spec/sp, spec/noise, spec/chain); the
+# default is the folder of a whole signoff run.
+RUNS ?= build/signoff/sloop_front
+
+datasheet-plots: $(DEPS)
+	$(PYTHON) doc/plots/make_plots.py $(RUNS)
 
 clean:
 	rm -rf build
