@@ -90,5 +90,11 @@ RUNS ?= build/signoff/sloop_front
 datasheet-plots: $(DEPS)
 	$(PYTHON) doc/plots/make_plots.py $(RUNS)
 
+# Reads build/signoff/NAME/report.json of every configuration; SIGNOFF_RUNS names another folder.
+SIGNOFF_RUNS ?= build/signoff
+
+datasheet-table: $(DEPS)
+	$(PYTHON) doc/datasheet_table.py --runs $(SIGNOFF_RUNS)
+
 clean:
 	rm -rf build
