@@ -1,0 +1,187 @@
+# sloop-front datasheet
+
+sloop-front is a self-calibrating, inductorless wideband LNA for the sub-GHz radio of a wireless
+microcontroller, built from SKY130 1.8 V devices. It gives 14 dB or more of S21 from 0.3 to
+1.0 GHz at typical, with a 50 Ohm input match and a noise figure under 5 dB at 0.9 GHz, and
+drives a 50 Ohm load. The gain stage is a Cherry-Hooper pair of inverters with a small third
+inverter feeding back to the input for peaking and match, followed by a low-resistance-feedback
+inverter buffer. When `en` rises, a 6-bit SAR trims a current into the buffer until the output
+sits on a replica inverter's trip point, which keeps the buffer centred for headroom and
+linearity. The comparator is clocked only during this calibration.
+
+## Block diagram
+
+```
+ source --||-- rfin                                              rfout --||-- load
+   50 ohm      |        +------------- sloop_core ---------------+  |        50 ohm
+               +--------|-INV1--x--INV2--y--INV4--z   INV5-------|--+
+               |        |         \__Rf__/  |     |   \__Rf_b__/ |
+               +--------|-INV3<-------------+     |              |
+               |        |  replica -- rep         |              |
+               |        +---------------------------------------+
+               +--input_start (input capacitor, snubber, start-up boosters)
+                                                  |
+   bias (constant gm) --> vbp, ibias --> trim_dac +--> z
+                                      d0..d5 --^
+   rfout, rep --> comparator --> cmp                 cmp_clk
+                                  |                     ^
+                                  +--> sloop_sar -------+--> trim[5:0] = d5..d0, done
+                                         ^  clk, rst_n, en
+```
+
+Every inverter carries a defined current. Its NMOS gate is driven at DC by the signal chain, and
+its PMOS is a current source set by the constant-gm bias, with its gate coupled to the signal
+through MIM. The trim current enters at `z`, outside the input loop, so the DAC never loads the
+RF input.
+
+## Pins
+
+The analog IP, `sloop_front`:
+
+| name | direction | domain | description |
+|---|---|---|---|
+| rfin | input | RF | LNA input, AC-coupled from the 50 Ohm source |
+| rfout | output | RF | LNA output, AC-coupled to the 50 Ohm load |
+| d0 .. d5 | input | digital, vdd | trim code with d0 as its least significant bit (a higher code lowers rfout) |
+| cmp_clk | input | digital, vdd | comparator strobe, held low outside calibration |
+| cmp | output | digital, vdd | comparator decision, high when rfout is above rep at the strobe |
+| vdd | supply | | 1.62 to 1.98 V |
+| vss | ground | | |
+
+The SAR logic, `sloop_sar`:
+
+| name | direction | domain | description |
+|---|---|---|---|
+| clk | input | digital, vdd | calibration clock, 10 MHz |
+| rst_n | input | digital, vdd | asynchronous reset, active low, which sets the code to 100000 with done and cmp_clk low |
+| en | input | digital, vdd | a rising edge starts one calibration; low drops done and holds the code |
+| cmp | input | digital, vdd | from `cmp` of sloop_front |
+| trim[5:0] | output | digital, vdd | trim code, to d5 .. d0; held after calibration |
+| cmp_clk | output | digital, vdd | registered comparator strobe, to `cmp_clk` of sloop_front |
+| done | output | digital, vdd | high once bit 0 is decided |
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply vdd | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| source and load | 50 Ohm |
+| input and output couplings | 300 pF each, external (see the start-up note) |
+| calibration clock | 10 MHz |
+
+The corners of every figure are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors
+and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors). The AC, noise and
+stability rows also run at -40, 27 and 85 C and at 1.62, 1.80 and 1.98 V within each corner.
+
+## Main figures
+
+The results table is generated from the reports of `signoff run` by `doc/datasheet_table.py`
+(`make datasheet-table`) and stands in [datasheet_table.md](datasheet_table.md). It holds every
+row of `signoff/sloop_front.toml`, `signoff/sloop_core.toml` and `signoff/crossings.toml` with
+its limit, its worst figure, the corner and point where that occurs and the source of the
+figure. It names the configuration, the commit and the date of each run.
+
+Every row whose bench holds the core runs on Magic's extraction of the drawn core (capacitance
+only), with the bias, trim DAC, comparator and input start-up blocks as schematics with their
+estimated wire loads. The block benches of the bias, the comparator and the DAC simulate those
+blocks' schematics, and the SAR rows come from its RTL and its OpenROAD flow. The table's source
+column says which applies to each row.
+
+The model section follows once the Python model and its bench exist. Until then the rows
+`model_s21`, `iip3` and `offset_yield` stand in the table as not measured.
+
+## Typical curves
+
+The curves below are drawn by `doc/plots/make_plots.py` (`make datasheet-plots`) from the files
+that the benches leave in their run folders, and `doc/plots/sources.md` lists the run folder of
+each curve. Each corner is shown at its own supply and temperature.
+
+![S21 against frequency](plots/s21.png)
+
+S21 at tt, ss_cold and ff_hot, from the `sp` bench, with the extracted core. The dashed line is
+the specification's 12 dB over 0.3 to 1.0 GHz.
+
+![S11 against frequency](plots/s11.png)
+
+S11 at the same corners, from the same runs, with the specification's -8 dB over 0.3 to 1.0 GHz.
+
+![NF against frequency](plots/nf.png)
+
+Noise figure from .noise, swept by the `noise` bench from 100 MHz to 3 GHz, with the extracted
+core and the comparator idle. The dots are the 0.9 GHz figure that the `nf` row judges, and the
+triangle marks the specification's 5 dB there.
+
+![Calibration at tt](plots/calibration.png)
+
+Calibration at tt from the `chain` bench (whole circuit, SAR in co-simulation, extracted core).
+The window starts 1 us before the first strobe, after start-up, and ends where the test tone
+begins. Grey lines are the six strobes and the dashed line is `done`.
+
+![Offset before and after trim](plots/offset.png)
+
+Output offset |rfout - rep| before and after trim over the 20 mismatch samples at tt, rows
+`offset_pre` and `offset`, from the `chain` bench with the extracted core.
+
+The curves and the table in this revision come from whole `signoff run`s of the three
+configurations at commit 5248f5c on 2026-12-24, made outside CI. Their circuit is that of commit
+790c0fe, and every row's worst figure equals the one that README.md records from the CI run of
+that commit. `signoff sim` runs of the `sp`, `noise` and `chain` benches at commit 9ae5ec3 drew
+the same curves.
+
+## Application notes
+
+### Power-up and enable
+
+`en` may rise only once vdd has reached 1.62 V. The SAR then waits 12 clock cycles after its
+two-flop synchroniser, which covers start-up, so `en` can rise as soon as the supply is in
+range. Start-up settles within the 1 us of the `startup` row, from all-zero nodes and from the
+bias's zero-current state (see the table for the worst corner).
+
+Start-up within 1 us needs input and output couplings of at most 300 pF. With 1 nF couplings no
+case rings, but start-up took 1529, 2300 and 1307 ns at tt, ss_cold and ff_hot, because the
+boosters' 1 to 2 mA needs 400 to 800 ns to charge the input coupling. Those figures come from
+the startup testbench run outside CI on the schematic with estimated wire loads
+(`doc/startup_sources.md`), which also shows that sources of 25 and 100 Ohm settle within 1 us.
+
+At ff with high resistors and capacitors, -40 C, start-up from the bias's zero-current state
+takes 1627 ns at 1.62 V and 1605 ns at 1.98 V on the extracted core (`doc/crossings.md`). This
+crossing is outside the locked corners and stands open in `signoff/pending`.
+
+### Calibration
+
+A calibration takes 39 cycles of the 10 MHz clock from `en` to `done` (2 in the synchroniser, 12
+of waiting, 4 for each of the 6 bits and 1 to raise `done`), against the specification's 64. The
+code is then held until `en` falls and rises again.
+
+Calibration needs a quiet input. A -20 dBm tone present during calibration moves the mean of
+rfout - rep by about 44 mV, beyond the trim range, and the start-up boosters then carry current,
+about 3 mA more supply at -20 dBm. These figures come from a copy of the chain testbench with
+the tone added, run on the schematic during the design review (DR24 in
+`doc/design_review.rst`), and not from CI.
+
+The trim step at rfout is 1.15 mV at tt and 0.86 to 1.34 mV over the corners, and the range is
++/-37 mV at tt and +/-28 mV at ss_cold. These are the `trim_step_mv` and `trim_range_mv` figures
+that the `chain` bench prints beside its rows, from the CI run of commit 790c0fe on the extracted
+core. The offset before trim over the 20 mismatch samples (row `offset_pre` in the table) lies
+well inside that range.
+
+The supply current, taken after `done` with the comparator idle, was 6.1 mA at ss_cold and
+12.3 mA at ff_hot in the same run. The specification limits it at typical only (row `idd`).
+
+### Linearity
+
+The two-tone level sweep of the schematic at tt gives an IIP3 of -22.3 dBm
+(`doc/iip3_sweep.md`), short of the specification's -12 dBm stretch row. That row is judged on
+the model once it exists.
+
+## Not covered
+
+- Retargeting the core to 2.4 GHz, which is left to later work. No row judges gain, match or noise
+  above 1.0 GHz apart from the upper -3 dB edge.
+- ESD protection and pads, which the IP does not contain.
+- The noise of the clocked comparator. ngspice has no periodic noise analysis and its devices
+  are silent in transient, so every noise figure is from .noise with the comparator idle, which
+  is how the LNA runs after calibration.
+- Calibration with a signal present, and couplings other than 300 pF and 1 nF.
+- Supply rejection and supply ramps other than those of the start-up benches.
