@@ -31,6 +31,7 @@ print all > contributions.txt
 
 * NF AGAINST FREQUENCY, for the datasheet's curves
 noise v(p2) vs dec 20 100meg 3g
+* A swept noise analysis leaves its integrated plot current, so the spectrum is one plot back.
 setplot previous
 set wr_singlescale
 set wr_vecnames

@@ -139,7 +139,8 @@ range. Start-up settles within the 1 us of the `startup` row, from all-zero node
 bias's zero-current state (see the table for the worst corner).
 
 Start-up within 1 us needs input and output couplings of at most 300 pF. With 1 nF couplings no
-case rings, but start-up took 1529, 2300 and 1307 ns at tt, ss_cold and ff_hot, because the
+case rings, but start-up took 1529 ns at tt and 1307 ns at ff_hot and had not settled when the run ended
+2300 ns after its start at ss_cold, because the
 boosters' 1 to 2 mA needs 400 to 800 ns to charge the input coupling. Those figures come from
 the startup testbench run outside CI on the schematic with estimated wire loads
 (`doc/startup_sources.md`), which also shows that sources of 25 and 100 Ohm settle within 1 us.
