@@ -130,7 +130,8 @@ own offset is 0.53 mV sigma.
 The tightest margins are the start-up at ss_cold (966 ns against 1000), the active-loop margin
 (47.4 degrees at ss_cold, 85 C, 1.98 V, and 45.9 at the ss crossing) and NF (4.63 dB at ss_cold,
 85 C, 1.62 V, and 4.92 dB at the ff crossing). IIP3 from the two-tone sweep of the schematic at tt
-is -22.3 dBm (`doc/iip3_sweep.md`), short of the -12 dBm stretch row, which the model will judge.
+is -22.3 dBm (`doc/iip3_sweep.md`), short of the -12 dBm stretch row; the model's -17.6 dBm is
+optimistic for reasons given in `doc/model.md`.
 How the extracted margins were reached is in `doc/extracted_margins.md`, the crossed corners in
 `doc/crossings.md`, and the design review in `doc/design_review.rst`. Its covering runs in
 `doc/review_runs.md` were made on the schematic before the changes of DR25 to DR34 and have not
@@ -177,7 +178,9 @@ Recorded runs outside CI: `make review-runs` (the covering runs of the design re
 `doc/review_runs.md`), `make crossings` (the block benches with transistors and passives on
 opposite corners, `doc/crossings.md`) and `make iip3` (the two-tone level sweep at tt,
 `doc/iip3_sweep.md`); `TITLE=...` names the section that a run writes. `make layout-picture`
-renews `doc/plots/layout.png`.
+renews `doc/plots/layout.png`, and `make datasheet-plots` and `make datasheet-table` renew the
+datasheet's plots and results table (`doc/datasheet.md`) from the run folders of a whole
+`signoff run`.
 
 Tools used where they are installed: ngspice 45 with its d_cosim model and vlnggen, Verilator,
 Icarus Verilog, Yosys, Magic, KLayout, OpenROAD-flow-scripts (`$FLOW_HOME`) and the SKY130 kit
@@ -191,8 +194,9 @@ Icarus Verilog, Yosys, Magic, KLayout, OpenROAD-flow-scripts (`$FLOW_HOME`) and 
 | `layout/` | the gdstk script of the core, the Magic script that draws its devices, the picture script |
 | `rtl/` | the SAR and its co-simulation wrapper |
 | `benches/` | ngspice decks, the scripts that compute their figures, the SAR bench and reset test |
+| `model/` | the behavioural model, its bench and the decks of its block simulations |
 | `tools/` | gm/ID, fT and delay tables built from the kit |
 | `flow/` | OpenROAD-flow-scripts configuration and the script that runs it |
 | `signoff/` | the configurations (the IP, the drawn core, the crossed corners), the locked limits and the pending list |
 | `tests/` | pytest tests, test cases and planted faults |
-| `doc/` | design review, covering runs, recorded sweeps, design-failure notes and plots |
+| `doc/` | datasheet, model record, design review, covering runs, recorded sweeps, design-failure notes and plots |

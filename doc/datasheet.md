@@ -88,8 +88,9 @@ estimated wire loads. The block benches of the bias, the comparator and the DAC 
 blocks' schematics, and the SAR rows come from its RTL and its OpenROAD flow. The table's source
 column says which applies to each row.
 
-The model section follows once the Python model and its bench exist. Until then the rows
-`model_s21`, `iip3` and `offset_yield` stand in the table as not measured.
+The rows `model_s21`, `iip3` and `offset_yield` come from the behavioural model, whose bench
+simulates the blocks at each corner on the extracted core. `doc/model.md` describes it, gives its
+figures at each corner and holds it against the transistors.
 
 ## Typical curves
 
@@ -173,8 +174,10 @@ The supply current, taken after `done` with the comparator idle, was 6.1 mA at s
 ### Linearity
 
 The two-tone level sweep of the schematic at tt gives an IIP3 of -22.3 dBm
-(`doc/iip3_sweep.md`), short of the specification's -12 dBm stretch row. That row is judged on
-the model once it exists.
+(`doc/iip3_sweep.md`), short of the specification's -12 dBm stretch row. The model's figure for
+that row is 4.7 dB more optimistic at tt, because its single-tone cubic misses the second-order
+products that mix back into IM3 (`doc/model.md`); the two-tone sweep is the figure to design
+with.
 
 ## Not covered
 
