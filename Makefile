@@ -55,8 +55,10 @@ test: build
 # Every configuration is run whole. The verdict is the last line of each run.
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
+	  echo "== $$config: $$(( $$(date +%s) - start )) s"; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

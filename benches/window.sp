@@ -2,6 +2,7 @@ sloop-front start-up booster window: each detector's margin to its trip at rest,
 .include ip/sloop_core.sp
 .include ip/sloop_front.sp
 .option num_threads=1
+.option klu
 
 vdd vdd 0 {vdd}
 vforce rfin 0 dc 0.8
