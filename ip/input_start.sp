@@ -12,10 +12,12 @@
 * Detectors and references are built of 5 um fingers, the width of the core's, because the kit bins
 * by width. The source references are two PMOS in series, which halves J_p and keeps the ratio at a full drain voltage.
 * A diode alone leaves its mirror half on for microseconds as its current dies away, so each output
-* gate has a resistor to its off rail, which takes the first few uA of the mirror.
+* gate has a resistor to its off rail, which takes the first few uA of the mirror. The two sources'
+* gate resistors are 150 kOhm: at ff, -40 C with high passives the references give so little that 50 kOhm
+* took all of the fine mirror's current and left rfin to INV3 for a microsecond.
 * yf is not used.
 
-* RFIN LOW: SOURCE, 0.8 TO 1.5 MA
+* RFIN LOW: SOURCE, 0.9 TO 1.7 MA
 xpa1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6     $ stacked pair, about 17 uA at tt
 xpa2 a vbp a1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xna a in vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ trips 60 to 110 mV below rfin at rest
@@ -23,19 +25,19 @@ xda a a vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 
 xma b a vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=8 ad=5.8 as=5.8 pd=42.3 ps=42.3          $ x8; L = 0.3 cuts its leakage at rest, which the output multiplies by 10
 xpb b b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xpo in b vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=106 ps=106      $ x10
-xrb b vdd vss sky130_fd_pr__res_high_po w=0.35 l=48                                           $ 50 kOhm holds b at vdd when off, below 10 uA in xma
+xrb b vdd vss sky130_fd_pr__res_high_po w=0.35 l=144                                          $ 150 kOhm holds b at vdd when off, below 3 uA in xma
 
-* Y A LITTLE LOW: SOURCE, 0.16 TO 0.9 MA
+* Y A LITTLE LOW: SOURCE, 0.7 TO 1.7 MA
 * It finishes the last few mV of rfin below the source's trip, which INV3 alone would slew for a few
 * hundred ns. It senses y, so the 10 ns filter on yg must be its dominant pole.
 xpf1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ stacked pair, about 15 uA at tt
 xpf2 f vbp f1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnf f yg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ trips near J_n / 2
 xdf f f vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmf g f vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2          $ x4
+xmf g f vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=8 ad=5.8 as=5.8 pd=42.3 ps=42.3          $ x8, so the fine source still acts at ff, -40 C with high passives
 xpg g g vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpgo in g vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=11.6 pd=84.6 ps=84.6    $ x16
-xrg g vdd vss sky130_fd_pr__res_high_po w=0.35 l=48                                           $ 50 kOhm
+xrg g vdd vss sky130_fd_pr__res_high_po w=0.35 l=144                                          $ 150 kOhm
 
 * RFIN HIGH: SINK, ABOUT 1 MA
 * INV3 pulls rfin down hard once y is high, so the sink is soft and trips well above the window.

@@ -74,6 +74,58 @@ The chain ran at each corner's own point only (ss_low at -40 C, 1.62 V; ff_high 
 1.62 V). Misses: start-up at ff_high, -40 C, at both supplies. There rfout - rep stays near
 -28 mV for about a microsecond after the main source turns off and then closes slowly: the case
 from the bias's zero-current state settles at 1.63 us, and the ramp is still 10 mV off at the
-end of the 2.3 us run. The fine source, which should finish those last millivolts, does not
-appear to act at this crossing; that was not traced further. The miss stands in
-`signoff/pending`.
+end of the 2.3 us run. The next section traces and mends it.
+
+## Mending the start-up tail
+
+The waveforms of the held case at ff_high, -40 C, 1.62 V (extracted core, 20 ps step) show the
+fine source delivering about 1 uA while rfin sits 60 mV low. At this crossing the references of
+the boosters, set from vbp, are at their smallest and the PMOS thresholds at their largest, so
+the fine mirror's 4 x 2.5 uA all went into the 50 kOhm resistor on its output gate, and the gate
+never pulled far enough below vdd to turn the output device on. INV3 alone then moved the 300 pF
+coupling. The main source showed the same starving in a milder form (270 uA at most, against 1.5
+mA at ff_hot).
+
+Each attempt changed only the sizes of `ip/input_start.sp`. The start-up figure is the held case
+at ff_high, -40 C, 1.62 V from a copy of the `startup` deck at a 20 ps step, and the largest
+currents come from a copy of the `window` deck at the same point, both on the extracted core.
+
+| attempt | change | settle, held (ns) | fine source, largest (uA) | main source, largest (uA) |
+|---|---|---|---|---|
+| design | | 1626.6 | 1.5 | 270 |
+| A | fine gate resistor 150 kOhm (l = 144 um) | 1130.0 | 148 | 270 |
+| C | fine mirror x8, fine gate resistor 100 kOhm | 1016.3 | 278 | 270 |
+| E | both gate resistors 150 kOhm | 1020.4 | 148 | 391 |
+| D | fine mirror x8, both gate resistors 150 kOhm | 909.5 | 325 | 391 |
+
+Every attempt switched each booster exactly twice. D was kept. The larger resistors slow each
+output gate's release a little, and the doubled fine mirror doubles the fine loop's gain, so D was
+run at every crossed point and locked corner, and its inner nodes at ff_hot (the largest fine
+gain, 19.6 mS at the window) were saved at a 20 ps step. They show the fine source turning on
+once and off once in both the held and the ramp case, without ringing, and rfout - rep settling
+without chatter.
+
+`signoff sim` of `startup` at both crossed corners and four points, and of `startup`,
+`startup_dip`, `window` (with its 20 samples), `sp`, `noise` and `chain` at the locked corners, on
+2026-12-24 with D, extracted core:
+
+| corner | C, V | settle ns | stuck ns | booster switchings |
+|---|---|---|---|---|
+| ss_low | -40, 1.62 | 600.1 | 519.6 | 2 |
+| ss_low | -40, 1.98 | 434.3 | 485.6 | 2 |
+| ss_low | 85, 1.62 | 404.8 | 444.3 | 2 |
+| ss_low | 85, 1.98 | 442.7 | 528.5 | 2 |
+| ff_high | -40, 1.62 | 906.6 | 636.6 | 2 |
+| ff_high | -40, 1.98 | 741.8 | 904.6 | 2 |
+| ff_high | 85, 1.62 | 701.7 | 833.5 | 2 |
+| ff_high | 85, 1.98 | 595.5 | 967.4 | 2 |
+| tt | 27, 1.80 | 501.7 | 629.2 | 2 |
+| ss_cold | -40, 1.62 | 804.9 | 746.3 | 2 |
+| ff_hot | 85, 1.98 | 344.4 | 638.0 | 2 |
+
+After the supply dip the locked corners settle in 441.7, 446.7 and 386.3 ns (tt, ss_cold,
+ff_hot) with two switchings of each booster. The window's least margin is 54.6 mV (ss_cold) and
+62.7 mV over the 20 samples at tt, and the largest current at rest 704 nA (ff_hot). At tt S21 and
+NF are those of the design (19.82 dB, 3.7506 dB at 27 C, 1.80 V), and the chain calibrates in 39
+cycles to 0.54 mV. Misses: none. Start-up at ss_cold, the tightest locked case, went from 966 to
+805 ns.

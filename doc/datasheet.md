@@ -145,10 +145,11 @@ case rings, but start-up took 1529 ns at tt and 1307 ns at ff_hot and had not se
 boosters' 1 to 2 mA needs 400 to 800 ns to charge the input coupling. Those figures come from
 the startup testbench run outside CI on the schematic with estimated wire loads
 (`doc/startup_sources.md`), which also shows that sources of 25 and 100 Ohm settle within 1 us.
+Those runs predate the larger fine mirror of the start-up boosters and have not been repeated.
 
-At ff with high resistors and capacitors, -40 C, start-up from the bias's zero-current state
-takes 1627 ns at 1.62 V and 1605 ns at 1.98 V on the extracted core (`doc/crossings.md`). This
-crossing is outside the locked corners and stands open in `signoff/pending`.
+Start-up also settles within 1 us with transistors and passives on opposite corners, at -40
+and 85 C and at 1.62 and 1.98 V. The slowest such case, ff with high resistors and capacitors
+at -40 C and 1.62 V, takes 907 ns on the extracted core (`doc/crossings.md`, run outside CI).
 
 ### Calibration
 
