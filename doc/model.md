@@ -75,7 +75,7 @@ gives -9.98 mV at code 43.
 
 ## Figures at each corner
 
-`signoff sim signoff/sloop_front.toml model` on 2026-12-24, extracted core:
+`signoff sim signoff/sloop_front.toml model` on 2026-12-24 at commit 8d5a374, extracted core:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -123,7 +123,7 @@ Each comparison below was run once at tt, outside CI.
 long instead of 0.5 um. On a copy with the patch, `signoff sim signoff/sloop_front.toml stab
 --corner ss_cold` gave a loop margin of 37.8 to 42.4 degrees at all nine points, against the
 specification's 45 degrees (row `loop_pm`, the fault's `fails`). `signoff sim signoff/sloop_front.toml model --corner tt` on
-the same copy moved the model's figures as follows:
+a patched copy of commit 8d5a374 moved the model's figures as follows:
 
 | figure | design | with the fault |
 |---|---|---|
