@@ -3,6 +3,7 @@ sloop-front whole circuit: supply ramp, calibration by the SAR, then a 0.9 GHz t
 .include ip/sloop_core.sp
 .include ip/sloop_front.sp
 .option num_threads=1
+.option klu
 .param tramp=1u
 .param ten={tramp*min(1.62/vdd, 1)}
 .param ttone=5.4u

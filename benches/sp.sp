@@ -2,6 +2,7 @@ sloop-front S-parameters, code 100000, comparator idle
 .include ip/sloop_core.sp
 .include ip/sloop_front.sp
 .option num_threads=1
+.option klu
 
 vdd vdd 0 {vdd}
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50

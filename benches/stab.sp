@@ -2,6 +2,7 @@ sloop-front loop gains by Tian probes, active loop with rfin open, buffer loop w
 .include ip/sloop_core.sp
 .include ip/sloop_front.sp
 .option num_threads=1
+.option klu
 
 vdd vdd 0 {vdd}
 rsrc p1 0 50

@@ -100,10 +100,10 @@ currents come from a copy of the `window` deck at the same point, both on the ex
 
 Every attempt switched each booster exactly twice. D was kept. The larger resistors slow each
 output gate's release a little, and the doubled fine mirror doubles the fine loop's gain, so D was
-run at every crossed point and locked corner, and its inner nodes at ff_hot (the largest fine
-gain, 19.6 mS at the window) were saved at a 20 ps step. They show the fine source turning on
-once and off once in both the held and the ramp case, without ringing, and rfout - rep settling
-without chatter.
+run at every crossed point and locked corner, and its inner nodes at ss_cold and ff_hot (the
+largest fine gains, 23 and 20 mS at the window against 9 mS before) were saved at a 20 ps step.
+They show each source turning on once and off once in both the held and the ramp case, without
+ringing, and rfout - rep settling without chatter.
 
 `signoff sim` of `startup` at both crossed corners and four points, and of `startup`,
 `startup_dip`, `window` (with its 20 samples), `sp`, `noise` and `chain` at the locked corners, on

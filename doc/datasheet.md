@@ -130,6 +130,18 @@ configurations at commit 5248f5c on 2026-12-24, made outside CI. Their circuit i
 that commit. `signoff sim` runs of the `sp`, `noise` and `chain` benches at commit 9ae5ec3 drew
 the same curves.
 
+## Layout
+
+![Layout of sloop_core](plots/layout.png)
+
+The core (the five inverters, the replica, their couplings and feedback resistors) is drawn and
+measures 339.2 x 127.6 um, 43280 um2 (row `area` of `signoff/sloop_core.toml`). NMOS devices form
+the lower row and PMOS the upper one, with the signal nets on metal 4 between them. The SAR is
+placed and routed on its own by OpenROAD-flow-scripts (`flow/`). The bias, the trim DAC, the
+comparator and the input start-up network are not drawn yet, and their wire loads in the benches
+are estimates. The picture is made by `make layout-picture` from the GDS that
+`layout/sloop_core.py` builds.
+
 ## Application notes
 
 ### Power-up and enable
