@@ -5,7 +5,12 @@ sloop-front start-up booster window: each detector's margin to its trip at rest,
 .option klu
 
 vdd vdd 0 {vdd}
-vforce rfin 0 dc 0.8
+
+* SLOW RAMP OF RFIN
+* A ramp of 1 mV/us stands in for a DC sweep. The bias's replica loop fails Newton at every DC
+* point, and gmin stepping made the 131-point sweep take two minutes. The ramp reads every margin
+* within 0.4 mV of the DC sweep at tt, ss_cold and ff_hot.
+vforce rfin 0 pwl(0 0.55 650u 1.2)
 
 * CODE 100000 AND A LOW CLOCK
 vhi hi 0 {vdd}
@@ -24,7 +29,9 @@ xdut rfin rfout lo lo lo lo lo dhi lo cmp vdd 0 sloop_front
 set wr_singlescale
 set wr_vecnames
 save v(rfin) v(xdut.yg) i(vforce) @m.xdut.xstart.xpo.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xpgo.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xno.msky130_fd_pr__nfet_01v8[id]
-dc vforce 0.55 1.2 5m
+tran 5u 650u 0 0.25u
+linearize v(rfin) v(xdut.yg) i(vforce) @m.xdut.xstart.xpo.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xpgo.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xno.msky130_fd_pr__nfet_01v8[id]
+setscale v(rfin)
 wrdata window.txt v(xdut.yg) i(vforce) @m.xdut.xstart.xpo.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xpgo.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstart.xno.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end
