@@ -44,8 +44,8 @@ own drain voltage.
 
 ## Results
 
-The tables below are the results tables of the CI run `make check` on commit 790c0fe,
-2026-12-24, on a clean clone with an empty HOME (1946 s on 8 cores), copied from that run's
+The tables below are the results tables of the CI run `make check` on commit b098943,
+2026-12-24, on a clean clone with an empty HOME (1452 s on 8 cores), copied from that run's
 `build/signoff/NAME/spec/table.md`. Every figure of a bench that holds the core comes from the
 drawn core's extraction (Magic, capacitance only) with the other blocks as schematics and their
 estimated wire loads; the block benches of the bias, the comparator and the DAC simulate those
@@ -55,30 +55,30 @@ notes list the blocks simulated from their SPICE netlists, and sloop_core is not
 worst case over the 27 points of each corner (three temperatures and three supplies) is shown
 where a row runs at every point.
 
-`signoff/sloop_front.toml`, verdict `SIGNOFF OPEN`. The one open row, the model's S21, has no
-bench yet and stands in `signoff/pending` with the parts not built yet.
+`signoff/sloop_front.toml`, verdict `SIGNOFF PASS`, with `signoff/pending` empty. The rows of
+the model come from its own bench (`doc/model.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | S21, 0.3 to 1.0 GHz, at typical | at least 14 | 19.817 | dB | tt | 19.817 | 19.817 | met on the schematic |
-| gain at 0.9 GHz of the whole circuit after calibration | at least 12 | 17.175 | dB | ff_hot | 17.175 | 20.596 | met on the schematic |
-| output offset after calibration, no mismatch | at most 20 | 0.72766 | mV | ff_hot | 0.5296 | 0.72766 | met on the schematic |
+| gain at 0.9 GHz of the whole circuit after calibration | at least 12 | 17.177 | dB | ff_hot | 17.177 | 20.596 | met on the schematic |
+| output offset after calibration, no mismatch | at most 20 | 0.72819 | mV | ff_hot | 0.53603 | 0.72819 | met on the schematic |
 | S21, 0.3 to 1.0 GHz | at least 12 | 16.693 | dB | ff_hot temp=85 vdd=1.62 | 16.693 | 21.526 | met on the schematic |
-| upper -3 dB edge of S21 | at least 1.5 | 2.0507 | GHz | ff_hot temp=85 vdd=1.62 | 2.0507 | 2.6697 | met on the schematic |
+| upper -3 dB edge of S21 | at least 1.5 | 2.0508 | GHz | ff_hot temp=85 vdd=1.62 | 2.0508 | 2.6697 | met on the schematic |
 | noise figure at 0.9 GHz, from .noise | at most 5 | 4.6327 | dB | ss_cold temp=85 vdd=1.62 | 2.8773 | 4.6327 | met on the schematic |
-| S11, 0.3 to 1.0 GHz | at most -8 | -12.023 | dB | ff_hot temp=85 vdd=1.62 | -21.599 | -12.023 | met on the schematic |
+| S11, 0.3 to 1.0 GHz | at most -8 | -12.023 | dB | ff_hot temp=85 vdd=1.62 | -21.598 | -12.023 | met on the schematic |
 | Rollett K, 10 MHz to 10 GHz | at least 1 | 5.9287 |  | ss_cold temp=-40 vdd=1.98 | 5.9287 | 13.144 | met on the schematic |
 | mu stability factor, 10 MHz to 10 GHz (any passive termination) | at least 1 | 1.8108 |  | ss_cold temp=85 vdd=1.62 | 1.8108 | 3.1802 | met on the schematic |
-| phase margin of the active-feedback loop, input port open | at least 45 | 47.388 | deg | ss_cold temp=85 vdd=1.98 | 47.388 | 65.542 | met on the schematic |
+| phase margin of the active-feedback loop, input port open | at least 45 | 47.388 | deg | ss_cold temp=85 vdd=1.98 | 47.388 | 65.541 | met on the schematic |
 | phase margin of the buffer's feedback loop, output port open | at least 45 | 68.078 | deg | ss_cold temp=27 vdd=1.98 | 68.078 | 81.433 | met on the schematic |
-| settling of rfout - rep after the supply ramps, from zero nodes and from the bias's zero-current state | at most 1000 | 966.17 | ns | ss_cold | 347.23 | 966.17 | met on the schematic |
+| settling of rfout - rep after the supply ramps, from zero nodes and from the bias's zero-current state | at most 1000 | 804.92 | ns | ss_cold | 344.38 | 804.92 | met on the schematic |
 | calibration time from en to done, 10 MHz clock | at most 64 | 39 | cycles | tt | 39 | 39 | met on the schematic |
-| output offset after calibration, 20 mismatch samples | at most 20 | 1.5924 | mV | tt sample 6 | 0.19471 | 1.5924 | met on the schematic |
-| output offset before calibration, 20 mismatch samples | no limit | 0.65721 | mV | tt sample 1 | 0.14133 | 8.2937 | measured on the schematic (stretch) |
-| supply current, comparator idle | at most 11 | 8.7601 | mA | tt | 8.7601 | 8.7601 | met on the schematic |
-| model against transistors, S21 at 0.9 GHz | at most 1 |  | dB |  |  |  | not measured |
-| IIP3, two tones at 1 GHz +/- 1 MHz, from the model | at least -12 |  | dBm |  |  |  | not measured (stretch) |
-| share of 1000 model samples within 20 mV after calibration | no limit |  | % |  |  |  | not measured (stretch) |
+| output offset after calibration, 20 mismatch samples | at most 20 | 1.6093 | mV | tt sample 6 | 0.19998 | 1.6093 | met on the schematic |
+| output offset before calibration, 20 mismatch samples | no limit | 0.68668 | mV | tt sample 1 | 0.12889 | 8.24 | measured on the schematic (stretch) |
+| supply current, comparator idle | at most 11 | 8.7667 | mA | tt | 8.7667 | 8.7667 | met on the schematic |
+| model against transistors, S21 at 0.9 GHz | at most 1 | 0.013719 | dB | ss_cold | 0.0093817 | 0.013719 | met on the schematic |
+| IIP3, two tones at 1 GHz +/- 1 MHz, from the model | at least -12 | -18.55 | dBm | ss_cold | -18.55 | -15.236 | missed on the schematic (stretch) |
+| share of 1000 model samples within 20 mV after calibration | no limit | 100 | % | tt | 100 | 100 | measured on the schematic (stretch) |
 | failed checks of the SAR's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | SAR outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations of the SAR after the OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -88,13 +88,13 @@ bench yet and stands in `signoff/pending` with the parts not built yet.
 | SAR hold slack at the fast corner, 5% derate | at least 0 | 0.0989 | ns | tt | 0.0989 | 0.0989 | met |
 | on-chip variation derate applied in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
 | area of the drawn core | no limit | 43280 | um2 | the bounding box of sloop_core | 43280 | 43280 | measured (stretch) |
-| settling of rfout - rep with rfin started at vdd, supply up | at most 1000 | 746.33 | ns | ss_cold | 629.17 | 746.33 | met on the schematic |
-| settling of rfout - rep after a 300 ns supply dip to 0 V, couplings charged | at most 1000 | 482.18 | ns | ss_cold | 386.27 | 482.18 | met on the schematic |
+| settling of rfout - rep with rfin started at vdd, supply up | at most 1000 | 746.33 | ns | ss_cold | 629.23 | 746.33 | met on the schematic |
+| settling of rfout - rep after a 300 ns supply dip to 0 V, couplings charged | at most 1000 | 446.73 | ns | ss_cold | 386.32 | 446.73 | met on the schematic |
 | on and off transitions of each input booster from zero nodes, the bias's zero-current state and rfin at vdd, worst case, 50 ps step | at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
 | on and off transitions of each input booster after the 300 ns supply dip, worst booster, 50 ps step | at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
-| least margin of the input boosters' detectors to their trips at rest, at the gate | at least 30 | 60.701 | mV | ss_cold | 60.701 | 108.98 | met on the schematic |
-| least margin of the input boosters' detectors to their trips at rest, 20 mismatch samples | at least 30 | 68.395 | mV | tt sample 18 | 68.395 | 97.643 | met on the schematic |
-| largest input booster current at rest, off-state leakage of its output device | at most 3000 | 703.2 | nA | ff_hot | 3.2064e-05 | 703.2 | met on the schematic |
+| least margin of the input boosters' detectors to their trips at rest, at the gate | at least 30 | 54.547 | mV | ss_cold | 54.547 | 100.72 | met on the schematic |
+| least margin of the input boosters' detectors to their trips at rest, 20 mismatch samples | at least 30 | 62.634 | mV | tt sample 18 | 62.634 | 90.911 | met on the schematic |
+| largest input booster current at rest, off-state leakage of its output device | at most 3000 | 703.7 | nA | ff_hot | 3.2063e-05 | 703.7 | met on the schematic |
 | bias generator start-up from its zero-current state, supply held | at most 500 | 390.78 | ns | ss_cold | 152.91 | 390.78 | met on the schematic |
 | comparator resolution of 1 mV, clock edge to q, fed through the real source impedances | at most 20 | 0.82 | ns | ss_cold | 0.44 | 0.82 | met on the schematic |
 | comparator trip point with its kickback, fed through 30 and 400 Ohm | at most 3 | 0.0012207 | mV | tt | 0.0012207 | 0.0012207 | met on the schematic |
@@ -106,8 +106,8 @@ capacitors, ff with high ones), verdict `SIGNOFF PASS`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S11, 0.3 to 1.0 GHz, passives against transistors | at most -8 | -9.3988 | dB | ff_high temp=85 vdd=1.62 | -18.905 | -9.3988 | met on the schematic |
-| phase margin of the active-feedback loop, input port open, passives against transistors | at least 45 | 45.877 | deg | ss_low temp=85 vdd=1.98 | 45.877 | 67.053 | met on the schematic |
+| S11, 0.3 to 1.0 GHz, passives against transistors | at most -8 | -9.3985 | dB | ff_high temp=85 vdd=1.62 | -18.905 | -9.3985 | met on the schematic |
+| phase margin of the active-feedback loop, input port open, passives against transistors | at least 45 | 45.877 | deg | ss_low temp=85 vdd=1.98 | 45.877 | 67.052 | met on the schematic |
 | upper -3 dB edge of S21, passives against transistors | at least 1.5 | 1.5384 | GHz | ff_high temp=85 vdd=1.62 | 1.5384 | 3.0814 | met on the schematic |
 | noise figure at 0.9 GHz, from .noise, passives against transistors | at most 5 | 4.9183 | dB | ff_high temp=85 vdd=1.62 | 2.8193 | 4.9183 | met on the schematic |
 
@@ -122,16 +122,19 @@ Magic, LVS, extraction and the rows below):
 At typical the whole circuit calibrates in 39 cycles, leaves 0.53 mV of offset without mismatch,
 and then amplifies by 19.6 dB at 0.9 GHz while drawing 8.76 mA (6.1 mA at ss_cold and 12.3 mA at
 ff_hot, where the specification sets no limit). Over the 20 mismatch samples the offset at rfout
-is 4.31 mV RMS before trim and 0.78 mV RMS after it, at most 1.59 mV; three samples end above
+is 4.32 mV RMS before trim and 0.79 mV RMS after it, at most 1.61 mV; three samples end above
 where they began, each of which began within one trim step. The trim step is 1.15 mV (0.86 to
 1.34 mV over the corners) and the range +/-37 mV at typical, +/-28 mV at ss_cold. The comparator's
 own offset is 0.53 mV sigma.
 
-The tightest margins are the start-up at ss_cold (966 ns against 1000), the active-loop margin
+The tightest margins are the start-up at ss_cold (805 ns against 1000), the active-loop margin
 (47.4 degrees at ss_cold, 85 C, 1.98 V, and 45.9 at the ss crossing) and NF (4.63 dB at ss_cold,
 85 C, 1.62 V, and 4.92 dB at the ff crossing). IIP3 from the two-tone sweep of the schematic at tt
 is -22.3 dBm (`doc/iip3_sweep.md`), short of the -12 dBm stretch row; the model's -17.6 dBm is
-optimistic for reasons given in `doc/model.md`.
+optimistic for reasons given in `doc/model.md`. The model's S21 is within 0.014 dB of the
+transistors' at every corner, and 100 % of its 1000 offset samples end within 20 mV after
+calibration at every corner. Start-up also settles within 1 us at every crossed point, the slowest
+being 907 ns at ff with high passives, -40 C, 1.62 V (`doc/crossings.md`, run outside CI).
 How the extracted margins were reached is in `doc/extracted_margins.md`, the crossed corners in
 `doc/crossings.md`, and the design review in `doc/design_review.rst`. Its covering runs in
 `doc/review_runs.md` were made on the schematic before the changes of DR25 to DR34 and have not

@@ -75,7 +75,8 @@ gives -9.98 mV at code 43.
 
 ## Figures at each corner
 
-`signoff sim signoff/sloop_front.toml model` on 2026-12-24 at commit 8d5a374, extracted core:
+`signoff sim signoff/sloop_front.toml model` on 2026-12-24 at commit 8d5a374, extracted core. The
+CI run of commit b098943 printed the same figures to the digits shown.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -111,7 +112,7 @@ Each comparison below was run once at tt, outside CI.
   separate. The model's IIP3 is therefore not a substitute for the two-tone sweep, and the row
   `iip3` (a stretch row) is printed as measured.
 - **Offset spread.** The model's 20 samples give 5.56 mV sigma of the output offset at code
-  100000. The chain bench's 20 samples in the CI run of 790c0fe gave 4.31 mV RMS before
+  100000. The chain bench's 20 samples in the CI run of b098943 gave 4.32 mV RMS before
   calibration on the extracted core. The two sets use different seeds and 20 samples each, whose
   sigma is uncertain by about 16 %, so they agree within their spread. The model's comparator
   offset, 0.46 mV sigma, sits below the comparator bench's 0.53 mV because it leaves out the
