@@ -7,5 +7,6 @@ largest part of CI's simulation time. Swapping the bias block for fixed sources 
 step, so the cause is the bias's high-gain replica loop, not the boosters or the core.
 
 Fix: rfin is ramped at 1 mV/us in a transient with a 0.25 us step limit and resampled on the same
-5 mV grid. At tt, ss_cold and ff_hot on the extracted core the margins agree with the DC sweep's
+5 mV grid. At tt, ss_cold and ff_hot on the extracted core (the DC sweeps of the CI run of
+8fa69e2 against copies of the same decks with the ramp) the margins agree with the DC sweep's
 within 0.4 mV and the currents at rest within 0.1 %, and a run takes about 20 s.

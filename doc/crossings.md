@@ -107,7 +107,7 @@ ringing, and rfout - rep settling without chatter.
 
 `signoff sim` of `startup` at both crossed corners and four points, and of `startup`,
 `startup_dip`, `window` (with its 20 samples), `sp`, `noise` and `chain` at the locked corners, on
-2026-12-24 with D, extracted core:
+2026-12-24 with D (the circuit of commit 8d5a374), extracted core:
 
 | corner | C, V | settle ns | stuck ns | booster switchings |
 |---|---|---|---|---|
