@@ -50,6 +50,25 @@ xbm bm sd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 p
 xbn bm bm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbd vbp bm vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.5 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8
 
+* SUPPLY HEADROOM
+* Below about 1.4 V the replica loop cannot regulate: xm4 and xla run out of headroom, vbp falls
+* to near 0 V and every core inverter conducts straight through (up to 30 mA near 1.3 V). xhp
+* copies the headroom that xm4 and xla need at a higher density, so its sink xhn leaves saturation
+* first. Until xhm outruns xhk, ok stays low, xpv holds vbp at vdd and xbk keeps the slew boost
+* off, so the core carries no current. Release is near 1.49 V over the corners with about 50 mV of
+* hysteresis from xhy, clear of the stuck state (up to 1.45 V) and of 1.62 V.
+xhp hd hd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 20 uA/um, denser than xla
+xhn hd ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ reference current
+xhm ok hd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ x2
+xhk ok ng vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16  $ 0.75 x reference, 5 um fingers as in xhn
+xhy hy hd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhs ok nok hy vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhl ok vss vss sky130_fd_pr__res_high_po w=0.35 l=960                                    $ 1 MOhm holds ok low while ng is dead
+xip nok ok vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin nok ok vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpv vbp ok vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbk bm nok vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * IBIAS
 xm5 ibias ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ I_ref, 10 uA at tt
 
@@ -66,4 +85,7 @@ cw9 oa vss 5f
 cw10 tail vss 5f
 cw11 sd vss 2f
 cw12 bm vss 2f
+cw13 hd vss 2f
+cw14 ok vss 5f
+cw15 nok vss 2f
 .ends

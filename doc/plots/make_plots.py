@@ -157,6 +157,14 @@ def read_chain(folder):
             "enable": enable[0], "done": done, "strobes": strobes}
 
 
+RAMP_COLUMNS = ["vdd", "idd", "vbp", "rfout", "rep"]
+
+
+def read_ramp(folder):
+    data = measure.read_table(os.path.join(folder, "ramp.txt"), 1 + len(RAMP_COLUMNS))
+    return dict(zip(["time"] + RAMP_COLUMNS, data.T))
+
+
 def read_offsets(run, rows):
     """Mismatch samples of each row from the run's spec/values.csv, by sample number."""
     name = os.path.join(run, "spec", "values.csv")
@@ -262,6 +270,23 @@ def plot_offsets(samples, out):
     save(figure, os.path.join(out, "offset.png"))
 
 
+def plot_inrush(ramp, limit, out):
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=SIZE_IN, dpi=DPI)
+    top.plot(ramp["vdd"], ramp["idd"] * 1e3, color="tab:blue")
+    top.axhline(limit, color="k", linestyle="--", linewidth=1, label="specification at tt")
+    top.set_ylabel("supply current (mA)")
+    top.legend(loc="upper left", fontsize=8)
+    bottom.plot(ramp["vdd"], ramp["vbp"], color="tab:red", label="vbp")
+    bottom.plot(ramp["vdd"], ramp["rfout"], color="tab:green", label="rfout")
+    bottom.plot(ramp["vdd"], ramp["vdd"], color="grey", linewidth=0.5, label="vdd")
+    bottom.set_ylabel("voltage (V)")
+    bottom.set_xlabel("vdd (V), ramped from 0 to 1.98 V in 100 us")
+    bottom.legend(loc="upper left", fontsize=8)
+    for axes in (top, bottom):
+        axes.grid(True, alpha=0.3)
+    save(figure, os.path.join(out, "inrush.png"))
+
+
 # MAIN
 
 def make(runs, out):
@@ -288,6 +313,11 @@ def make(runs, out):
     chain = read_chain(folder)
     sources.append(("calibration.png", folder, core_netlist(folder)))
 
+    ramp_path = bench_folder(runs, "ramp")
+    folder = corner_run(ramp_path, corner_of(config, "tt"))
+    ramp = read_ramp(folder)
+    sources.append(("inrush.png", folder, core_netlist(folder)))
+
     rows = {name: row_of(config, name) for name in ("offset_pre", "offset")}
     values, samples = read_offsets(os.path.dirname(os.path.dirname(chain_path)), rows)
     for name, row in rows.items():
@@ -306,6 +336,7 @@ def make(runs, out):
     plot_nf(nf_curves, row_of(config, "nf")["max"], out)
     plot_chain(chain, out)
     plot_offsets(samples, out)
+    plot_inrush(ramp, row_of(config, "idd_ramp")["max"], out)
     return sources
 
 
