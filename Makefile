@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl tables layout layout-picture test signoff results check review-runs iip3 crossings datasheet-plots datasheet-table clean
+.PHONY: all build rtl tables layout layout-picture test signoff results check review-runs iip3 crossings p1db supply-rejection blocker large-signal datasheet-plots datasheet-table clean
 
 all: build
 
@@ -83,6 +83,18 @@ iip3: build
 
 crossings: build
 	$(PYTHON) benches/crossings.py --title "$(TITLE)"
+
+# Large-signal figures of the extracted core at tt, recorded in doc/large_signal.md
+p1db: build
+	$(PYTHON) benches/large_signal.py p1db --title "$(TITLE)"
+
+supply-rejection: build
+	$(PYTHON) benches/large_signal.py supply --title "$(TITLE)"
+
+blocker: build
+	$(PYTHON) benches/large_signal.py blocker --title "$(TITLE)"
+
+large-signal: p1db supply-rejection blocker
 
 # DATASHEET
 # RUNS names the run folders that hold the benches' files (spec/sp, spec/noise, spec/chain); the

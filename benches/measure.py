@@ -65,6 +65,10 @@ def s11_max_db(freq, s11, low=0.3e9, high=1.0e9):
     return float(db20(s11[band(freq, low, high)]).max())
 
 
+def s12_max_db(freq, s12, low=0.3e9, high=1.0e9):
+    return float(db20(s12[band(freq, low, high)]).max())
+
+
 def f3db_ghz(freq, s21, low=0.3e9, high=1.0e9):
     """Upper edge where S21 falls 3 dB below its largest value in the band."""
     gain = db20(s21)
@@ -328,6 +332,133 @@ def slope(x, y):
     if len(x) < 2 or np.ptp(x) == 0:
         raise MeasureError("a slope needs two different codes")
     return float(np.polyfit(x, y, 1)[0])
+
+
+# LARGE SIGNAL
+
+def harmonic_amplitudes(time, signal, freq, start, stop, count=3):
+    """Peak amplitudes of a tone and its harmonics up to count, by one least-squares fit with an offset.
+
+    The window must hold at least ten periods of the tone and eight samples in each period of
+    the highest harmonic."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise MeasureError("a harmonic fit needs matching time and signal")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("non-finite samples in the harmonic window")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    if not freq > 0 or count < 1:
+        raise MeasureError(f"no harmonics of {freq:g} Hz up to {count}")
+    mask = window(time, start, stop, least=20)
+    t = time[mask] - start
+    if (t[-1] - t[0]) * freq < 10:
+        raise MeasureError(f"the window holds fewer than ten periods of {freq:g} Hz")
+    if np.diff(t).max() > 1 / (8 * count * freq):
+        raise MeasureError(f"samples too sparse for harmonic {count} of {freq:g} Hz")
+    columns = [np.ones_like(t)]
+    for harmonic in range(1, count + 1):
+        columns += [np.cos(2 * np.pi * harmonic * freq * t), np.sin(2 * np.pi * harmonic * freq * t)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), signal[mask], rcond=None)
+    return [float(math.hypot(coefficients[2 * k - 1], coefficients[2 * k])) for k in range(1, count + 1)]
+
+
+def compression_point(levels, gains_db, drop=1.0, flat=0.25):
+    """Input level at which the gain has fallen drop dB below the small-signal gain.
+
+    The small-signal gain is the gain at the lowest level, which must agree with the next level
+    within flat dB. The first fall through the line going up in level is interpolated linearly.
+    Returns the level and the small-signal gain."""
+    levels = np.asarray(levels, dtype=float)
+    gains = np.asarray(gains_db, dtype=float)
+    if levels.ndim != 1 or levels.shape != gains.shape or levels.size < 3:
+        raise MeasureError("compression needs matching levels and gains, three or more")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(gains))):
+        raise MeasureError("non-finite level or gain")
+    order = np.argsort(levels)
+    levels, gains = levels[order], gains[order]
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("a level is repeated")
+    small = gains[0]
+    if abs(gains[1] - small) > flat:
+        raise MeasureError(f"gain moves {gains[1] - small:+.2f} dB between the two lowest levels, "
+                           "so the lowest is not small-signal")
+    line = small - drop
+    below = np.nonzero(gains <= line)[0]
+    if len(below) == 0:
+        raise MeasureError(f"gain never falls {drop:g} dB within the sweep")
+    k = below[0]
+    share = (gains[k - 1] - line) / (gains[k - 1] - gains[k])
+    return float(levels[k - 1] + (levels[k] - levels[k - 1]) * share), float(small)
+
+
+def period_average(time, signal, period):
+    """Running mean over one period, from one period after the start of the run."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 3:
+        raise MeasureError("an average needs matching time and signal of three points or more")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    if not 0 < period < time[-1] - time[0]:
+        raise MeasureError(f"period {period:g} s does not fit in the run")
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)])
+    mask = time >= time[0] + period
+    later = time[mask]
+    return later, (integral[mask] - np.interp(later - period, time, integral)) / period
+
+
+def burst_response(time, signal, start, stop, period, tolerance, quiet=50e-9, hold=100e-9, guard=5):
+    """Move of a signal by a burst from start to stop, and the time it takes to come back.
+
+    The signal is averaged over one period of the burst, leaving out guard periods after each
+    edge. Its reference is the mean over the quiet span before start. The move is the signed largest departure from the reference after start,
+    and the recovery the time from stop after which the average stays within tolerance of the
+    reference. A run that is not back for at least hold before its end fails."""
+    averaged_time, averaged = period_average(time, signal, period)
+    if not (averaged_time[0] <= start - quiet and start < stop < averaged_time[-1]):
+        raise MeasureError("the burst and its quiet span do not fit in the run")
+    reference = window_mean(averaged_time, averaged, start - quiet, start)
+
+    # the tone starts and dies away through the amplifier's delay, so the average is left out for
+    # guard periods after each edge of the burst, where its window holds part of a period
+    edges = ((averaged_time > start) & (averaged_time < start + guard * period)) | \
+        ((averaged_time > stop) & (averaged_time < stop + guard * period))
+    averaged_time, averaged = averaged_time[~edges], averaged[~edges]
+    after = averaged_time >= start
+    departure = averaged[after] - reference
+    move = float(departure[np.argmax(np.abs(departure))])
+    outside = np.nonzero((np.abs(averaged - reference) > tolerance) & (averaged_time >= stop))[0]
+    back = stop if len(outside) == 0 else averaged_time[min(outside[-1] + 1, len(averaged_time) - 1)]
+    if averaged_time[-1] - back < hold:
+        raise MeasureError(f"not back within {tolerance * 1e3:g} mV for {hold * 1e9:g} ns before the end of the run")
+    return move, float(back - stop)
+
+
+# SUPPLY
+
+def gain_at_db(freq, transfer, at):
+    """Gain in dB at one frequency, interpolated on a log frequency scale."""
+    freq = np.asarray(freq, dtype=float)
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the sweep")
+    return float(np.interp(math.log10(at), np.log10(freq), db20(transfer)))
+
+
+def band_peak_db(freq, transfer, low, high):
+    """Largest gain in dB within the band and the frequency where it occurs."""
+    mask = band(freq, low, high)
+    gain = db20(transfer[mask])
+    k = int(np.argmax(gain))
+    return float(gain[k]), float(freq[mask][k])
+
+
+def ripple_limit_v(gain_db, spur_dbm, ohms=50.0):
+    """RMS ripple at the supply that puts a spur of spur_dbm into the load through gain_db."""
+    if not math.isfinite(gain_db):
+        raise MeasureError(f"gain {gain_db} is not finite")
+    return math.sqrt(ohms * 1e-3 * 10 ** (spur_dbm / 10)) / 10 ** (gain_db / 20)
 
 
 def emit(name, value):

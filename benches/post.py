@@ -20,6 +20,7 @@ def sp(path):
     return {
         "s21_min_db": measure.s21_min_db(freq, s21),
         "s11_max_db": measure.s11_max_db(freq, s11),
+        "s12_max_db": measure.s12_max_db(freq, s12),
         "f3db_ghz": measure.f3db_ghz(freq, s21),
         "k_min": k_min,
         "mu_min": mu_min,
