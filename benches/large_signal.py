@@ -68,6 +68,7 @@ P1DB_HALVES = [(300e-9, 400e-9), (400e-9, 500e-9)]
 
 # SUPPLY
 COUPLINGS = ["300p", "3.3n"]                 # the application's and the AC benches'
+COUPLING_NAMES = {"300p": "300 pF", "3.3n": "3.3 nF"}
 SPUR_DBM = -100.0
 SUPPLY_BANDS = [(1e6, 10e6), (10e6, 100e6), (100e6, 1e9), (1e9, 3e9)]
 SUPPLY_POINTS = [1e6, 3e6, 10e6, 30e6, 100e6, 300e6, 600e6, 900e6, 1.5e9, 3e9]
@@ -120,6 +121,10 @@ def load_dbm(amplitude):
     if not amplitude > 0:
         raise measure.MeasureError(f"tone amplitude {amplitude} is not positive")
     return 10 * math.log10(amplitude ** 2 / (2 * LOAD_OHMS) / 1e-3)
+
+
+def frequency_text(freq):
+    return f"{freq / 1e9:.3g} GHz" if freq >= 1e9 else f"{freq / 1e6:.3g} MHz"
 
 
 def hertz(text):
@@ -286,15 +291,15 @@ def supply_section(title, jobs):
             limits.append(((low, high), peak, where, measure.ripple_limit_v(peak, SPUR_DBM)))
         figures = []
         for coupling, (freq, load) in curves.items():
-            figures.append((f"vdd to the load at 1 MHz, {coupling}F couplings",
+            figures.append((f"vdd to the load at 1 MHz, {COUPLING_NAMES[coupling]} couplings",
                             f"{measure.gain_at_db(freq, load, 1e6):.1f} dB"))
         for coupling, (freq, load) in curves.items():
             peak, where = measure.band_peak_db(freq, load, 0.3e9, 1.0e9)
-            figures.append((f"largest vdd to the load, 0.3 to 1.0 GHz, {coupling}F couplings",
-                            f"{peak:.1f} dB at {where / 1e9:.2f} GHz"))
+            figures.append((f"largest vdd to the load, 0.3 to 1.0 GHz, {COUPLING_NAMES[coupling]} couplings",
+                            f"{peak:.1f} dB at {frequency_text(where)}"))
         peak, where = measure.band_peak_db(*application, 1e6, 3e9)
-        figures.append(("largest vdd to the load, 1 MHz to 3 GHz, 300 pF couplings",
-                        f"{peak:.1f} dB at {where / 1e9:.2f} GHz"))
+        figures.append((f"largest vdd to the load, 1 MHz to 3 GHz, {COUPLING_NAMES[COUPLINGS[0]]} couplings",
+                        f"{peak:.1f} dB at {frequency_text(where)}"))
         points = [(f, [measure.gain_at_db(*curves[c], f) for c in COUPLINGS]) for f in SUPPLY_POINTS]
         low_limits = {c: measure.ripple_limit_v(measure.gain_at_db(*curves[c], 1e6), SPUR_DBM) for c in COUPLINGS}
     except measure.MeasureError as error:
@@ -302,11 +307,12 @@ def supply_section(title, jobs):
     lines += summary(figures, target, revision)
     lines += ["| frequency | 300 pF, dB | 3.3 nF, dB |", "|---|---|---|"]
     for freq, gains in points:
-        lines.append(f"| {freq / 1e6:g} MHz | {gains[0]:.1f} | {gains[1]:.1f} |")
+        lines.append(f"| {frequency_text(freq)} | {gains[0]:.1f} | {gains[1]:.1f} |")
     lines += ["", f"Ripple at vdd that gives {SPUR_DBM:g} dBm at the load, with 300 pF couplings:", "",
               "| band | largest gain, dB | at | ripple limit, uV rms |", "|---|---|---|---|"]
     for (low, high), peak, where, limit in limits:
-        lines.append(f"| {low / 1e6:g} to {high / 1e6:g} MHz | {peak:.1f} | {where / 1e6:.0f} MHz | {limit * 1e6:.3g} |")
+        lines.append(f"| {frequency_text(low)} to {frequency_text(high)} | {peak:.1f} | {frequency_text(where)} | "
+                     f"{limit * 1e6:.3g} |")
     lines.append("")
     return lines + filtering(limits, low_limits), True
 
