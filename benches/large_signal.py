@@ -86,8 +86,9 @@ HEADER = """# Large-signal figures
 These figures are taken on the extracted core (Magic, capacitance only) with the other blocks as
 schematics and their estimated wire loads, at tt (1.80 V, 27 C), through `signoff sim`. The runs
 drive rfin from a 50 Ohm source through 300 pF and read rfout across a 50 Ohm load through
-300 pF, with the comparator idle, unless a bench says otherwise below. Each section names the make target that wrote it, its commit
-and its netlist. `TITLE=...` names the section, and the targets run with `-j 2`.
+300 pF, with the comparator idle, unless a bench says otherwise below. Each section names the
+make target that wrote it, its commit and its netlist. `TITLE=...` names the section, the
+targets run with `-j 2`, and `make large-signal` runs all three.
 
 - Input P1dB (`make p1db`, `benches/p1db.sp`). One tone at 0.6 and 0.9 GHz, swept in level, with
   code 100000. Each run starts from the operating point, and the tone is fitted with its second
@@ -108,7 +109,8 @@ and its netlist. `TITLE=...` names the section, and the targets run with `-j 2`.
   move is the largest departure of rfout - rep, averaged over one period of the tone, from its
   mean over the 50 ns before the burst, and the recovery is the time from the end of the burst
   until it stays within 2 mV of that mean. A switch is an on or off transition of a booster's
-  output drive (see `benches/post.py`).
+  output drive, counted as in the start-up rows. The search leaves out the comparator's own
+  offset, which is zero without mismatch.
 """
 
 
