@@ -109,8 +109,8 @@ targets run with `-j 2`, and `make large-signal` runs all three.
   move is the largest departure of rfout - rep, averaged over one period of the tone, from its
   mean over the 50 ns before the burst, and the recovery is the time from the end of the burst
   until it stays within 2 mV of that mean. A switch is an on or off transition of a booster's
-  output drive, counted as in the start-up rows. The search leaves out the comparator's own
-  offset, which is zero without mismatch.
+  output drive, counted as in the start-up rows. The search leaves out the comparator, whose
+  trip point without mismatch lies within a few uV of zero (row `cmp_trip`).
 """
 
 
