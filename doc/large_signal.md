@@ -3,8 +3,9 @@
 These figures are taken on the extracted core (Magic, capacitance only) with the other blocks as
 schematics and their estimated wire loads, at tt (1.80 V, 27 C), through `signoff sim`. The runs
 drive rfin from a 50 Ohm source through 300 pF and read rfout across a 50 Ohm load through
-300 pF, with the comparator idle, unless a bench says otherwise below. Each section names the make target that wrote it, its commit
-and its netlist. `TITLE=...` names the section, and the targets run with `-j 2`.
+300 pF, with the comparator idle, unless a bench says otherwise below. Each section names the
+make target that wrote it, its commit and its netlist. `TITLE=...` names the section, the
+targets run with `-j 2`, and `make large-signal` runs all three.
 
 - Input P1dB (`make p1db`, `benches/p1db.sp`). One tone at 0.6 and 0.9 GHz, swept in level, with
   code 100000. Each run starts from the operating point, and the tone is fitted with its second
@@ -25,7 +26,8 @@ and its netlist. `TITLE=...` names the section, and the targets run with `-j 2`.
   move is the largest departure of rfout - rep, averaged over one period of the tone, from its
   mean over the 50 ns before the burst, and the recovery is the time from the end of the burst
   until it stays within 2 mV of that mean. A switch is an on or off transition of a booster's
-  output drive (see `benches/post.py`).
+  output drive, counted as in the start-up rows. The search leaves out the comparator, whose
+  trip point without mismatch lies within a few uV of zero (row `cmp_trip`).
 
 ## Input P1dB: Current design
 
@@ -70,48 +72,6 @@ At 0.9 GHz:
 | -23 | -5.25 | 17.75 | +0.07 | -1.01 | -27.9 | -21.7 | -0.001 |
 | -20 | -2.13 | 17.87 | -0.40 | -0.62 | -24.0 | -20.1 | -0.003 |
 
-## Supply rejection: Current design
-
-Run on 2026-12-25 with `make supply-rejection TITLE="Current design"` on commit ba00c57, extracted core, tt.
-
-| figure | value | command | commit | netlist |
-|---|---|---|---|---|
-| vdd to the load at 1 MHz, 300pF couplings | -33.9 dB | `make supply-rejection TITLE="Current design"` | ba00c57 | extracted core |
-| vdd to the load at 1 MHz, 3.3nF couplings | -14.9 dB | `make supply-rejection TITLE="Current design"` | ba00c57 | extracted core |
-| largest vdd to the load, 0.3 to 1.0 GHz, 300pF couplings | 6.3 dB at 0.95 GHz | `make supply-rejection TITLE="Current design"` | ba00c57 | extracted core |
-| largest vdd to the load, 0.3 to 1.0 GHz, 3.3nF couplings | 6.3 dB at 0.95 GHz | `make supply-rejection TITLE="Current design"` | ba00c57 | extracted core |
-| largest vdd to the load, 1 MHz to 3 GHz, 300 pF couplings | 7.2 dB at 1.69 GHz | `make supply-rejection TITLE="Current design"` | ba00c57 | extracted core |
-
-| frequency | 300 pF, dB | 3.3 nF, dB |
-|---|---|---|
-| 1 MHz | -33.9 | -14.9 |
-| 3 MHz | -15.0 | -5.7 |
-| 10 MHz | -0.9 | 2.1 |
-| 30 MHz | 4.1 | 4.7 |
-| 100 MHz | 5.1 | 5.1 |
-| 300 MHz | 5.3 | 5.3 |
-| 600 MHz | 5.7 | 5.7 |
-| 900 MHz | 6.2 | 6.2 |
-| 1500 MHz | 7.1 | 7.1 |
-| 3000 MHz | 2.7 | 2.7 |
-
-Ripple at vdd that gives -100 dBm at the load, with 300 pF couplings:
-
-| band | largest gain, dB | at | ripple limit, uV rms |
-|---|---|---|---|
-| 1 to 10 MHz | -1.3 | 9 MHz | 2.6 |
-| 10 to 100 MHz | 5.1 | 95 MHz | 1.25 |
-| 100 to 1000 MHz | 6.3 | 948 MHz | 1.08 |
-| 1000 to 3000 MHz | 7.2 | 1686 MHz | 0.976 |
-
-### Supply filtering
-
-We hold a supply spur at rfout to -100 dBm, about -120 dBm referred to the input, near the sensitivity of a narrow-band sub-GHz receiver, so that a spur landing in the channel does not block it. Every 20 dB of spur that a system allows raises the limits below tenfold.
-
-- From 100 MHz to 1 GHz the supply reaches the load with gain, so the ripple and noise on vdd must stay below 1.1 uV rms in any one tone there, and below 0.98 uV rms anywhere from 10 MHz to 3 GHz. A rail shared with logic that carries 1 mV in the band needs about 59 dB of filtering before vdd, for example an LC or RC section from the rail with its decoupling capacitor placed at the vdd pin, whose own resonance must lie outside 0.1 to 1 GHz.
-- At 1 MHz, where a switching regulator's ripple sits, the 300 pF output coupling keeps most of the ripple off the load, and the limit is 0.11 mV rms. A larger output coupling lets more through: with 3.3 nF the limit is 0.012 mV rms.
-- The gain modulation that a low-frequency ripple causes on a received signal is not measured here.
-
 ## Blocker recovery: Current design
 
 Run on 2026-12-25 with `make blocker TITLE="Current design"` on commit ba00c57, extracted core, tt.
@@ -124,3 +84,45 @@ Run on 2026-12-25 with `make blocker TITLE="Current design"` on commit ba00c57, 
 | switches of the source booster | 0 | `make blocker TITLE="Current design"` | ba00c57 | extracted core |
 | switches of the fine booster | 2 | `make blocker TITLE="Current design"` | ba00c57 | extracted core |
 | switches of the sink booster | 0 | `make blocker TITLE="Current design"` | ba00c57 | extracted core |
+
+## Supply rejection: Current design
+
+Run on 2026-12-25 with `make supply-rejection TITLE="Current design"` on commit e9eccfa, extracted core, tt.
+
+| figure | value | command | commit | netlist |
+|---|---|---|---|---|
+| vdd to the load at 1 MHz, 300 pF couplings | -33.9 dB | `make supply-rejection TITLE="Current design"` | e9eccfa | extracted core |
+| vdd to the load at 1 MHz, 3.3 nF couplings | -14.9 dB | `make supply-rejection TITLE="Current design"` | e9eccfa | extracted core |
+| largest vdd to the load, 0.3 to 1.0 GHz, 300 pF couplings | 6.3 dB at 948 MHz | `make supply-rejection TITLE="Current design"` | e9eccfa | extracted core |
+| largest vdd to the load, 0.3 to 1.0 GHz, 3.3 nF couplings | 6.3 dB at 948 MHz | `make supply-rejection TITLE="Current design"` | e9eccfa | extracted core |
+| largest vdd to the load, 1 MHz to 3 GHz, 300 pF couplings | 7.2 dB at 1.69 GHz | `make supply-rejection TITLE="Current design"` | e9eccfa | extracted core |
+
+| frequency | 300 pF, dB | 3.3 nF, dB |
+|---|---|---|
+| 1 MHz | -33.9 | -14.9 |
+| 3 MHz | -15.0 | -5.7 |
+| 10 MHz | -0.9 | 2.1 |
+| 30 MHz | 4.1 | 4.7 |
+| 100 MHz | 5.1 | 5.1 |
+| 300 MHz | 5.3 | 5.3 |
+| 600 MHz | 5.7 | 5.7 |
+| 900 MHz | 6.2 | 6.2 |
+| 1.5 GHz | 7.1 | 7.1 |
+| 3 GHz | 2.7 | 2.7 |
+
+Ripple at vdd that gives -100 dBm at the load, with 300 pF couplings:
+
+| band | largest gain, dB | at | ripple limit, uV rms |
+|---|---|---|---|
+| 1 MHz to 10 MHz | -1.3 | 9.45 MHz | 2.6 |
+| 10 MHz to 100 MHz | 5.1 | 94.7 MHz | 1.25 |
+| 100 MHz to 1 GHz | 6.3 | 948 MHz | 1.08 |
+| 1 GHz to 3 GHz | 7.2 | 1.69 GHz | 0.976 |
+
+### Supply filtering
+
+We hold a supply spur at rfout to -100 dBm, about -120 dBm referred to the input, near the sensitivity of a narrow-band sub-GHz receiver, so that a spur landing in the channel does not block it. Every 20 dB of spur that a system allows raises the limits below tenfold.
+
+- From 100 MHz to 1 GHz the supply reaches the load with gain, so the ripple and noise on vdd must stay below 1.1 uV rms in any one tone there, and below 0.98 uV rms anywhere from 10 MHz to 3 GHz. A rail shared with logic that carries 1 mV in the band needs about 59 dB of filtering before vdd, for example an LC or RC section from the rail with its decoupling capacitor placed at the vdd pin, whose own resonance must lie outside 0.1 to 1 GHz.
+- At 1 MHz, where a switching regulator's ripple sits, the 300 pF output coupling keeps most of the ripple off the load, and the limit is 0.11 mV rms. A larger output coupling lets more through: with 3.3 nF the limit is 0.012 mV rms.
+- The gain modulation that a low-frequency ripple causes on a received signal is not measured here.
