@@ -40,11 +40,14 @@ xpgo in g vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=11.6 pd=8
 xrg g vdd vss sky130_fd_pr__res_high_po w=0.35 l=144                                          $ 150 kOhm
 
 * RFIN HIGH: SINK, ABOUT 1 MA
-* INV3 pulls rfin down hard once y is high, so the sink is soft and trips well above the window.
+* INV3 pulls rfin down once y is high, so the sink is soft and trips above the window. Below its
+* trip only INV3 moves rfin, and at ss_cold y sits just above INV3's trip there (Rf x I(INV2) is
+* near Vgs_n), so the last 0.2 V to rest is slow. xnh is twice its first width, which lowers the
+* trip to 85 to 183 mV above rest at 1.62 V and 47 to 99 mV at 1.98 V over the corners.
 xpn nb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ 12 uA into a J_n diode, gate bias of the limiter
 xnn nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xph h vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2       $ 120 uA reference
-xnh h in hs vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58        $ long, so that it draws a tenth of the reference at rest and h sits at vdd
+xnh h in hs vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16      $ long, so that it draws a fifth of the reference at rest and h sits at vdd
 xnl hs nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.3 ps=42.3       $ 480 uA limit, so at most about 0.3 mA reach the diode
 xdh h h vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
 xmh k h vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
