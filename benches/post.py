@@ -53,35 +53,35 @@ def stab(path):
     return figures
 
 
-STARTUP_CASES = [("ramp", 1e-6, 0.0), ("held", 0.0, 0.0), ("stuck", 0.0, 0.0)]
-DIP_CASES = [("dip", 3.85e-6, 2.5e-6)]
+# case: table, settling measured from, switchings counted from (s)
+STARTUP_CASES = {
+    "ramp": ("startup_ramp.txt", 1e-6, 0.0),
+    "held": ("startup_held.txt", 0.0, 0.0),
+    "stuck": ("startup_stuck.txt", 0.0, 0.0),
+}
+DIP_CASE = ("startup_dip.txt", 3.85e-6, 2.5e-6)
 STARTUP_COLUMNS = ["rfout", "rep", "supply", "source", "fine", "sink"]
 SETTLE_VOLTS = 2e-3
 OPERATING_FLOOR = 0.3
 
 
-def startup_cases(name, cases):
-    """Settling time and booster switchings of each case, from the table that its deck wrote.
-
-    A case settles from its first time and counts switchings from its second."""
-    width = len(STARTUP_COLUMNS)
-    data = measure.read_table(name, 1 + width * len(cases))
+def startup_case(name, settle_from, switch_from):
+    """Settling time in ns and booster switchings of one start-up case, from the table of its deck."""
+    data = measure.read_table(name, 1 + len(STARTUP_COLUMNS))
     time = data[:, 0]
-    settle, switches = {}, {}
-    for k, (case, settle_from, switch_from) in enumerate(cases):
-        wave = dict(zip(STARTUP_COLUMNS, data[:, 1 + width * k:1 + width * (k + 1)].T))
-        settle[case] = measure.settle_time(time, wave["rfout"] - wave["rep"], settle_from,
-                                           SETTLE_VOLTS, level=wave["rep"],
-                                           floor=OPERATING_FLOOR) * 1e9
+    wave = dict(zip(STARTUP_COLUMNS, data[:, 1:].T))
+    settle = measure.settle_time(time, wave["rfout"] - wave["rep"], settle_from, SETTLE_VOLTS,
+                                 level=wave["rep"], floor=OPERATING_FLOOR) * 1e9
 
-        # the sources are PMOS, so their drive is counted from the supply down
-        drives = [wave["supply"] - wave["source"], wave["supply"] - wave["fine"], wave["sink"]]
-        switches[case] = max(measure.switchings(time, drive, switch_from) for drive in drives)
-    return settle, switches
+    # the sources are PMOS, so their drive is counted from the supply down
+    drives = [wave["supply"] - wave["source"], wave["supply"] - wave["fine"], wave["sink"]]
+    return settle, max(measure.switchings(time, drive, switch_from) for drive in drives)
 
 
 def startup(path):
-    settle, switches = startup_cases(os.path.join(path, "startup.txt"), STARTUP_CASES)
+    settle, switches = {}, {}
+    for case, (table, settle_from, switch_from) in STARTUP_CASES.items():
+        settle[case], switches[case] = startup_case(os.path.join(path, table), settle_from, switch_from)
     figures = {
         "settle_ns": max(settle["ramp"], settle["held"]),
         "settle_stuck_ns": settle["stuck"],
@@ -93,8 +93,9 @@ def startup(path):
 
 
 def startup_dip(path):
-    settle, switches = startup_cases(os.path.join(path, "startup_dip.txt"), DIP_CASES)
-    return {"settle_dip_ns": settle["dip"], "switches": switches["dip"]}
+    table, settle_from, switch_from = DIP_CASE
+    settle, switches = startup_case(os.path.join(path, table), settle_from, switch_from)
+    return {"settle_dip_ns": settle, "switches": switches}
 
 
 WINDOW_THRESHOLD_A = 10e-6

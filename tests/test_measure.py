@@ -420,26 +420,31 @@ def test_switchings_garbled_drive_fails(drive):
 STARTUP_TIME = np.arange(0, 5e-6, 0.5e-9)
 
 
-def synthetic_startup(path, cases, cycles, name="startup.txt"):
-    """A start-up table whose cases settle with tau = 50 ns and whose source rings cycles[case] times."""
-    columns = []
-    for (case, settle_from, switch_from), ring in zip(cases, cycles):
-        begin = max(settle_from, switch_from)
-        rep = np.full(STARTUP_TIME.shape, 0.8)
-        rfout = rep + 0.1 * np.exp(-np.maximum(STARTUP_TIME - begin, 0) / 50e-9)
-        supply = np.full(STARTUP_TIME.shape, 1.8)
-        on_at = switch_from + 50e-9
-        source = supply - burst(STARTUP_TIME, on_at, on_at + 100e-9, cycles=ring)
-        fine = supply - burst(STARTUP_TIME, on_at + 150e-9, on_at + 200e-9)
-        sink = np.full(STARTUP_TIME.shape, 0.3)
-        columns += [rfout, rep, supply, source, fine, sink]
-    header = ["time"] + [f"c{k}" for k in range(len(columns))]
-    write_table(path / name, header, np.column_stack([STARTUP_TIME] + columns))
+def synthetic_case(path, name, settle_from, switch_from, ring, step=0.1):
+    """A start-up table that settles with tau = 50 ns from a step of rfout and whose source rings
+    ring times."""
+    begin = max(settle_from, switch_from)
+    rep = np.full(STARTUP_TIME.shape, 0.8)
+    rfout = rep + step * np.exp(-np.maximum(STARTUP_TIME - begin, 0) / 50e-9)
+    supply = np.full(STARTUP_TIME.shape, 1.8)
+    on_at = switch_from + 50e-9
+    source = supply - burst(STARTUP_TIME, on_at, on_at + 100e-9, cycles=ring)
+    fine = supply - burst(STARTUP_TIME, on_at + 150e-9, on_at + 200e-9)
+    sink = np.full(STARTUP_TIME.shape, 0.3)
+    write_table(path / name, ["time", "a", "b", "c", "d", "e", "f"],
+                np.column_stack([STARTUP_TIME, rfout, rep, supply, source, fine, sink]))
+
+
+def synthetic_startup(path, cycles, steps=(0.1, 0.1, 0.1)):
+    import post
+    for (case, (name, settle_from, switch_from)), ring, step in zip(post.STARTUP_CASES.items(),
+                                                                    cycles, steps):
+        synthetic_case(path, name, settle_from, switch_from, ring, step)
 
 
 def test_startup_known_answers(tmp_path):
     import post
-    synthetic_startup(tmp_path, post.STARTUP_CASES, [0, 0, 0])
+    synthetic_startup(tmp_path, [0, 0, 0])
     figures = post.startup(str(tmp_path))
     assert figures["settle_ns"] == pytest.approx(50 * math.log(0.1 / 2e-3), abs=1)
     assert figures["settle_stuck_ns"] == pytest.approx(50 * math.log(0.1 / 2e-3), abs=1)
@@ -448,7 +453,7 @@ def test_startup_known_answers(tmp_path):
 
 def test_startup_dip_known_answers(tmp_path):
     import post
-    synthetic_startup(tmp_path, post.DIP_CASES, [5], name="startup_dip.txt")
+    synthetic_case(tmp_path, *post.DIP_CASE, ring=5)
     figures = post.startup_dip(str(tmp_path))
     assert figures["settle_dip_ns"] == pytest.approx(50 * math.log(0.1 / 2e-3), abs=1)
     assert figures["switches"] == 2 * 5
@@ -457,17 +462,40 @@ def test_startup_dip_known_answers(tmp_path):
 @pytest.mark.parametrize("cycles, worst", [([0, 7, 1], "held"), ([1, 0, 7], "stuck")])
 def test_startup_takes_worst_case_in_both_orders(tmp_path, cycles, worst):
     import post
-    synthetic_startup(tmp_path, post.STARTUP_CASES, cycles)
+    synthetic_startup(tmp_path, cycles)
     figures = post.startup(str(tmp_path))
     assert figures["switches"] == 2 * 7
     assert figures[f"switches_{worst}"] == 2 * 7
 
 
-@pytest.mark.parametrize("bench", ["startup", "startup_dip"])
-def test_post_startup_garbled_table_fails(tmp_path, bench):
-    (tmp_path / f"{bench}.txt").write_text("time a b\n0 1 2\n1e-9 1 2\n2e-9 1 x\n")
-    assert run_post(bench, tmp_path).returncode != 0
-    assert run_post(bench, tmp_path / "none").returncode != 0
+@pytest.mark.parametrize("steps", [(0.1, 1.0, 0.1), (1.0, 0.1, 0.1)], ids=["held", "ramp"])
+def test_startup_settle_takes_worse_of_ramp_and_held(tmp_path, steps):
+    import post
+    synthetic_startup(tmp_path, [0, 0, 0], steps)
+    figures = post.startup(str(tmp_path))
+    assert figures["settle_ns"] == pytest.approx(50 * math.log(1.0 / 2e-3), abs=1)
+    assert figures["settle_stuck_ns"] == pytest.approx(50 * math.log(0.1 / 2e-3), abs=1)
+
+
+def test_post_startup_garbled_table_fails(tmp_path):
+    synthetic_startup(tmp_path, [0, 0, 0])
+    (tmp_path / "startup_held.txt").write_text("time a b\n0 1 2\n1e-9 1 2\n2e-9 1 x\n")
+    assert run_post("startup", tmp_path).returncode != 0
+    assert run_post("startup", tmp_path / "none").returncode != 0
+
+
+def test_post_startup_missing_case_fails(tmp_path):
+    import post
+    synthetic_startup(tmp_path, [0, 0, 0])
+    os.remove(tmp_path / "startup_stuck.txt")
+    with pytest.raises(measure.MeasureError):
+        post.startup(str(tmp_path))
+
+
+def test_post_startup_dip_garbled_table_fails(tmp_path):
+    (tmp_path / "startup_dip.txt").write_text("time a b\n0 1 2\n1e-9 1 2\n2e-9 1 x\n")
+    assert run_post("startup_dip", tmp_path).returncode != 0
+    assert run_post("startup_dip", tmp_path / "none").returncode != 0
 
 
 # BOOSTER WINDOW
