@@ -16,7 +16,7 @@ DECKS = os.path.join(ROOT, "model", "decks")
 S21_FREQ = 0.9e9
 TONE_FREQ = 1.0e9           # two tones at 1 GHz +/- 1 MHz
 TRANSFER_FREQ = 100e6       # tone of the transfer sweep
-TRANSFER_LEVELS = 4
+TRANSFER_LEVELS_DBM = (-44, -41, -38, -35)
 TRANSFER_START = 10e-9      # one period of settling after the operating point
 MISMATCH_SEEDS = range(1001, 1021)
 YIELD_LIMIT = 20e-3
@@ -31,7 +31,7 @@ def environment(name):
 
 
 # SIMULATION
-def run_deck(deck, folder, header, netlist, tag=None, settle_checked=False):
+def run_deck(deck, folder, header, netlist, tag=None, settle_checked=False, params=None):
     """Run one deck of model/decks with signoff's header and cells, in folder.
 
     A transient operating point fails the run unless the deck writes its own check of it."""
@@ -39,6 +39,7 @@ def run_deck(deck, folder, header, netlist, tag=None, settle_checked=False):
         lines = handle.read().splitlines()
     body = [lines[0], f".include {header}", f".include {netlist}",
             f".include {os.path.join(ROOT, 'ip', 'sloop_front.sp')}"]
+    body += [f".param {name}={value}" for name, value in (params or {}).items()]
     for line in lines[1:]:
         words = line.split()
         if len(words) == 2 and words[0] == ".include" and not os.path.isabs(words[1]):
@@ -102,17 +103,35 @@ def mismatch_sample(path):
 
 
 # BLOCKS
-AC_VECTORS = ["v(ina)", "v(xa.xcore.y)", "i(vsa)", "i(vfa)", "i(vza)", "v(fbb)", "i(vsb)",
-              "v(pc2)", "v(pd1)", "v(pd2)"]
+# circuit of model/decks/small_signal_*.sp: the vectors of its AC tables
+AC_VECTORS = {
+    "gain": ["v(ina)", "v(xa.xcore.y)", "i(vsa)", "i(vfa)", "i(vza)"],
+    "feedback": ["v(fbb)", "i(vsb)"],
+    "buffer": ["v(pc2)"],
+    "whole": ["v(pd1)", "v(pd2)"],
+}
 
 
-def blocks_from_table(path):
-    """Model blocks and the transistors' S21 and S11 at every frequency of an AC table."""
-    table = fit.read_table(path, ["frequency"] + AC_VECTORS)
+def ac_tables(folder, sweep):
+    """The vectors of every circuit's AC table of one sweep, which must share its frequencies."""
+    table = {}
+    for circuit, vectors in AC_VECTORS.items():
+        path = os.path.join(folder, f"{circuit}_{sweep}.txt")
+        part = fit.read_table(path, ["frequency"] + vectors)
+        if "frequency" in table and (len(part["frequency"]) != len(table["frequency"]) or
+                                     not np.allclose(part["frequency"], table["frequency"])):
+            raise fit.ModelError(f"{path}: its frequencies differ from the other circuits'")
+        table |= part
+    return table
+
+
+def blocks_from_tables(folder, sweep):
+    """Model blocks and the transistors' S21 and S11 at every frequency of one AC sweep."""
+    table = ac_tables(folder, sweep)
     freq = table["frequency"].real
     vin, vy = table["v(ina)"], table["v(xa.xcore.y)"]
     if np.any(np.abs(vin) == 0) or np.any(np.abs(vy) == 0) or np.any(np.abs(table["v(fbb)"]) == 0):
-        raise fit.ModelError(f"{path}: a driven node reads zero")
+        raise fit.ModelError(f"{sweep}: a driven node reads zero")
     blocks = [model.Blocks(
         freq=float(f),
         core_gain=complex(vy[k] / vin[k]),
@@ -132,14 +151,14 @@ def at(blocks, freq):
     raise fit.ModelError(f"no AC point at {freq:g} Hz")
 
 
-def transfer_levels(path):
-    names = ["time"] + [f"v({node}{k})" for k in range(1, TRANSFER_LEVELS + 1) for node in "sq"]
-    table = fit.read_table(path, names)
+def transfer_levels(paths):
+    """Source amplitude and the load's first and third harmonics, from one table a level."""
     amplitudes, first, third = [], [], []
-    for k in range(1, TRANSFER_LEVELS + 1):
-        source = fit.harmonics(table["time"], table[f"v(s{k})"], TRANSFER_FREQ, 1, TRANSFER_START)
+    for path in paths:
+        table = fit.read_table(path, ["time", "v(s)", "v(q)"])
+        source = fit.harmonics(table["time"], table["v(s)"], TRANSFER_FREQ, 1, TRANSFER_START)
         load = fit.signed_harmonics(
-            fit.harmonics(table["time"], table[f"v(q{k})"], TRANSFER_FREQ, 5, TRANSFER_START))
+            fit.harmonics(table["time"], table["v(q)"], TRANSFER_FREQ, 5, TRANSFER_START))
         amplitudes.append(abs(source[0]))
         first.append(load[0])
         third.append(load[2])
@@ -155,9 +174,12 @@ def main():
     figures = {}
 
     # GAIN AND MATCH
-    run_deck("small_signal.sp", folder, header, netlist)
-    curve, s21_curve, s11_curve = blocks_from_table(os.path.join(folder, "blocks.txt"))
-    points, s21_points, s11_points = blocks_from_table(os.path.join(folder, "points.txt"))
+    # One run a circuit. Each AC analysis solves its own operating point, and for the four
+    # circuits in one deck that took over twice as long as four runs of one.
+    for circuit in AC_VECTORS:
+        run_deck(f"small_signal_{circuit}.sp", folder, header, netlist)
+    curve, s21_curve, s11_curve = blocks_from_tables(folder, "sweep")
+    points, s21_points, s11_points = blocks_from_tables(folder, "points")
     band = at(points, S21_FREQ)
     index = points.index(band)
     figures["s21_model_db"] = model.db(model.s21(band))
@@ -184,8 +206,14 @@ def main():
         figures[f"nf_share_{block[1:]}"] = shares.get(block, 0.0)
 
     # THIRD ORDER
-    run_deck("transfer.sp", folder, header, netlist)
-    amplitudes, first, third = transfer_levels(os.path.join(folder, "transfer.txt"))
+    # One run a level: a deck of four copies took twice as long as four runs of one.
+    tables = []
+    for level in TRANSFER_LEVELS_DBM:
+        tag = f"level{-level}"
+        run_deck("transfer.sp", folder, header, netlist, tag, params={"level": level})
+        tables.append(os.path.join(folder, f"transfer_{tag}.txt"))
+        os.replace(os.path.join(folder, "transfer.txt"), tables[-1])
+    amplitudes, first, third = transfer_levels(tables)
     a1, a3, a5 = fit.cubic_fit(amplitudes, first, third)
     figures["iip3_quasi_static_dbm"] = fit.available_dbm(fit.iip3_amplitude(a1, a3))
     figures["iip3_dbm"] = model.iip3_dbm(

@@ -12,7 +12,7 @@ xdut rfin rfout 0 0 0 0 0 vdd 0 cmp vdd 0 sloop_front
 set wr_singlescale
 set wr_vecnames
 save v(rfout) v(xdut.rep) v(xdut.xcmp.pre_p) v(xdut.xcmp.pre_n)
-tran 2n 1u 0 2n
+tran 2n 1u 0 10n
 let offset = v(rfout) - v(xdut.rep)
 let preamp = v(xdut.xcmp.pre_p) - v(xdut.xcmp.pre_n)
 wrdata mismatch.txt offset preamp

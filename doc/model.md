@@ -9,8 +9,8 @@ layout and the bias, DAC, comparator and start-up blocks are their schematics. I
 
 ## Gain and match
 
-`model/decks/small_signal.sp` opens the loops at RF with 1 H chokes and 1 F capacitors, which keep
-them closed at DC, and measures at every frequency:
+The decks `model/decks/small_signal_gain.sp`, `_feedback.sp` and `_buffer.sp` open the loops at RF
+with 1 H chokes and 1 F capacitors, which keep them closed at DC, and measure at every frequency:
 
 | parameter | meaning | tt, 0.9 GHz |
 |---|---|---|
@@ -27,8 +27,10 @@ admittance Ys of 50 Ohm behind the 3.3 nF coupling
     S21 = 2 Ys / (Ys + Yin) * A * G4 * Zb
 
 The cascade is unilateral: INV4's gate-drain capacitance, through which z pulls on y, is left
-out. The same deck simulates the whole circuit between 50 Ohm ports, and `s21_err_db` is the
-difference at 0.9 GHz (row `model_s21`, at most 1 dB).
+out. `model/decks/small_signal_whole.sp` simulates the whole circuit between 50 Ohm ports, and
+`s21_err_db` is the difference at 0.9 GHz (row `model_s21`, at most 1 dB). Each circuit is a run
+of its own, because each AC analysis solves its operating point again and the four circuits in
+one deck took over twice as long.
 
 ## Noise
 
@@ -39,7 +41,7 @@ start-up network's 0.07 and the DAC's 0.04.
 
 ## Third order
 
-`model/decks/transfer.sp` drives four copies of the whole circuit with one 100 MHz tone at
+`model/decks/transfer.sp` drives the whole circuit with one 100 MHz tone, in one run each at
 -44, -41, -38 and -35 dBm available from 50 Ohm, so that the PMOS gate couplings pass the tone
 and the tone and its harmonics lie in the band. The fundamental and third harmonic at the load
 give a1 and a3 of a polynomial in the source voltage, with a fifth-order term so that the higher
