@@ -1,0 +1,1 @@
+cd /work/sloop-front/build/signoff/sloop_core/cells/sloop_core && magic -dnull -noconsole -rcfile /opt/pdk/sky130A/libs.tech/magic/sky130A.magicrc /work/sloop-front/build/signoff/sloop_core/cells/sloop_core/extract.tcl

@@ -1,0 +1,1 @@
+cd /work/sloop-front && bash -e -o pipefail -c 'python3 benches/post.py sp'
