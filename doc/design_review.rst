@@ -11,7 +11,9 @@ capacitors, blockers and detector mismatch to copies of the benches. DR25 to DR3
 review of the first build, which ran the start-up at a 20 ps step, the crossed corners, a second
 mismatch draw and two-tone transients at tt. DR31 to DR34 come from the review of the drawn core's
 partition and from its extraction. Figures of DR31 on are from the extracted core unless a row says
-otherwise.
+otherwise. DR35 to DR39 come from the review of the plan beyond the specification (linearity,
+power-down and low-gain modes), and DR40 to DR43 from a review of the drawn build with slow supply
+ramps, mismatch at the corners and the large-signal figures of a datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -278,3 +280,68 @@ otherwise.
        lowers the shunt susceptance at 1 GHz. Its cost is NF at the ff crossing, kept under 5 dB.
        The variants are in ``doc/extracted_margins.md``.
      - ``stab``, ``sp``, ``noise`` at every point; ``signoff/crossings.toml``
+   * - DR35
+     - With a power-down pin, pd high at tt: the comparator's preamplifier is biased from vdd
+       through its own 230 kOhm, so its 42 uA stay; a stopped bias generator raises wake and its
+       start-up device restarts it, clamping ng fights that device (about 0.5 mA), and pulling
+       wake low draws 1.4 uA through the always-on pull-up.
+     - the 1 uA power-down budget fails by 40 times
+     - Not built yet. The power-down mode will open each current path with a series switch
+       (above the preamplifier's resistor, above the start-up pull-up), pull pbias, wake and ng
+       down and vbp up. The headroom detector of DR40 already holds vbp at vdd while the
+       reference is dead, which makes wake the zero-current start-up case.
+     - not built yet: rows ``idd_pd`` and ``wake`` and a planted fault that leaves one path
+       unswitched, with the power-down mode
+   * - DR36
+     - pd high through power-up with en rising, or during a search: rfout and rep decay, the
+       comparator's pair is off, every strobe gives the same answer, and the code ends at 000000
+       or 111111 with done high, which pd then holds.
+     - a wrong code held as calibrated
+     - Not built yet. pd will enter the SAR through its synchroniser, park the search with
+       cmp_clk low, restart an unfinished search from 100000 after pd falls and the settling
+       wait, and keep done on a finished code.
+     - not built yet: the SAR bench raising pd at each cycle, row ``pd_during_cal``
+   * - DR37
+     - A low-gain mode made by switching Rf and INV3 at DC: Rf near 100 Ohm puts I(INV2) Rf at
+       0.25 to 0.30 V, below Vgs_n, and the stuck state of DR13 returns; a second INV3 carrying DC
+       at y moves rfout by about 2.7 mV sigma.
+     - start-up can stick; offset moves at the switch
+     - Not built yet. The low-gain branches will carry no DC: the feedback resistor in series
+       with a MIM between switches, a second feedback inverter self-biased and MIM-coupled at both
+       ends.
+     - not built yet: ``startup`` and ``settle_stuck`` with lg high, row ``lg_move``, a planted
+       fault that DC-couples the low-gain resistor
+   * - DR38
+     - At -45 dBm a tone the recorded sweep gives IM3 of -51.5 dBc at z and -45.5 dBc at rfout for
+       -25.1 dBm out, so INV5 alone has an OIP3 of at most about +0.7 dBm, and the IIP3 cannot pass
+       OIP3 - S21 (-19 dBm at 20 dB).
+     - the stretch IIP3 row out of reach with this buffer
+     - Not built yet. The linearity redesign budgets OIP3(INV5) at least the IIP3 target plus the
+       highest S21 plus 3 dB, from third-order cancellation between INV5's NMOS and PMOS.
+     - not built yet: a two-tone bench of the buffer alone; the whole-circuit two-tone at tt
+       (``make iip3``)
+   * - DR39
+     - Lowering the core gain by k multiplies INV4's noise share by k^2: with k = 3 NF at the ff
+       crossing goes from 4.92 to about 5.4 dB, and holding it needs gm4 times k^2, which also
+       scales the trim range and the current.
+     - NF, trim range and the 11 mA row fail together
+     - Not built yet. The linearity redesign caps k near 1.5, with INV4's current scaling as
+       k^2, the DAC range checked against the pre-trim sigma and the total within 11 mA at tt.
+     - not built yet: ``nf`` at every point and crossing, ``chain`` trim range at ss_cold,
+       ``idd``
+   * - DR40
+     - A 100 us supply ramp at tt drew 29.8 mA at vdd 1.29 V, and over 11 mA from 1.01 to
+       1.36 V (20 mA at ss_cold, 40 mA at ff_hot). The bias's L = 1 PMOS (xm4, xla) had no
+       headroom, the slew boost pulled vbp to about 0.1 V and every core inverter conducted
+       straight through. The state held on the way down too.
+     - a supply that stalls there behind a current-limited regulator keeps drawing 20 to 40 mA
+     - A headroom detector in the bias holds vbp at vdd and the slew boost off until a denser
+       copy of the L = 1 PMOS has headroom, so the core starts only once the generator can
+       regulate: release at 1.48 to 1.57 V over the corners and crossings with about 50 mV of
+       hysteresis (``doc/failures/bias-low-supply.rst``). The largest current over the ramp is now
+       the operating current at 1.98 V. The detector took away a vbp undershoot on which the
+       stuck-input start-up had leaned, and the sink booster was mended for it
+       (``doc/failures/stuck-start-undershoot.rst``).
+     - project rows ``idd_ramp`` (at most 11 mA at tt) and ``idd_ramp_corners`` (every corner);
+       the inrush curve in ``doc/inrush.md``; ``startup``, ``settle_stuck``, ``settle_dip`` and
+       ``bias_start`` at every corner
