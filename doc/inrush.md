@@ -34,8 +34,9 @@ ramp and run twice as long, on commit 4234476, extracted core).
 ## Release and hold
 
 The detector's release on a rising supply and its hold on a falling one, from a copy of the ramp
-deck that rises in 100 us, holds for 10 us and falls in 100 us, run outside CI on the bias of
-commit 4234476 with the extracted core. The stuck state is the range where the same ramp drew
+deck that rises in 100 us, holds for 10 us and falls in 100 us, run outside CI with the
+extracted core. The bias in these runs differs from that of commit 4234476 only in the junction
+areas of xhk; ss_cold and ss_low were run again on the committed bias and agree within 1 mV. The stuck state is the range where the same ramp drew
 more than 1.15 times the operating current at 1.98 V with the bias of commit 89027bd, which had
 no detector.
 
