@@ -18,11 +18,11 @@
 * yf is not used.
 
 * RFIN LOW: SOURCE, 0.9 TO 1.7 MA
-xpa1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6     $ stacked pair, about 17 uA at tt
-xpa2 a vbp a1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xna a in vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ trips 60 to 110 mV below rfin at rest
-xda a a vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xma b a vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=8 ad=5.8 as=5.8 pd=42.3 ps=42.3          $ x8; L = 0.3 cuts its leakage at rest, which the output multiplies by 10
+xpa1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.3 ps=42.3      $ stacked pair, about 72 uA at tt
+xpa2 a vbp a1 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.3 ps=42.3
+xna a in vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2        $ trips 55 to 131 mV below rfin at rest, about 4 mV sigma
+xda a a vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2         $ as wide as xna; with x2 and x10 after it, it sets G
+xma b a vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=8 ad=5.8 as=5.8 pd=42.3 ps=42.3          $ x2; L = 0.3 cuts its leakage at rest, which the output multiplies by 10
 xpb b b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xpo in b vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=106 ps=106      $ x10
 xrb b vdd vss sky130_fd_pr__res_high_po w=0.35 l=144                                          $ 150 kOhm holds b at vdd when off, below 3 uA in xma

@@ -473,11 +473,12 @@ def test_post_startup_garbled_table_fails(tmp_path, bench):
 # BOOSTER WINDOW
 
 def synthetic_window(path, rest=0.78, source_trip=0.69, fine_trip=0.65, sink_trip=0.93,
-                     gain=20.0):
+                     gain=20.0, rfin=None):
     """A window table with exponential booster currents that reach 10 uA at known trips.
 
     yg follows rfin with the given gain about rest, clipped to the rails."""
-    rfin = np.arange(0.45, 1.35, 0.5e-3)
+    if rfin is None:
+        rfin = np.arange(0.45, 1.35, 0.5e-3)
     yg = np.clip(0.78 + gain * (rfin - rest), 0.05, 1.75)
     forcing = 1e-3 * np.tanh((rfin - rest) / 0.01)
     slope = 0.03
@@ -498,6 +499,20 @@ def test_window_known_answers(tmp_path):
     assert figures["margin_sink_mv"] == pytest.approx(150, abs=0.5)
     assert figures["margin_mv"] == pytest.approx(90, abs=0.5)
     assert figures["rest_sink_na"] == pytest.approx(1e4 * math.exp(-0.15 / 0.03), rel=0.01)
+
+
+def test_window_reads_uneven_points(tmp_path):
+    import post
+    # the deck's spacing, shifted so that no point lands exactly on rest
+    rfin = np.concatenate([np.linspace(0.57, 0.70, 130, endpoint=False),
+                           np.linspace(0.70, 0.85, 600, endpoint=False),
+                           np.linspace(0.85, 1.15, 301)]) + 1e-5
+    synthetic_window(tmp_path, gain=10.0, rfin=rfin)
+    figures = post.window(str(tmp_path))
+    assert figures["rfin_rest_v"] == pytest.approx(0.78, abs=1e-4)
+    assert figures["margin_source_mv"] == pytest.approx(90, abs=0.5)
+    assert figures["margin_fine_mv"] == pytest.approx(130, abs=0.5)
+    assert figures["margin_sink_mv"] == pytest.approx(150, abs=0.5)
 
 
 @pytest.mark.parametrize("source_trip, sink_trip, worst", [(0.75, 0.93, "source"),
