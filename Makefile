@@ -52,13 +52,26 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
-# Every configuration is run whole. The verdict is the last line of each run.
+# Every configuration is run whole. The verdict is the last line of each run. The configurations
+# run side by side, so that the small ones use the cores that sloop_front leaves idle while its
+# last long runs finish. Each run's output is printed once all have ended.
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff: build
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); \
+	    signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+	    echo $$? > $(SIGNOFF_LOGS)/$$name.status; \
+	    echo "== $$config ended after $$(( $$(date +%s) - start )) s" | tee $(SIGNOFF_LOGS)/$$name.time ) & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
-	  echo "== $$config: $$(( $$(date +%s) - start )) s"; \
+	  cat $(SIGNOFF_LOGS)/$$name.log; \
+	  cat $(SIGNOFF_LOGS)/$$name.time; \
+	  [ "$$(cat $(SIGNOFF_LOGS)/$$name.status)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -53,21 +53,28 @@ def stab(path):
     return figures
 
 
-# case: table, settling measured from, switchings counted from (s)
+# case: table, settling measured from, switchings counted from, end of the case (s). The ramp
+# deck goes on through a supply dip, so the ramp case ends at 2.3 us, 1.3 us after the ramp.
 STARTUP_CASES = {
-    "ramp": ("startup_ramp.txt", 1e-6, 0.0),
-    "held": ("startup_held.txt", 0.0, 0.0),
-    "stuck": ("startup_stuck.txt", 0.0, 0.0),
+    "ramp": ("startup_ramp.txt", 1e-6, 0.0, 2.3e-6),
+    "held": ("startup_held.txt", 0.0, 0.0, None),
+    "stuck": ("startup_stuck.txt", 0.0, 0.0, None),
+    "dip": ("startup_ramp.txt", 3.85e-6, 2.5e-6, None),
 }
-DIP_CASE = ("startup_dip.txt", 3.85e-6, 2.5e-6)
 STARTUP_COLUMNS = ["rfout", "rep", "supply", "source", "fine", "sink"]
 SETTLE_VOLTS = 2e-3
 OPERATING_FLOOR = 0.3
 
 
-def startup_case(name, settle_from, switch_from):
-    """Settling time in ns and booster switchings of one start-up case, from the table of its deck."""
+def startup_case(name, settle_from, switch_from, end=None):
+    """Settling time in ns and booster switchings of one start-up case, from the table of its deck.
+
+    The case takes the table up to end, or the whole of it."""
     data = measure.read_table(name, 1 + len(STARTUP_COLUMNS))
+    if end is not None:
+        if data[-1, 0] < end:
+            raise measure.MeasureError(f"{name}: the run ends at {data[-1, 0]:g} s, before {end:g} s")
+        data = data[data[:, 0] <= end]
     time = data[:, 0]
     wave = dict(zip(STARTUP_COLUMNS, data[:, 1:].T))
     settle = measure.settle_time(time, wave["rfout"] - wave["rep"], settle_from, SETTLE_VOLTS,
@@ -80,22 +87,18 @@ def startup_case(name, settle_from, switch_from):
 
 def startup(path):
     settle, switches = {}, {}
-    for case, (table, settle_from, switch_from) in STARTUP_CASES.items():
-        settle[case], switches[case] = startup_case(os.path.join(path, table), settle_from, switch_from)
+    for case, (table, settle_from, switch_from, end) in STARTUP_CASES.items():
+        settle[case], switches[case] = startup_case(os.path.join(path, table), settle_from,
+                                                    switch_from, end)
     figures = {
         "settle_ns": max(settle["ramp"], settle["held"]),
         "settle_stuck_ns": settle["stuck"],
+        "settle_dip_ns": settle["dip"],
     }
     for case, count in switches.items():
         figures[f"switches_{case}"] = count
-    figures["switches"] = max(switches.values())
+    figures["switches"] = max(switches["ramp"], switches["held"], switches["stuck"])
     return figures
-
-
-def startup_dip(path):
-    table, settle_from, switch_from = DIP_CASE
-    settle, switches = startup_case(os.path.join(path, table), settle_from, switch_from)
-    return {"settle_dip_ns": settle, "switches": switches}
 
 
 WINDOW_THRESHOLD_A = 10e-6
@@ -205,8 +208,8 @@ def nodes(path):
     return figures
 
 
-BENCHES = {"sp": sp, "noise": noise, "stab": stab, "startup": startup, "startup_dip": startup_dip,
-           "chain": chain, "nodes": nodes, "window": window}
+BENCHES = {"sp": sp, "noise": noise, "stab": stab, "startup": startup, "chain": chain,
+           "nodes": nodes, "window": window}
 
 
 def main(argv):

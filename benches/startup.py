@@ -8,7 +8,7 @@ import post
 
 ROOT = os.getcwd()
 BENCHES = os.path.join(ROOT, "benches")
-DECKS = {case: f"startup_{case}.sp" for case in post.STARTUP_CASES}
+DECKS = list(dict.fromkeys(table.replace(".txt", ".sp") for table, *_ in post.STARTUP_CASES.values()))
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                      r"interrupted due to error|unable to open", re.I)
 
@@ -34,20 +34,20 @@ def write_deck(deck, folder, header, netlist):
 # deck. signoff counts it as one core while it takes three for that time.
 def run_cases(folder, header, netlist):
     running = {}
-    for case, deck in DECKS.items():
+    for deck in DECKS:
         write_deck(deck, folder, header, netlist)
         log = open(os.path.join(folder, deck.replace(".sp", ".log")), "w")
-        running[case] = (subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
+        running[deck] = (subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
                                           stderr=subprocess.STDOUT), log)
     failed = []
-    for case, (process, log) in running.items():
+    for deck, (process, log) in running.items():
         code = process.wait()
         log.close()
         with open(log.name) as handle:
             text = handle.read()
         found = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
         if code != 0 or found:
-            failed.append(f"{DECKS[case]}: ngspice failed ({code}): "
+            failed.append(f"{deck}: ngspice failed ({code}): "
                           f"{found[0] if found else 'see ' + os.path.basename(log.name)}")
     if failed:
         raise measure.MeasureError("; ".join(failed))

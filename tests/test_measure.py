@@ -420,46 +420,64 @@ def test_switchings_garbled_drive_fails(drive):
 STARTUP_TIME = np.arange(0, 5e-6, 0.5e-9)
 
 
-def synthetic_case(path, name, settle_from, switch_from, ring, step=0.1):
-    """A start-up table that settles with tau = 50 ns from a step of rfout and whose source rings
-    ring times."""
-    begin = max(settle_from, switch_from)
+def synthetic_case(path, name, events):
+    """A start-up table of one deck. Each event (from, settle_from, ring, step) moves rfout by step
+    from its start, lets it settle with tau = 50 ns from settle_from, and turns the source booster
+    on 50 ns after its start for 100 ns, then rings ring times."""
     rep = np.full(STARTUP_TIME.shape, 0.8)
-    rfout = rep + step * np.exp(-np.maximum(STARTUP_TIME - begin, 0) / 50e-9)
+    rfout = rep.copy()
+    source = np.full(STARTUP_TIME.shape, 0.35)
+    fine = source.copy()
+    for start, settle_from, ring, step in events:
+        held = (STARTUP_TIME >= start) & (STARTUP_TIME < settle_from)
+        after = STARTUP_TIME >= settle_from
+        rfout[held] += step
+        rfout[after] += step * np.exp(-(STARTUP_TIME[after] - settle_from) / 50e-9)
+        on_at = start + 50e-9
+        source = np.maximum(source, burst(STARTUP_TIME, on_at, on_at + 100e-9, cycles=ring))
+        fine = np.maximum(fine, burst(STARTUP_TIME, on_at + 150e-9, on_at + 200e-9))
     supply = np.full(STARTUP_TIME.shape, 1.8)
-    on_at = switch_from + 50e-9
-    source = supply - burst(STARTUP_TIME, on_at, on_at + 100e-9, cycles=ring)
-    fine = supply - burst(STARTUP_TIME, on_at + 150e-9, on_at + 200e-9)
     sink = np.full(STARTUP_TIME.shape, 0.3)
     write_table(path / name, ["time", "a", "b", "c", "d", "e", "f"],
-                np.column_stack([STARTUP_TIME, rfout, rep, supply, source, fine, sink]))
+                np.column_stack([STARTUP_TIME, rfout, rep, supply, supply - source, supply - fine,
+                                 sink]))
 
 
-def synthetic_startup(path, cycles, steps=(0.1, 0.1, 0.1)):
+def synthetic_startup(path, cycles=(0, 0, 0, 0), steps=(0.1, 0.1, 0.1, 0.1)):
+    """The three decks of the startup bench, cases ramp, held, stuck and dip in that order."""
     import post
-    for (case, (name, settle_from, switch_from)), ring, step in zip(post.STARTUP_CASES.items(),
-                                                                    cycles, steps):
-        synthetic_case(path, name, settle_from, switch_from, ring, step)
+    events = {}
+    for (case, (name, settle_from, switch_from, end)), ring, step in zip(
+            post.STARTUP_CASES.items(), cycles, steps):
+        events.setdefault(name, []).append((switch_from, max(settle_from, switch_from), ring, step))
+    for name, made in events.items():
+        synthetic_case(path, name, made)
 
 
 def test_startup_known_answers(tmp_path):
     import post
-    synthetic_startup(tmp_path, [0, 0, 0])
+    synthetic_startup(tmp_path)
     figures = post.startup(str(tmp_path))
     assert figures["settle_ns"] == pytest.approx(50 * math.log(0.1 / 2e-3), abs=1)
     assert figures["settle_stuck_ns"] == pytest.approx(50 * math.log(0.1 / 2e-3), abs=1)
-    assert figures["switches"] == 2
-
-
-def test_startup_dip_known_answers(tmp_path):
-    import post
-    synthetic_case(tmp_path, *post.DIP_CASE, ring=5)
-    figures = post.startup_dip(str(tmp_path))
     assert figures["settle_dip_ns"] == pytest.approx(50 * math.log(0.1 / 2e-3), abs=1)
-    assert figures["switches"] == 2 * 5
+    assert figures["switches"] == 2
+    assert figures["switches_dip"] == 2
 
 
-@pytest.mark.parametrize("cycles, worst", [([0, 7, 1], "held"), ([1, 0, 7], "stuck")])
+def test_startup_ramp_and_dip_share_a_deck_but_not_their_figures(tmp_path):
+    import post
+    synthetic_startup(tmp_path, cycles=(0, 0, 0, 5), steps=(0.1, 0.1, 0.1, 1.0))
+    figures = post.startup(str(tmp_path))
+    assert figures["switches_ramp"] == 2
+    assert figures["switches_dip"] == 2 * 5
+    assert figures["switches"] == 2
+    assert figures["settle_ns"] == pytest.approx(50 * math.log(0.1 / 2e-3), abs=1)
+    assert figures["settle_dip_ns"] == pytest.approx(50 * math.log(1.0 / 2e-3), abs=1)
+
+
+@pytest.mark.parametrize("cycles, worst", [((0, 7, 1, 0), "held"), ((1, 0, 7, 0), "stuck"),
+                                           ((7, 1, 0, 0), "ramp")])
 def test_startup_takes_worst_case_in_both_orders(tmp_path, cycles, worst):
     import post
     synthetic_startup(tmp_path, cycles)
@@ -468,34 +486,41 @@ def test_startup_takes_worst_case_in_both_orders(tmp_path, cycles, worst):
     assert figures[f"switches_{worst}"] == 2 * 7
 
 
-@pytest.mark.parametrize("steps", [(0.1, 1.0, 0.1), (1.0, 0.1, 0.1)], ids=["held", "ramp"])
+@pytest.mark.parametrize("steps", [(0.1, 1.0, 0.1, 0.1), (1.0, 0.1, 0.1, 0.1)], ids=["held", "ramp"])
 def test_startup_settle_takes_worse_of_ramp_and_held(tmp_path, steps):
     import post
-    synthetic_startup(tmp_path, [0, 0, 0], steps)
+    synthetic_startup(tmp_path, steps=steps)
     figures = post.startup(str(tmp_path))
     assert figures["settle_ns"] == pytest.approx(50 * math.log(1.0 / 2e-3), abs=1)
     assert figures["settle_stuck_ns"] == pytest.approx(50 * math.log(0.1 / 2e-3), abs=1)
 
 
+def test_startup_ramp_case_ends_at_its_own_end(tmp_path):
+    import post
+    synthetic_startup(tmp_path)
+    name, settle_from, switch_from, end = post.STARTUP_CASES["ramp"]
+    settle, switches = post.startup_case(str(tmp_path / name), settle_from, switch_from, end)
+    assert settle == pytest.approx(50 * math.log(0.1 / 2e-3), abs=1)
+    short = tmp_path / "short.txt"
+    data = measure.read_table(tmp_path / name, 7)
+    write_table(short, ["time", "a", "b", "c", "d", "e", "f"], data[data[:, 0] < 2e-6])
+    with pytest.raises(measure.MeasureError, match="before"):
+        post.startup_case(str(short), settle_from, switch_from, end)
+
+
 def test_post_startup_garbled_table_fails(tmp_path):
-    synthetic_startup(tmp_path, [0, 0, 0])
+    synthetic_startup(tmp_path)
     (tmp_path / "startup_held.txt").write_text("time a b\n0 1 2\n1e-9 1 2\n2e-9 1 x\n")
     assert run_post("startup", tmp_path).returncode != 0
     assert run_post("startup", tmp_path / "none").returncode != 0
 
 
-def test_post_startup_missing_case_fails(tmp_path):
+def test_post_startup_missing_deck_fails(tmp_path):
     import post
-    synthetic_startup(tmp_path, [0, 0, 0])
+    synthetic_startup(tmp_path)
     os.remove(tmp_path / "startup_stuck.txt")
     with pytest.raises(measure.MeasureError):
         post.startup(str(tmp_path))
-
-
-def test_post_startup_dip_garbled_table_fails(tmp_path):
-    (tmp_path / "startup_dip.txt").write_text("time a b\n0 1 2\n1e-9 1 2\n2e-9 1 x\n")
-    assert run_post("startup_dip", tmp_path).returncode != 0
-    assert run_post("startup_dip", tmp_path / "none").returncode != 0
 
 
 # BOOSTER WINDOW

@@ -22,4 +22,4 @@ drive the output, so the drive falls smoothly to zero at the trip and stays off 
 - A small source (0.16 to 0.9 mA) on the 10 ns copy of y finishes the last mV of rfin. The filter
   is its dominant pole.
 - The startup benches step at 50 ps, and a project row counts each booster's on and off
-  transitions in every case (``startup.switches``, ``startup_dip.switches``, at most 2).
+  transitions in every case (``startup.switches``, ``startup.switches_dip``, at most 2).

@@ -78,7 +78,10 @@ gives -9.98 mV at code 43.
 ## Figures at each corner
 
 `signoff sim signoff/sloop_front.toml model` on 2026-12-24 at commit 8d5a374, extracted core. The
-CI run of commit b098943 printed the same figures to the digits shown.
+CI run of commit b098943 printed the same figures to the digits shown, and so did `signoff sim` of
+the bench with one run for each small-signal circuit and transfer level and a 10 ns step limit on
+the trim and mismatch holds, at all three corners. That bench took 128 to 224 s of CPU for its
+ngspice runs against 246 to 357 s before, ss_cold being the slowest.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

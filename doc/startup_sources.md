@@ -3,8 +3,10 @@
 The start-up boosters close a loop through the input port, so their settling and their stability
 depend on the source and on the coupling. We ran the startup testbench once outside CI with the
 source resistor and the couplings changed, at the three corners, on the schematic with estimated
-wire loads. Each run is `benches/startup.sp` at a 50 ps maximum step, with only these values
-changed in the copy that was simulated:
+wire loads. Each run is the startup deck of that time, which held the three cases as three copies
+of the circuit in one deck (since split into `benches/startup_ramp.sp`, `startup_held.sp` and
+`startup_stuck.sp`), at a 50 ps maximum step, with only these values changed in the copy that was
+simulated:
 
 - 25 Ohm source: `rsr1`, `rsh1` and `rss1` at 25 Ohm, couplings at 300 pF.
 - 100 Ohm source: the same resistors at 100 Ohm, couplings at 300 pF.
@@ -43,4 +45,5 @@ every corner. At ss_cold the waveform shows the sink turning on twice, about 150
 second pulse while the larger coupling discharges and not a limit cycle. The datasheet must state 300 pF as the largest
 coupling for which start-up is specified, as DR5 asks for calibration.
 
-The supply dip case (`benches/startup_dip.sp`) was not run with these sources.
+The supply dip case (then `benches/startup_dip.sp`, now the end of `benches/startup_ramp.sp`) was
+not run with these sources.
