@@ -17,7 +17,7 @@
 * took all of the fine mirror's current and left rfin to INV3 for a microsecond.
 * yf is not used.
 
-* RFIN LOW: SOURCE, 0.9 TO 1.7 MA
+* RFIN LOW: SOURCE, 0.9 TO 1.5 MA
 xpa1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.3 ps=42.3      $ stacked pair, about 72 uA at tt
 xpa2 a vbp a1 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.3 ps=42.3
 xna a in vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2        $ trips 55 to 131 mV below rfin at rest, about 4 mV sigma
