@@ -136,7 +136,7 @@ ramps, mismatch at the corners and the large-signal figures of a datasheet.
        carry no current at rest. They were first switched sources on y, which formed a limit
        cycle (DR25), and are now proportional sources and a sink on rfin with a fine source on
        yg.
-     - ``startup``, ``startup_dip``, ``window``
+     - ``startup`` (ramp, held, stuck and supply-dip cases), ``window``
    * - DR19
      - Channel-length modulation at L = 0.15 makes the core PMOS currents spread 4x over the
        corners while the vbp diode sits at its own Vsg.
@@ -148,7 +148,7 @@ ramps, mismatch at the corners and the large-signal figures of a datasheet.
      - limit cycle
      - The 2 ns filter did not stop it: the switched boosters still burst at about 400 MHz
        (DR25). The proportional boosters of DR25 have no relay, and their switchings are counted.
-     - ``startup.switches``, ``startup_dip.switches``
+     - ``startup.switches``, ``startup.switches_dip``
    * - DR21
      - The active-loop margin is 49.1 degrees at ss, 85 C, 1.98 V, and extra wiring capacitance
        at x and y costs about 1 degree for every 20 fF on both; 80 fF leaves 45.05 degrees.
@@ -345,3 +345,39 @@ ramps, mismatch at the corners and the large-signal figures of a datasheet.
      - project rows ``idd_ramp`` (at most 11 mA at tt) and ``idd_ramp_corners`` (every corner);
        the inrush curve in ``doc/inrush.md``; ``startup``, ``settle_stuck``, ``settle_dip`` and
        ``bias_start`` at every corner
+   * - DR41
+     - Over the 20 samples at ss_cold, 85 C, 1.62 V the source booster's detector margin had a
+       mean of 56.5 mV and a sigma of 7.8 mV, only 3.4 sigma above the 30 mV row, so some parts
+       of a large population would conduct at rest.
+     - noise and offset at rest in a few parts per thousand
+     - The source detector, its reference and its diode are four times wider at the same
+       lengths, and the diode's mirror x2 instead of x8, so the drive per mV is unchanged. The
+       least mean over the corners' worst points is now 55.3 mV with a sigma of 3.96 mV
+       (ss_cold, -40 C, 1.62 V), 6.4 sigma above 30 mV (``doc/booster_window.md``).
+       SINK_TEXT
+     - rows ``booster_window_mean_*`` and ``booster_window_sigma_*`` at each corner's worst
+       point (mean at least 52.5 mV, sigma at most 5 mV), SINK_ROWS
+   * - DR42
+     - The startup deck held three copies of the whole circuit and took about 935 s a corner on
+       an idle machine, and CI took 1316 to 1647 s. On a host that lost 17 % of its CPU a fresh
+       clone failed: the startup deck at tt passed signoff's 30-minute time-out, and the model
+       bench at tt its 20 minutes.
+     - CI fails with no change to the design
+     - One copy of the circuit a deck: the ``startup`` bench is a command that runs the ramp,
+       held and stuck decks side by side, and the supply-dip case runs on at the end of the ramp
+       deck, so no case and no row was dropped (``doc/failures/startup-deck-time.rst``). The model
+       bench runs one deck for each small-signal circuit and transfer level, with a 10 ns step
+       limit on the settled holds (``doc/failures/model-bench-time.rst``). The configurations run
+       side by side in ``make check``. No bench's minutes were raised.
+     - ``.ci/run`` prints its wall time and the five slowest runs with their seconds; CI_TEXT
+   * - DR43
+     - The datasheet had no input P1dB, S12, supply rejection, blocker recovery or inrush
+       figure, from which an integrator sizes the supply filtering and the blocker budget.
+     - an integration without the figures it needs
+     - ``make p1db``, ``make supply-rejection`` and ``make blocker`` (``make large-signal``) write
+       ``doc/large_signal.md`` on the extracted core at tt, the ``sp`` bench prints the largest
+       in-band S12 at every corner, and the ``ramp`` bench records the inrush curve
+       (``doc/inrush.md``). The datasheet gives each figure with its run and states the supply
+       filtering an integrator must provide.
+     - stretch row ``s12`` at every corner and point; the recorded runs of
+       ``doc/large_signal.md`` and ``doc/inrush.md``, outside CI

@@ -160,6 +160,26 @@ Start-up also settles within 1 us with transistors and passives on opposite corn
 and 85 C and at 1.62 and 1.98 V. The slowest such case, ff with high resistors and capacitors
 at -40 C and 1.62 V, takes 907 ns on the extracted core (`doc/crossings.md`, run outside CI).
 
+### Supply
+
+The bias holds every core PMOS off until the supply is high enough for its constant-gm loop to
+regulate, near 1.48 V over the corners and crossings (`doc/inrush.md`). Below that the IP draws
+at most 0.7 mA at tt, and above it the operating current. Over a 100 us ramp from 0 to 1.98 V the
+largest supply current is the operating current at 1.98 V: 9.15 mA at tt, 6.72 mA at ss_cold and
+12.39 mA at ff_hot (rows `idd_ramp` and `idd_ramp_corners`, extracted core, from the run named
+in `doc/inrush.md`).
+
+![Supply current, vbp and rfout over a slow supply ramp at tt](plots/inrush.png)
+
+Supply ripple reaches rfout with gain. From vdd to the 50 Ohm load the transfer is -34 dB at
+1 MHz and +5 to +6 dB from 100 MHz to 1 GHz, +7.2 dB at most at 1.69 GHz (tt, extracted core,
+`make supply-rejection`, recorded in `doc/large_signal.md`). For a supply spur of at most
+-100 dBm at rfout, which is about -120 dBm referred to the input, the ripple on vdd must stay
+below about 1 uV rms per tone from 10 MHz to 3 GHz and below 0.1 mV rms at 1 MHz. A shared rail
+carrying 1 mV in the band therefore needs about 60 dB of filtering, for example an LC or RC
+section with local decoupling at the vdd pin whose resonance lies outside 0.1 to 1 GHz. Every
+20 dB of spur that a system allows raises these limits tenfold.
+
 ### Calibration
 
 A calibration takes 39 cycles of the 10 MHz clock from `en` to `done` (2 in the synchroniser, 12
@@ -180,6 +200,22 @@ well inside that range.
 
 The supply current, taken after `done` with the comparator idle, was 6.1 mA at ss_cold and
 12.3 mA at ff_hot in the same run. The specification limits it at typical only (row `idd`).
+
+### Large signals
+
+At tt on the extracted core (`make p1db` and `make blocker`, recorded with their commits in
+`doc/large_signal.md`):
+
+| figure | 0.6 GHz | 0.9 GHz |
+|---|---|---|
+| input P1dB | -30.8 dBm | -31.4 dBm |
+| output P1dB | -11.9 dBm | -12.6 dBm |
+| HD2 at -40 dBm in | -33.9 dBc | -30.6 dBc |
+
+INV4 at z compresses first, while y still expands slightly. A -20 dBm blocker at 0.9 GHz lasting
+200 ns moves rfout - rep by -57.5 mV, which returns within 2 mV 281 ns after the burst while the
+fine start-up booster turns on and off once. The largest |S12| from 0.3 to 1.0 GHz is -72.0 dB
+at tt and -70.4 dB at its worst point (row `s12`, every corner and point).
 
 ### Linearity
 
