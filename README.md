@@ -36,7 +36,7 @@ own drain voltage.
 |---|---|---|
 | `ip/sloop_core.sp` | in fb yf yg z zg out rep vbp vdd vss | INV1 to INV5, Rf, Rf_b, the PMOS gate couplings and resistors, the replica and its 2 pF, the boosters' detector filters; the drawn block |
 | `ip/input_start.sp` | in yf yg vbp vdd vss | input capacitor, snubber, proportional start-up boosters |
-| `ip/bias.sp` | vbp ibias vdd vss | constant-gm generator with start-up, vbp set by a replica at the core's drain voltage |
+| `ip/bias.sp` | vbp ibias vdd vss | constant-gm generator with start-up, vbp set by a replica at the core's drain voltage, a headroom detector that holds vbp at vdd until the generator can regulate |
 | `ip/trim_dac.sp` | d0 .. d5 ibias iout vdd vss | binary PMOS sources steered to z or a dump, fixed sink of 32 units |
 | `ip/comparator.sp` | inp inn clk q vdd vss | resistor-loaded preamplifier (gain about 17) and StrongARM with an SR latch |
 | `ip/sloop_front.sp` | rfin rfout d0 .. d5 cmp_clk cmp vdd vss | the IP, with kit buffers on the digital pins and the wire loads between blocks |
@@ -180,8 +180,11 @@ Two commands do all the work. Both install the Python packages that the project 
 
 Recorded runs outside CI: `make review-runs` (the covering runs of the design review,
 `doc/review_runs.md`), `make crossings` (the block benches with transistors and passives on
-opposite corners, `doc/crossings.md`) and `make iip3` (the two-tone level sweep at tt,
-`doc/iip3_sweep.md`); `TITLE=...` names the section that a run writes. `make layout-picture`
+opposite corners, `doc/crossings.md`), `make iip3` (the two-tone level sweep at tt,
+`doc/iip3_sweep.md`) and `make large-signal`, which is `make p1db`, `make supply-rejection` and
+`make blocker` (input P1dB, supply rejection and blocker recovery at tt on the extracted core,
+`doc/large_signal.md`); `TITLE=...` names the section that a run writes. The inrush curve of a
+slow supply ramp comes from the `ramp` bench, which CI runs (`doc/inrush.md`). `make layout-picture`
 renews `doc/plots/layout.png`, and `make datasheet-plots` and `make datasheet-table` renew the
 datasheet's plots and results table (`doc/datasheet.md`) from the run folders of a whole
 `signoff run`.
