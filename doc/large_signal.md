@@ -29,49 +29,6 @@ targets run with `-j 2`, and `make large-signal` runs all three.
   output drive, counted as in the start-up rows. The search leaves out the comparator, whose
   trip point without mismatch lies within a few uV of zero (row `cmp_trip`).
 
-## Input P1dB: Current design
-
-Run on 2026-12-25 with `make p1db TITLE="Current design"` on commit ba00c57, extracted core, tt.
-
-| figure | value | command | commit | netlist |
-|---|---|---|---|---|
-| input P1dB at 0.6 GHz | -30.8 dBm | `make p1db TITLE="Current design"` | ba00c57 | extracted core |
-| output P1dB at 0.6 GHz | -11.9 dBm | `make p1db TITLE="Current design"` | ba00c57 | extracted core |
-| small-signal gain at 0.6 GHz, at -50 dBm | 19.97 dB | `make p1db TITLE="Current design"` | ba00c57 | extracted core |
-| input P1dB at 0.9 GHz | -31.4 dBm | `make p1db TITLE="Current design"` | ba00c57 | extracted core |
-| output P1dB at 0.9 GHz | -12.6 dBm | `make p1db TITLE="Current design"` | ba00c57 | extracted core |
-| small-signal gain at 0.9 GHz, at -50 dBm | 19.84 dB | `make p1db TITLE="Current design"` | ba00c57 | extracted core |
-
-At 0.6 GHz:
-
-| input, dBm | output, dBm | gain, dB | change at y, dB | change at z, dB | HD2, dBc | HD3, dBc | drift, dB |
-|---|---|---|---|---|---|---|---|
-| -50 | -30.03 | 19.97 | +0.00 | +0.00 | -43.8 | -69.5 | -0.000 |
-| -40 | -20.18 | 19.82 | +0.08 | -0.08 | -33.9 | -50.8 | -0.001 |
-| -36 | -16.40 | 19.60 | +0.19 | -0.20 | -30.3 | -45.1 | -0.003 |
-| -34 | -14.60 | 19.40 | +0.27 | -0.31 | -28.8 | -43.2 | -0.004 |
-| -32 | -12.85 | 19.15 | +0.37 | -0.46 | -27.7 | -41.4 | -0.007 |
-| -30 | -11.16 | 18.84 | +0.46 | -0.62 | -27.4 | -37.3 | -0.010 |
-| -28 | -9.47 | 18.53 | +0.52 | -0.78 | -27.9 | -31.6 | -0.013 |
-| -26 | -7.75 | 18.25 | +0.50 | -0.91 | -28.5 | -27.0 | -0.015 |
-| -23 | -4.96 | 18.04 | +0.27 | -0.87 | -27.0 | -22.9 | -0.001 |
-| -20 | -1.90 | 18.10 | -0.25 | -0.53 | -24.4 | -22.1 | -0.003 |
-
-At 0.9 GHz:
-
-| input, dBm | output, dBm | gain, dB | change at y, dB | change at z, dB | HD2, dBc | HD3, dBc | drift, dB |
-|---|---|---|---|---|---|---|---|
-| -50 | -30.16 | 19.84 | +0.00 | +0.00 | -40.4 | -72.6 | -0.000 |
-| -40 | -20.32 | 19.68 | +0.05 | -0.09 | -30.6 | -54.1 | -0.001 |
-| -36 | -16.57 | 19.43 | +0.13 | -0.23 | -27.1 | -47.7 | -0.003 |
-| -34 | -14.78 | 19.22 | +0.19 | -0.36 | -25.6 | -44.4 | -0.005 |
-| -32 | -13.06 | 18.94 | +0.26 | -0.52 | -24.6 | -40.0 | -0.008 |
-| -30 | -11.40 | 18.60 | +0.32 | -0.72 | -24.3 | -34.8 | -0.011 |
-| -28 | -9.74 | 18.26 | +0.34 | -0.91 | -25.0 | -29.8 | -0.014 |
-| -26 | -8.05 | 17.95 | +0.31 | -1.07 | -26.8 | -25.7 | -0.017 |
-| -23 | -5.25 | 17.75 | +0.07 | -1.01 | -27.9 | -21.7 | -0.001 |
-| -20 | -2.13 | 17.87 | -0.40 | -0.62 | -24.0 | -20.1 | -0.003 |
-
 ## Blocker recovery: Current design
 
 Run on 2026-12-25 with `make blocker TITLE="Current design"` on commit ba00c57, extracted core, tt.
@@ -85,29 +42,72 @@ Run on 2026-12-25 with `make blocker TITLE="Current design"` on commit ba00c57, 
 | switches of the fine booster | 2 | `make blocker TITLE="Current design"` | ba00c57 | extracted core |
 | switches of the sink booster | 0 | `make blocker TITLE="Current design"` | ba00c57 | extracted core |
 
-## Supply rejection: Current design
+## Input P1dB: Current design
 
-Run on 2026-12-25 with `make supply-rejection TITLE="Current design"` on commit e9eccfa, extracted core, tt.
+Run on 2026-12-25 with `make p1db TITLE="Current design"` on commit f0c11b4, extracted core, tt.
 
 | figure | value | command | commit | netlist |
 |---|---|---|---|---|
-| vdd to the load at 1 MHz, 300 pF couplings | -33.9 dB | `make supply-rejection TITLE="Current design"` | e9eccfa | extracted core |
-| vdd to the load at 1 MHz, 3.3 nF couplings | -14.9 dB | `make supply-rejection TITLE="Current design"` | e9eccfa | extracted core |
-| largest vdd to the load, 0.3 to 1.0 GHz, 300 pF couplings | 6.3 dB at 948 MHz | `make supply-rejection TITLE="Current design"` | e9eccfa | extracted core |
-| largest vdd to the load, 0.3 to 1.0 GHz, 3.3 nF couplings | 6.3 dB at 948 MHz | `make supply-rejection TITLE="Current design"` | e9eccfa | extracted core |
-| largest vdd to the load, 1 MHz to 3 GHz, 300 pF couplings | 7.2 dB at 1.69 GHz | `make supply-rejection TITLE="Current design"` | e9eccfa | extracted core |
+| input P1dB at 0.6 GHz | -30.8 dBm | `make p1db TITLE="Current design"` | f0c11b4 | extracted core |
+| output P1dB at 0.6 GHz | -11.9 dBm | `make p1db TITLE="Current design"` | f0c11b4 | extracted core |
+| small-signal gain at 0.6 GHz, at -50 dBm | 19.96 dB | `make p1db TITLE="Current design"` | f0c11b4 | extracted core |
+| input P1dB at 0.9 GHz | -31.4 dBm | `make p1db TITLE="Current design"` | f0c11b4 | extracted core |
+| output P1dB at 0.9 GHz | -12.6 dBm | `make p1db TITLE="Current design"` | f0c11b4 | extracted core |
+| small-signal gain at 0.9 GHz, at -50 dBm | 19.82 dB | `make p1db TITLE="Current design"` | f0c11b4 | extracted core |
+
+At 0.6 GHz:
+
+| input, dBm | output, dBm | gain, dB | change at y, dB | change at z, dB | HD2, dBc | HD3, dBc | drift, dB |
+|---|---|---|---|---|---|---|---|
+| -50 | -30.04 | 19.96 | +0.00 | +0.00 | -43.7 | -69.5 | -0.000 |
+| -40 | -20.19 | 19.81 | +0.08 | -0.08 | -33.9 | -50.9 | -0.001 |
+| -36 | -16.41 | 19.59 | +0.18 | -0.20 | -30.2 | -45.1 | -0.003 |
+| -34 | -14.60 | 19.40 | +0.27 | -0.31 | -28.7 | -43.2 | -0.004 |
+| -32 | -12.86 | 19.14 | +0.37 | -0.46 | -27.7 | -41.4 | -0.007 |
+| -30 | -11.17 | 18.83 | +0.46 | -0.62 | -27.3 | -37.2 | -0.010 |
+| -28 | -9.48 | 18.52 | +0.51 | -0.78 | -27.8 | -31.6 | -0.013 |
+| -26 | -7.76 | 18.24 | +0.50 | -0.91 | -28.5 | -27.0 | -0.015 |
+| -23 | -4.98 | 18.02 | +0.27 | -0.88 | -27.1 | -22.8 | -0.001 |
+| -20 | -1.91 | 18.09 | -0.25 | -0.54 | -24.4 | -22.0 | -0.003 |
+
+At 0.9 GHz:
+
+| input, dBm | output, dBm | gain, dB | change at y, dB | change at z, dB | HD2, dBc | HD3, dBc | drift, dB |
+|---|---|---|---|---|---|---|---|
+| -50 | -30.18 | 19.82 | +0.00 | +0.00 | -40.4 | -72.8 | -0.000 |
+| -40 | -20.34 | 19.66 | +0.05 | -0.09 | -30.6 | -54.3 | -0.001 |
+| -36 | -16.59 | 19.41 | +0.13 | -0.23 | -27.1 | -47.9 | -0.003 |
+| -34 | -14.80 | 19.20 | +0.19 | -0.36 | -25.6 | -44.5 | -0.005 |
+| -32 | -13.08 | 18.92 | +0.25 | -0.52 | -24.6 | -40.1 | -0.008 |
+| -30 | -11.42 | 18.58 | +0.31 | -0.72 | -24.3 | -34.8 | -0.011 |
+| -28 | -9.76 | 18.24 | +0.33 | -0.91 | -25.0 | -29.9 | -0.015 |
+| -26 | -8.07 | 17.93 | +0.30 | -1.08 | -26.8 | -25.8 | -0.017 |
+| -23 | -5.28 | 17.72 | +0.06 | -1.03 | -28.1 | -21.8 | -0.001 |
+| -20 | -2.15 | 17.85 | -0.41 | -0.63 | -24.2 | -20.1 | -0.003 |
+
+## Supply rejection: Current design
+
+Run on 2026-12-25 with `make supply-rejection TITLE="Current design"` on commit f0c11b4, extracted core, tt.
+
+| figure | value | command | commit | netlist |
+|---|---|---|---|---|
+| vdd to the load at 1 MHz, 300 pF couplings | -33.8 dB | `make supply-rejection TITLE="Current design"` | f0c11b4 | extracted core |
+| vdd to the load at 1 MHz, 3.3 nF couplings | -14.9 dB | `make supply-rejection TITLE="Current design"` | f0c11b4 | extracted core |
+| largest vdd to the load, 0.3 to 1.0 GHz, 300 pF couplings | 6.4 dB at 948 MHz | `make supply-rejection TITLE="Current design"` | f0c11b4 | extracted core |
+| largest vdd to the load, 0.3 to 1.0 GHz, 3.3 nF couplings | 6.3 dB at 948 MHz | `make supply-rejection TITLE="Current design"` | f0c11b4 | extracted core |
+| largest vdd to the load, 1 MHz to 3 GHz, 300 pF couplings | 7.2 dB at 1.69 GHz | `make supply-rejection TITLE="Current design"` | f0c11b4 | extracted core |
 
 | frequency | 300 pF, dB | 3.3 nF, dB |
 |---|---|---|
-| 1 MHz | -33.9 | -14.9 |
-| 3 MHz | -15.0 | -5.7 |
+| 1 MHz | -33.8 | -14.9 |
+| 3 MHz | -14.9 | -5.7 |
 | 10 MHz | -0.9 | 2.1 |
 | 30 MHz | 4.1 | 4.7 |
 | 100 MHz | 5.1 | 5.1 |
-| 300 MHz | 5.3 | 5.3 |
-| 600 MHz | 5.7 | 5.7 |
-| 900 MHz | 6.2 | 6.2 |
-| 1.5 GHz | 7.1 | 7.1 |
+| 300 MHz | 5.4 | 5.3 |
+| 600 MHz | 5.8 | 5.7 |
+| 900 MHz | 6.3 | 6.2 |
+| 1.5 GHz | 7.2 | 7.1 |
 | 3 GHz | 2.7 | 2.7 |
 
 Ripple at vdd that gives -100 dBm at the load, with 300 pF couplings:
@@ -116,13 +116,13 @@ Ripple at vdd that gives -100 dBm at the load, with 300 pF couplings:
 |---|---|---|---|
 | 1 MHz to 10 MHz | -1.3 | 9.45 MHz | 2.6 |
 | 10 MHz to 100 MHz | 5.1 | 94.7 MHz | 1.25 |
-| 100 MHz to 1 GHz | 6.3 | 948 MHz | 1.08 |
-| 1 GHz to 3 GHz | 7.2 | 1.69 GHz | 0.976 |
+| 100 MHz to 1 GHz | 6.4 | 948 MHz | 1.07 |
+| 1 GHz to 3 GHz | 7.2 | 1.69 GHz | 0.972 |
 
 ### Supply filtering
 
 We hold a supply spur at rfout to -100 dBm, about -120 dBm referred to the input, near the sensitivity of a narrow-band sub-GHz receiver, so that a spur landing in the channel does not block it. Every 20 dB of spur that a system allows raises the limits below tenfold.
 
-- From 100 MHz to 1 GHz the supply reaches the load with gain, so the ripple and noise on vdd must stay below 1.1 uV rms in any one tone there, and below 0.98 uV rms anywhere from 10 MHz to 3 GHz. A rail shared with logic that carries 1 mV in the band needs about 59 dB of filtering before vdd, for example an LC or RC section from the rail with its decoupling capacitor placed at the vdd pin, whose own resonance must lie outside 0.1 to 1 GHz.
+- From 100 MHz to 1 GHz the supply reaches the load with gain, so the ripple and noise on vdd must stay below 1.1 uV rms in any one tone there, and below 0.97 uV rms anywhere from 10 MHz to 3 GHz. A rail shared with logic that carries 1 mV in the band needs about 59 dB of filtering before vdd, for example an LC or RC section from the rail with its decoupling capacitor placed at the vdd pin, whose own resonance must lie outside 0.1 to 1 GHz.
 - At 1 MHz, where a switching regulator's ripple sits, the 300 pF output coupling keeps most of the ripple off the load, and the limit is 0.11 mV rms. A larger output coupling lets more through: with 3.3 nF the limit is 0.012 mV rms.
 - The gain modulation that a low-frequency ripple causes on a received signal is not measured here.
