@@ -42,12 +42,18 @@ xrg g vdd vss sky130_fd_pr__res_high_po w=0.35 l=144                            
 * RFIN HIGH: SINK, ABOUT 1 MA
 * INV3 pulls rfin down once y is high, so the sink is soft and trips above the window. Below its
 * trip only INV3 moves rfin, and at ss_cold y sits just above INV3's trip there (Rf x I(INV2) is
-* near Vgs_n), so the last 0.2 V to rest is slow. xnh is twice its first width, which lowers the
-* trip to 85 to 183 mV above rest at 1.62 V and 47 to 99 mV at 1.98 V over the corners.
-xpn nb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ 12 uA into a J_n diode, gate bias of the limiter
-xnn nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xph h vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2       $ 120 uA reference
-xnh h in hs vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16      $ long, so that it draws a fifth of the reference at rest and h sits at vdd
+* near Vgs_n), so the last 0.2 V to rest is slow. xnh is twice its first width for that case.
+* vbp sets J_p at the core's drain voltage, which rises with vdd, but xph's drain sits a diode
+* drop below vdd at the trip. A plain reference there lost 19 to 44 % of its current from 1.62 to
+* 1.98 V. xpd degenerates xph, and its resistance falls as vdd rises, so the loss is 6 to 28 %.
+* The trip is 81 to 166 mV above rest at 1.62 V and 62 to 114 mV at 1.98 V over the corners.
+* The limiter's bias is five times its first size in fingers of the first widths, because its
+* mismatch reached the trip through the drop on xnl (3.6 mV sigma at first).
+xpn nb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74  $ 60 uA into a J_n diode, gate bias of the limiter
+xnn nb nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74      $ 1 um fingers keep nb where the limit was set
+xpd h1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16   $ always on
+xph h vbp h1 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.3 ps=42.3        $ 100 to 150 uA at the trip
+xnh h in hs vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16      $ long, so that it draws a fifth to two thirds of the reference at rest
 xnl hs nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.3 ps=42.3       $ 480 uA limit, so at most about 0.3 mA reach the diode
 xdh h h vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
 xmh k h vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
