@@ -354,9 +354,15 @@ ramps, mismatch at the corners and the large-signal figures of a datasheet.
        lengths, and the diode's mirror x2 instead of x8, so the drive per mV is unchanged. The
        least mean over the corners' worst points is now 55.3 mV with a sigma of 3.96 mV
        (ss_cold, -40 C, 1.62 V), 6.4 sigma above 30 mV (``doc/booster_window.md``).
-       SINK_TEXT
+       The sink's detector, doubled for the stuck-input start-up (DR40), had come down to 3.6
+       sigma (mean 47.9 mV, sigma 4.95 mV at ss_cold, 27 C, 1.98 V). Its reference is now
+       degenerated and twice as wide, and its limiter's bias five times larger, which gives about 9
+       sigma at its least (``doc/failures/sink-window-spread.rst``). The fine source is at 6.5
+       sigma at its least and was not changed.
      - rows ``booster_window_mean_*`` and ``booster_window_sigma_*`` at each corner's worst
-       point (mean at least 52.5 mV, sigma at most 5 mV), SINK_ROWS
+       point (mean at least 52.5 mV, sigma at most 5 mV), the same rows of the sink
+       (``booster_window_*_sink_*``), and those of the fine source at ss_cold (mean at least
+       75 mV, sigma at most 10 mV)
    * - DR42
      - The startup deck held three copies of the whole circuit and took about 935 s a corner on
        an idle machine, and CI took 1316 to 1647 s. On a host that lost 17 % of its CPU a fresh

@@ -29,19 +29,6 @@ targets run with `-j 2`, and `make large-signal` runs all three.
   output drive, counted as in the start-up rows. The search leaves out the comparator, whose
   trip point without mismatch lies within a few uV of zero (row `cmp_trip`).
 
-## Blocker recovery: Current design
-
-Run on 2026-12-25 with `make blocker TITLE="Current design"` on commit ba00c57, extracted core, tt.
-
-| figure | value | command | commit | netlist |
-|---|---|---|---|---|
-| trim code from the search | 31 | `make blocker TITLE="Current design"` | ba00c57 | extracted core |
-| move of rfout - rep, -20 dBm at 0.9 GHz for 200 ns | -57.5 mV | `make blocker TITLE="Current design"` | ba00c57 | extracted core |
-| recovery to within 2 mV after the burst | 281 ns | `make blocker TITLE="Current design"` | ba00c57 | extracted core |
-| switches of the source booster | 0 | `make blocker TITLE="Current design"` | ba00c57 | extracted core |
-| switches of the fine booster | 2 | `make blocker TITLE="Current design"` | ba00c57 | extracted core |
-| switches of the sink booster | 0 | `make blocker TITLE="Current design"` | ba00c57 | extracted core |
-
 ## Input P1dB: Current design
 
 Run on 2026-12-25 with `make p1db TITLE="Current design"` on commit f0c11b4, extracted core, tt.
@@ -126,3 +113,16 @@ We hold a supply spur at rfout to -100 dBm, about -120 dBm referred to the input
 - From 100 MHz to 1 GHz the supply reaches the load with gain, so the ripple and noise on vdd must stay below 1.1 uV rms in any one tone there, and below 0.97 uV rms anywhere from 10 MHz to 3 GHz. A rail shared with logic that carries 1 mV in the band needs about 59 dB of filtering before vdd, for example an LC or RC section from the rail with its decoupling capacitor placed at the vdd pin, whose own resonance must lie outside 0.1 to 1 GHz.
 - At 1 MHz, where a switching regulator's ripple sits, the 300 pF output coupling keeps most of the ripple off the load, and the limit is 0.11 mV rms. A larger output coupling lets more through: with 3.3 nF the limit is 0.012 mV rms.
 - The gain modulation that a low-frequency ripple causes on a received signal is not measured here.
+
+## Blocker recovery: Current design
+
+Run on 2026-12-25 with `make blocker TITLE="Current design"` on commit aed36b2, extracted core, tt.
+
+| figure | value | command | commit | netlist |
+|---|---|---|---|---|
+| trim code from the search | 31 | `make blocker TITLE="Current design"` | aed36b2 | extracted core |
+| move of rfout - rep, -20 dBm at 0.9 GHz for 200 ns | -57.3 mV | `make blocker TITLE="Current design"` | aed36b2 | extracted core |
+| recovery to within 2 mV after the burst | 280 ns | `make blocker TITLE="Current design"` | aed36b2 | extracted core |
+| switches of the source booster | 0 | `make blocker TITLE="Current design"` | aed36b2 | extracted core |
+| switches of the fine booster | 2 | `make blocker TITLE="Current design"` | aed36b2 | extracted core |
+| switches of the sink booster | 0 | `make blocker TITLE="Current design"` | aed36b2 | extracted core |
