@@ -213,7 +213,7 @@ At tt on the extracted core (`make p1db` and `make blocker`, recorded with their
 | HD2 at -40 dBm in | -33.9 dBc | -30.6 dBc |
 
 INV4 at z compresses first, while y still expands slightly. A -20 dBm blocker at 0.9 GHz lasting
-200 ns moves rfout - rep by -57.5 mV, which returns within 2 mV 281 ns after the burst while the
+200 ns moves rfout - rep by -57.3 mV, which returns within 2 mV 280 ns after the burst while the
 fine start-up booster turns on and off once. The largest |S12| from 0.3 to 1.0 GHz is -72.0 dB
 at tt and -70.4 dB at its worst point (row `s12`, every corner and point).
 
