@@ -11,7 +11,11 @@ cb2 rfout p2 3.3n
 xcore rfin rfin yf yg z z rfout rep vbp vdd 0 sloop_core
 xbias vbp ibias vdd 0 bias
 vibias ibias vdd 0
+* The core alone has no start-up boosters. At ss_cold, -40 C, 1.62 V Newton failed on the bias's
+* headroom latch, and ngspice's transient fallback left the core stuck with rfin near 1.07 V
+* (7.3 dB). The bias's nodes are set near their released levels so that Newton converges.
 .nodeset v(rfin)=0.8 v(rfout)=0.8 v(z)=0.8 v(xcore.y)=0.8 v(rep)=0.8
+.nodeset v(xbias.ok)={vdd} v(xbias.nok)=0 v(xbias.ng)=0.7 v(xbias.vpg)=0.45 v(vbp)=0.8 v(xbias.hd)=0.1 v(xbias.wake)=0
 
 .control
 sp lin 1 0.9g 0.9g

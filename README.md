@@ -134,12 +134,11 @@ is -22.3 dBm (`doc/iip3_sweep.md`), short of the -12 dBm stretch row; the model'
 optimistic for reasons given in `doc/model.md`. The model's S21 is within 0.014 dB of the
 transistors' at every corner, and 100 % of its 1000 offset samples end within 20 mV after
 calibration at every corner. Start-up also settles within 1 us at every crossed point, the slowest
-being 907 ns at ff with high passives, -40 C, 1.62 V on the extracted core (`doc/crossings.md`,
-run outside CI).
+being 914 ns at ff with high passives, -40 C, 1.62 V on the extracted core (`doc/crossings.md`,
+run outside CI on commit 4d52ab2).
 How the extracted margins were reached is in `doc/extracted_margins.md`, the crossed corners in
 `doc/crossings.md`, and the design review in `doc/design_review.rst`. Its covering runs in
-`doc/review_runs.md` were made on the schematic before the changes of DR25 to DR34 and have not
-been run again since.
+`doc/review_runs.md` were made again on the schematic at commit aed36b2.
 
 ## Layout
 

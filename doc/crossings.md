@@ -129,3 +129,38 @@ ff_hot) with two switchings of each booster. The window's least margin is 54.6 m
 NF are those of the design (19.82 dB, 3.7506 dB at 27 C, 1.80 V), and the chain calibrates in 39
 cycles to 0.54 mV. Misses: none. Start-up at ss_cold, the tightest locked case, went from 966 to
 805 ns.
+
+## With the bias's headroom detector and the sink mend
+
+The bias's headroom detector (DR40) and the sink's new reference (DR41) change the start-up, so
+the `startup` bench was run once more at both crossed corners and all four points, extracted
+core: `signoff sim signoff/crossings.toml startup --corner ff_high,ss_low --at temp=-40,85 --at
+vdd=1.62,1.98 -j 1` on 2026-12-25, on the circuit of commit 4d52ab2. The bench now holds the
+supply-dip case too, which no earlier crossed run had.
+
+| corner | C, V | settle ns | stuck ns | dip ns | booster switchings | switchings after the dip |
+|---|---|---|---|---|---|---|
+| ss_low | -40, 1.62 | 613.0 | 585.9 | 292.1 | 2 | 2 |
+| ss_low | -40, 1.98 | 465.8 | 388.4 | 359.9 | 2 | 2 |
+| ss_low | 85, 1.62 | 474.3 | 490.7 | 294.0 | 2 | 2 |
+| ss_low | 85, 1.98 | 357.2 | 461.1 | 368.5 | 2 | 2 |
+| ff_high | -40, 1.62 | 913.9 | 676.1 | 527.6 | 2 | 4 |
+| ff_high | -40, 1.98 | 804.3 | 807.9 | 521.8 | 2 | 2 |
+| ff_high | 85, 1.62 | 663.0 | 726.3 | 261.0 | 2 | 2 |
+| ff_high | 85, 1.98 | 569.2 | 888.9 | 580.9 | 2 | 2 |
+
+Misses: none. The same run with the sink of commit c732573 (headroom detector, first sink
+reference) gave the same settling times within 1.1 ns except the stuck case, which took 615.2,
+393.1, 509.0 and 459.0 ns at ss_low and 677.4, 807.7, 726.2 and 888.4 ns at ff_high, in the order
+of the table.
+
+After the dip at ff_high, -40 C, 1.62 V the main source switched four times in both runs. Its
+output gate was read in the run of commit c732573 (50 ps step). The bias releases near 1.57 V,
+close to the top of the supply's 1 us ramp, the source turns on at 3.832 us, and its drive falls
+from 0.87 V to 0.22 V by 3.868 us. Just after the ramp's corner at 3.85 us, rfout - rep moves by
+about 12 mV, the drive rises once more to 0.57 V and decays without ringing by 3.90 us, and
+rfout - rep settles 528 ns after the supply is back. Two copies of that deck with only the
+supply changed, one rising over 2 us and one rounding its last 0.2 V over 0.5 us, switched each
+booster exactly twice and settled without a second turn-on. We read the second turn-on as the
+corner of an ideal supply ramp meeting the source's release. No crossed row counts switchings,
+and the locked corners hold them to two in CI.

@@ -158,7 +158,8 @@ Those runs predate the larger fine mirror of the start-up boosters and have not 
 
 Start-up also settles within 1 us with transistors and passives on opposite corners, at -40
 and 85 C and at 1.62 and 1.98 V. The slowest such case, ff with high resistors and capacitors
-at -40 C and 1.62 V, takes 907 ns on the extracted core (`doc/crossings.md`, run outside CI).
+at -40 C and 1.62 V, takes 914 ns on the extracted core (`doc/crossings.md`, run outside CI on
+commit 4d52ab2).
 
 ### Supply
 
