@@ -387,3 +387,16 @@ ramps, mismatch at the corners and the large-signal figures of a datasheet.
        filtering an integrator must provide.
      - stretch row ``s12`` at every corner and point; the recorded runs of
        ``doc/large_signal.md`` and ``doc/inrush.md``, outside CI
+   * - DR44
+     - With the headroom detector, the operating point at -40 C, 1.62 V no longer converges by
+       Newton in the ``core`` bench or in the front's ``sp``, ``noise`` and ``stab`` at some
+       corners. ngspice's transient fallback left the core alone stuck (rfin 1.07 V, 7.3 dB of
+       S21 at ss_cold).
+     - a bench that measures a state the IP never runs in; an integrator's DC analysis may do
+       the same
+     - The ``core`` bench sets the bias's nodes near their released levels, and Newton converges
+       at every corner (``doc/failures/core-bench-operating-point.rst``). The front's benches keep
+       their fallback, which signoff notes, and their figures agree with the neighbouring points;
+       their node voltages there were not read. An integrator's top-level DC analysis should
+       set the same nodes, as the datasheet says.
+     - ``core_s21`` at every corner; signoff's note on each run that used the fallback

@@ -181,6 +181,14 @@ carrying 1 mV in the band therefore needs about 60 dB of filtering, for example 
 section with local decoupling at the vdd pin whose resonance lies outside 0.1 to 1 GHz. Every
 20 dB of spur that a system allows raises these limits tenfold.
 
+### Operating point in a top-level simulation
+
+The bias's headroom detector is a latch, and near -40 C and 1.62 V a DC analysis of the IP may
+fail Newton and fall back to a transient, which can end in another state. A top-level deck should
+set the bias's nodes near their released levels, as `benches/core.sp` does (for an instance xlna:
+`.nodeset v(xlna.xbias.ok)=<vdd> v(xlna.xbias.nok)=0 v(xlna.xbias.ng)=0.7 v(xlna.xbias.vpg)=0.45
+v(xlna.vbp)=0.8`), and read vbp and rfin at the operating point before any AC analysis.
+
 ### Calibration
 
 A calibration takes 39 cycles of the 10 MHz clock from `en` to `done` (2 in the synchroniser, 12
