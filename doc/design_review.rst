@@ -375,7 +375,11 @@ ramps, mismatch at the corners and the large-signal figures of a datasheet.
        bench runs one deck for each small-signal circuit and transfer level, with a 10 ns step
        limit on the settled holds (``doc/failures/model-bench-time.rst``). The configurations run
        side by side in ``make check``. No bench's minutes were raised.
-     - ``.ci/run`` prints its wall time and the five slowest runs with their seconds; CI_TEXT
+       Not met yet: on a clean clone with 8 idle cores CI took 1041 s against 15 minutes, and the
+       startup bench 600 to 606 s a corner, over a third of its 30-minute time-out, because its
+       ramp deck runs on through the supply-dip case (5 us at a 50 ps step). The model bench took
+       at most 289 s against 20 minutes. The row ``ci_time`` in ``signoff/pending`` holds it.
+     - ``.ci/run`` prints its wall time and the five slowest runs with their seconds
    * - DR43
      - The datasheet had no input P1dB, S12, supply rejection, blocker recovery or inrush
        figure, from which an integrator sizes the supply filtering and the blocker budget.

@@ -88,7 +88,8 @@ Fix:
   degenerated reference also follows the offsets of vbp about as the core does, which took the
   part from outside input_start from 3.26 to 1.21 mV.
 - xpn and xnn are five times their widths in fingers of the first widths (2 and 1 um), so nb and
-  the 480 uA limit stay where they were. The limiter's bias draws 60 uA instead of 12 uA.
+  the 480 uA limit stay where they were. The limiter's bias draws 60 uA instead of 12 uA, and
+  the largest supply current of the ramp bench at tt rose from 9.19 to 9.25 mA.
 - xnh is unchanged, so the load on rfin is the same.
 
 Other references were tried first in copies of the window deck and dropped.
@@ -129,17 +130,21 @@ The margin at each corner's worst point is now as follows.
 
 The least mean is 9.1 sigma above 30 mV. Over the 27 points of the three corners the trip is
 81 to 166 mV above rest at 1.62 V (85 to 183 mV before) and 62 to 114 mV at 1.98 V (46 to 99 mV
-before). The source and fine margins and the currents at rest are unchanged.
+before). The source and fine margins and the currents at rest are unchanged at the 27 points.
+The source rows over 20 samples moved by under 0.1 mV in mean and 0.5 mV in sigma, because xpd
+shifts the mismatch draws of every device after it in the netlist.
 
-The stuck-input start-up at ss_cold, whose trip at -40 C and 1.62 V fell from 87 to 81 mV, now
-settles in 903 ns (911 ns before). At ff_high, 85 C, 1.98 V it settles in 889 ns, as before.
-Every other start-up figure at the locked corners moved by under 5 ns, with two switchings of each
-booster. A copy of the window deck with ff_high's passives gave a sink margin of 34 mV at 85 C and
-1.98 V before and 72 mV now.
+The stuck-input start-up at ss_cold, where the trip at -40 C and 1.62 V fell from 87 to 81 mV,
+now settles in 903 ns (911 ns before). At the crossed corners the stuck case settles in 388 to
+889 ns, the slowest at ff_high, 85 C, 1.98 V as before (888 ns), and at ss_low, -40 C, 1.62 V it
+is 29 ns faster. The ramp, held and supply-dip cases moved by under 2 ns at every locked and
+crossed point, and each booster switches twice in every case except the supply dip at ff_high,
+-40 C, 1.62 V, which switched four times before and after. A copy of the window deck with
+ff_high's passives gave a sink margin of 34 mV at 85 C and 1.98 V before and 72 mV now.
 
 Every figure is from the extracted core with the other blocks as schematics. The margins come from
 ``signoff sim signoff/sloop_front.toml window`` at the 27 points (``--samples 0``) and at each
 corner's worst point (``--samples 20``), the start-up figures from the ``startup`` bench at the
-locked corners and from ``signoff/crossings.toml``. The split of the sigma and the crossed window
-margins come from the scratch copies of the window deck described above, which are not part of
-the project.
+locked corners and from ``signoff/crossings.toml``, and the supply current from the ``ramp``
+bench at tt. The split of the sigma and the crossed window margins come from the scratch copies
+of the window deck described above, which are not part of the project.

@@ -273,7 +273,7 @@ def plot_offsets(samples, out):
 def plot_inrush(ramp, limit, out):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=SIZE_IN, dpi=DPI)
     top.plot(ramp["vdd"], ramp["idd"] * 1e3, color="tab:blue")
-    top.axhline(limit, color="k", linestyle="--", linewidth=1, label="specification at tt")
+    top.axhline(limit, color="k", linestyle="--", linewidth=1, label="row idd_ramp at tt")
     top.set_ylabel("supply current (mA)")
     top.legend(loc="upper left", fontsize=8)
     bottom.plot(ramp["vdd"], ramp["vbp"], color="tab:red", label="vbp")

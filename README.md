@@ -44,8 +44,8 @@ own drain voltage.
 
 ## Results
 
-The tables below are the results tables of the CI run `make check` on commit b098943,
-2026-12-24, on a clean clone with an empty HOME (1452 s on 8 cores), copied from that run's
+The tables below are the results tables of the CI run `make check` on commit 6623fde,
+2026-12-25, on a clean clone with an empty HOME (1041 s on 8 cores), copied from that run's
 `build/signoff/NAME/spec/table.md`. Every figure of a bench that holds the core comes from the
 drawn core's extraction (Magic, capacitance only) with the other blocks as schematics and their
 estimated wire loads; the block benches of the bias, the comparator and the DAC simulate those
@@ -55,29 +55,30 @@ notes list the blocks simulated from their SPICE netlists, and sloop_core is not
 worst case over the 27 points of each corner (three temperatures and three supplies) is shown
 where a row runs at every point.
 
-`signoff/sloop_front.toml`, verdict `SIGNOFF PASS`, with `signoff/pending` empty. The rows of
+`signoff/sloop_front.toml`, verdict `SIGNOFF PASS`. `signoff/pending` holds one row of the
+project's own, `ci_time` (CI took 1041 s against 15 minutes, DR42). The rows of
 the model come from its own bench (`doc/model.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21, 0.3 to 1.0 GHz, at typical | at least 14 | 19.817 | dB | tt | 19.817 | 19.817 | met on the schematic |
-| gain at 0.9 GHz of the whole circuit after calibration | at least 12 | 17.177 | dB | ff_hot | 17.177 | 20.596 | met on the schematic |
-| output offset after calibration, no mismatch | at most 20 | 0.72819 | mV | ff_hot | 0.53603 | 0.72819 | met on the schematic |
-| S21, 0.3 to 1.0 GHz | at least 12 | 16.693 | dB | ff_hot temp=85 vdd=1.62 | 16.693 | 21.526 | met on the schematic |
-| upper -3 dB edge of S21 | at least 1.5 | 2.0508 | GHz | ff_hot temp=85 vdd=1.62 | 2.0508 | 2.6697 | met on the schematic |
-| noise figure at 0.9 GHz, from .noise | at most 5 | 4.6327 | dB | ss_cold temp=85 vdd=1.62 | 2.8773 | 4.6327 | met on the schematic |
-| S11, 0.3 to 1.0 GHz | at most -8 | -12.023 | dB | ff_hot temp=85 vdd=1.62 | -21.598 | -12.023 | met on the schematic |
-| Rollett K, 10 MHz to 10 GHz | at least 1 | 5.9287 |  | ss_cold temp=-40 vdd=1.98 | 5.9287 | 13.144 | met on the schematic |
-| mu stability factor, 10 MHz to 10 GHz (any passive termination) | at least 1 | 1.8108 |  | ss_cold temp=85 vdd=1.62 | 1.8108 | 3.1802 | met on the schematic |
-| phase margin of the active-feedback loop, input port open | at least 45 | 47.388 | deg | ss_cold temp=85 vdd=1.98 | 47.388 | 65.541 | met on the schematic |
-| phase margin of the buffer's feedback loop, output port open | at least 45 | 68.078 | deg | ss_cold temp=27 vdd=1.98 | 68.078 | 81.433 | met on the schematic |
-| settling of rfout - rep after the supply ramps, from zero nodes and from the bias's zero-current state | at most 1000 | 804.92 | ns | ss_cold | 344.38 | 804.92 | met on the schematic |
+| S21, 0.3 to 1.0 GHz, at typical | at least 14 | 19.801 | dB | tt | 19.801 | 19.801 | met on the schematic |
+| gain at 0.9 GHz of the whole circuit after calibration | at least 12 | 17.146 | dB | ff_hot | 17.146 | 20.577 | met on the schematic |
+| output offset after calibration, no mismatch | at most 20 | 0.73344 | mV | ff_hot | 0.53625 | 0.73344 | met on the schematic |
+| S21, 0.3 to 1.0 GHz | at least 12 | 16.645 | dB | ff_hot temp=85 vdd=1.62 | 16.645 | 21.514 | met on the schematic |
+| upper -3 dB edge of S21 | at least 1.5 | 2.0281 | GHz | ff_hot temp=85 vdd=1.62 | 2.0281 | 2.6464 | met on the schematic |
+| noise figure at 0.9 GHz, from .noise | at most 5 | 4.6609 | dB | ss_cold temp=85 vdd=1.62 | 2.8939 | 4.6609 | met on the schematic |
+| S11, 0.3 to 1.0 GHz | at most -8 | -11.84 | dB | ff_hot temp=85 vdd=1.62 | -21.005 | -11.84 | met on the schematic |
+| Rollett K, 10 MHz to 10 GHz | at least 1 | 5.9314 |  | ss_cold temp=-40 vdd=1.98 | 5.9314 | 13.19 | met on the schematic |
+| mu stability factor, 10 MHz to 10 GHz (any passive termination) | at least 1 | 1.8108 |  | ss_cold temp=85 vdd=1.62 | 1.8108 | 3.1801 | met on the schematic |
+| phase margin of the active-feedback loop, input port open | at least 45 | 48.027 | deg | ss_cold temp=85 vdd=1.98 | 48.027 | 66.201 | met on the schematic |
+| phase margin of the buffer's feedback loop, output port open | at least 45 | 68.076 | deg | ss_cold temp=27 vdd=1.98 | 68.076 | 81.428 | met on the schematic |
+| settling of rfout - rep after the supply ramps, from zero nodes and from the bias's zero-current state | at most 1000 | 823.48 | ns | ss_cold | 452.52 | 823.48 | met on the schematic |
 | calibration time from en to done, 10 MHz clock | at most 64 | 39 | cycles | tt | 39 | 39 | met on the schematic |
-| output offset after calibration, 20 mismatch samples | at most 20 | 1.6093 | mV | tt sample 6 | 0.19998 | 1.6093 | met on the schematic |
-| output offset before calibration, 20 mismatch samples | no limit | 0.68668 | mV | tt sample 1 | 0.12889 | 8.24 | measured on the schematic (stretch) |
-| supply current, comparator idle | at most 11 | 8.7667 | mA | tt | 8.7667 | 8.7667 | met on the schematic |
-| model against transistors, S21 at 0.9 GHz | at most 1 | 0.013719 | dB | ss_cold | 0.0093817 | 0.013719 | met on the schematic |
-| IIP3, two tones at 1 GHz +/- 1 MHz, from the model | at least -12 | -18.55 | dBm | ss_cold | -18.55 | -15.236 | missed on the schematic (stretch) |
+| output offset after calibration, 20 mismatch samples | at most 20 | 1.4545 | mV | tt sample 13 | 0.12317 | 1.4545 | met on the schematic |
+| output offset before calibration, 20 mismatch samples | no limit | 0.55161 | mV | tt sample 1 | 0.39472 | 9.1071 | measured on the schematic (stretch) |
+| supply current, comparator idle | at most 11 | 8.9438 | mA | tt | 8.9438 | 8.9438 | met on the schematic |
+| model against transistors, S21 at 0.9 GHz | at most 1 | 0.013378 | dB | ss_cold | 0.0091872 | 0.013378 | met on the schematic |
+| IIP3, two tones at 1 GHz +/- 1 MHz, from the model | at least -12 | -18.545 | dBm | ss_cold | -18.545 | -15.222 | missed on the schematic (stretch) |
 | share of 1000 model samples within 20 mV after calibration | no limit | 100 | % | tt | 100 | 100 | measured on the schematic (stretch) |
 | failed checks of the SAR's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | SAR outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -88,14 +89,31 @@ the model come from its own bench (`doc/model.md`).
 | SAR hold slack at the fast corner, 5% derate | at least 0 | 0.0989 | ns | tt | 0.0989 | 0.0989 | met |
 | on-chip variation derate applied in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
 | area of the drawn core | no limit | 43280 | um2 | the bounding box of sloop_core | 43280 | 43280 | measured (stretch) |
-| settling of rfout - rep with rfin started at vdd, supply up | at most 1000 | 746.33 | ns | ss_cold | 629.23 | 746.33 | met on the schematic |
-| settling of rfout - rep after a 300 ns supply dip to 0 V, couplings charged | at most 1000 | 446.73 | ns | ss_cold | 386.32 | 446.73 | met on the schematic |
+| largest S12, 0.3 to 1.0 GHz | no limit | -72.413 | dB | tt temp=-40 vdd=1.62 | -74.43 | -70.784 | measured on the schematic (stretch) |
+| settling of rfout - rep with rfin started at vdd, supply up | at most 1000 | 902.58 | ns | ss_cold | 504.77 | 902.58 | met on the schematic |
+| settling of rfout - rep after a 300 ns supply dip to 0 V, couplings charged | at most 1000 | 480.27 | ns | ss_cold | 393.98 | 480.27 | met on the schematic |
 | on and off transitions of each input booster from zero nodes, the bias's zero-current state and rfin at vdd, worst case, 50 ps step | at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
 | on and off transitions of each input booster after the 300 ns supply dip, worst booster, 50 ps step | at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
-| least margin of the input boosters' detectors to their trips at rest, at the gate | at least 30 | 54.547 | mV | ss_cold | 54.547 | 100.72 | met on the schematic |
-| least margin of the input boosters' detectors to their trips at rest, 20 mismatch samples | at least 30 | 62.634 | mV | tt sample 18 | 62.634 | 90.911 | met on the schematic |
-| largest input booster current at rest, off-state leakage of its output device | at most 3000 | 703.7 | nA | ff_hot | 3.2063e-05 | 703.7 | met on the schematic |
-| bias generator start-up from its zero-current state, supply held | at most 500 | 390.78 | ns | ss_cold | 152.91 | 390.78 | met on the schematic |
+| least margin of the input boosters' detectors to their trips at rest, at the gate | at least 30 | 55.339 | mV | ss_cold | 55.339 | 94.096 | met on the schematic |
+| least margin of the input boosters' detectors to their trips at rest, 20 mismatch samples | at least 30 | 68.666 | mV | tt sample 4 | 68.666 | 83.16 | met on the schematic |
+| mean of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 61.609 | mV | tt temp=85 vdd=1.62, mean of 20 samples | 61.609 | 61.609 | met on the schematic |
+| sigma of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 3.742 | mV | tt temp=85 vdd=1.62, sigma of 20 samples | 3.742 | 3.742 | met on the schematic |
+| mean of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 55.244 | mV | ss_cold temp=-40 vdd=1.62, mean of 20 samples | 55.244 | 55.244 | met on the schematic |
+| sigma of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 3.8565 | mV | ss_cold temp=-40 vdd=1.62, sigma of 20 samples | 3.8565 | 3.8565 | met on the schematic |
+| mean of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 68.244 | mV | ff_hot temp=85 vdd=1.62, mean of 20 samples | 68.244 | 68.244 | met on the schematic |
+| sigma of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 3.539 | mV | ff_hot temp=85 vdd=1.62, sigma of 20 samples | 3.539 | 3.539 | met on the schematic |
+| mean of the fine source booster's detector margin at yg, 20 mismatch samples at its worst point | at least 75 | 82.529 | mV | ss_cold temp=-40 vdd=1.62, mean of 20 samples | 82.529 | 82.529 | met on the schematic |
+| sigma of the fine source booster's detector margin at yg, 20 mismatch samples at its worst point | at most 10 | 8.059 | mV | ss_cold temp=-40 vdd=1.62, sigma of 20 samples | 8.059 | 8.059 | met on the schematic |
+| mean of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 79.893 | mV | tt temp=27 vdd=1.98, mean of 20 samples | 79.893 | 79.893 | met on the schematic |
+| sigma of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 3.492 | mV | tt temp=27 vdd=1.98, sigma of 20 samples | 3.492 | 3.492 | met on the schematic |
+| mean of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 62.891 | mV | ss_cold temp=-40 vdd=1.98, mean of 20 samples | 62.891 | 62.891 | met on the schematic |
+| sigma of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 3.5908 | mV | ss_cold temp=-40 vdd=1.98, sigma of 20 samples | 3.5908 | 3.5908 | met on the schematic |
+| mean of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 95.011 | mV | ff_hot temp=85 vdd=1.98, mean of 20 samples | 95.011 | 95.011 | met on the schematic |
+| sigma of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 3.484 | mV | ff_hot temp=85 vdd=1.98, sigma of 20 samples | 3.484 | 3.484 | met on the schematic |
+| largest input booster current at rest, off-state leakage of its output device | at most 3000 | 703.66 | nA | ff_hot | 3.2084e-05 | 703.66 | met on the schematic |
+| largest supply current over a 100 us supply ramp from 0 to 1.98 V, en low | at most 11 | 9.2537 | mA | tt | 9.2537 | 9.2537 | met on the schematic |
+| largest supply current over a 100 us supply ramp from 0 to 1.98 V, en low, every corner | no limit | 9.2537 | mA | tt | 6.8097 | 12.521 | measured on the schematic (stretch) |
+| bias generator start-up from its zero-current state, supply held | at most 500 | 404.84 | ns | ss_cold | 151.69 | 404.84 | met on the schematic |
 | comparator resolution of 1 mV, clock edge to q, fed through the real source impedances | at most 20 | 0.82 | ns | ss_cold | 0.44 | 0.82 | met on the schematic |
 | comparator trip point with its kickback, fed through 30 and 400 Ohm | at most 3 | 0.0012207 | mV | tt | 0.0012207 | 0.0012207 | met on the schematic |
 | comparator input-referred offset sigma at 0.77 V common mode, 20 mismatch samples | at most 1 | 0.53261 | mV | tt, sigma of 20 samples | 0.53261 | 0.53261 | met on the schematic |
@@ -106,30 +124,32 @@ capacitors, ff with high ones), verdict `SIGNOFF PASS`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S11, 0.3 to 1.0 GHz, passives against transistors | at most -8 | -9.3985 | dB | ff_high temp=85 vdd=1.62 | -18.905 | -9.3985 | met on the schematic |
-| phase margin of the active-feedback loop, input port open, passives against transistors | at least 45 | 45.877 | deg | ss_low temp=85 vdd=1.98 | 45.877 | 67.052 | met on the schematic |
-| upper -3 dB edge of S21, passives against transistors | at least 1.5 | 1.5384 | GHz | ff_high temp=85 vdd=1.62 | 1.5384 | 3.0814 | met on the schematic |
-| noise figure at 0.9 GHz, from .noise, passives against transistors | at most 5 | 4.9183 | dB | ff_high temp=85 vdd=1.62 | 2.8193 | 4.9183 | met on the schematic |
+| S11, 0.3 to 1.0 GHz, passives against transistors | at most -8 | -9.3053 | dB | ff_high temp=85 vdd=1.62 | -18.87 | -9.3053 | met on the schematic |
+| phase margin of the active-feedback loop, input port open, passives against transistors | at least 45 | 46.608 | deg | ss_low temp=85 vdd=1.98 | 46.608 | 67.552 | met on the schematic |
+| upper -3 dB edge of S21, passives against transistors | at least 1.5 | 1.5259 | GHz | ff_high temp=85 vdd=1.62 | 1.5259 | 3.0606 | met on the schematic |
+| noise figure at 0.9 GHz, from .noise, passives against transistors | at most 5 | 4.952 | dB | ff_high temp=85 vdd=1.62 | 2.8385 | 4.952 | met on the schematic |
 
 `signoff/sloop_core.toml`, the drawn core alone, verdict `SIGNOFF PASS` (DRC in KLayout and
 Magic, LVS, extraction and the rows below):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21 at 0.9 GHz of the drawn core alone, loops closed, biased by the bias block | at least 12 | 17.882 | dB | ff_hot | 17.882 | 21.294 | met |
+| S21 at 0.9 GHz of the drawn core alone, loops closed, biased by the bias block | at least 12 | 17.877 | dB | ff_hot | 17.877 | 21.294 | met |
 | area of the drawn core | no limit | 43280 | um2 | the bounding box of sloop_core | 43280 | 43280 | measured (stretch) |
 
-At typical the whole circuit calibrates in 39 cycles, leaves 0.53 mV of offset without mismatch,
-and then amplifies by 19.6 dB at 0.9 GHz while drawing 8.76 mA (6.1 mA at ss_cold and 12.3 mA at
-ff_hot, where the specification sets no limit). Over the 20 mismatch samples the offset at rfout
-is 4.32 mV RMS before trim and 0.79 mV RMS after it, at most 1.61 mV; three samples end above
-where they began, each of which began within one trim step. The trim step is 1.15 mV (0.86 to
-1.34 mV over the corners) and the range +/-37 mV at typical, +/-28 mV at ss_cold. The comparator's
-own offset is 0.53 mV sigma.
+At typical the whole circuit calibrates in 39 cycles, leaves 0.54 mV of offset without mismatch,
+and then amplifies by 19.6 dB at 0.9 GHz while drawing 8.94 mA (6.26 mA at ss_cold and 12.47 mA
+at ff_hot, where the specification sets no limit). Over the 20 mismatch samples the offset at
+rfout is 4.11 mV RMS before trim and 0.78 mV RMS after it, at most 1.45 mV; three samples end
+above where they began, each of which began within one trim step. The trim step is 1.15 mV (0.86
+to 1.34 mV over the corners) and the range +/-37 mV at typical, +/-28 mV at ss_cold. The
+comparator's own offset is 0.53 mV sigma. Over a slow supply ramp the largest supply current is
+the operating current at 1.98 V (9.25 mA at tt, row `idd_ramp`), and each start-up booster's
+detector margin has its mean at least 6.5 sigma above 30 mV at every corner's worst point.
 
-The tightest margins are the start-up at ss_cold (805 ns against 1000), the active-loop margin
-(47.4 degrees at ss_cold, 85 C, 1.98 V, and 45.9 at the ss crossing) and NF (4.63 dB at ss_cold,
-85 C, 1.62 V, and 4.92 dB at the ff crossing). IIP3 from the two-tone sweep of the schematic at tt
+The tightest margins are the start-up with rfin started at vdd at ss_cold (903 ns against 1000),
+the active-loop margin (48.0 degrees at ss_cold, 85 C, 1.98 V, and 46.6 at the ss crossing) and NF
+(4.66 dB at ss_cold, 85 C, 1.62 V, and 4.95 dB at the ff crossing). IIP3 from the two-tone sweep of the schematic at tt
 is -22.3 dBm (`doc/iip3_sweep.md`), short of the -12 dBm stretch row; the model's -17.6 dBm is
 optimistic for reasons given in `doc/model.md`. The model's S21 is within 0.014 dB of the
 transistors' at every corner, and 100 % of its 1000 offset samples end within 20 mV after

@@ -89,14 +89,27 @@ read at yg, and its pair (sigma at most 10 mV, mean at least 75 mV) runs only at
 1.62 V, where its ratio is least and the source's samples already run. The rows add 120 runs of
 the `window` bench to CI.
 
-| row | corner | point | limit | after |
+The figures are those of the README's CI run (commit 6623fde, extracted core). The source's
+sigmas differ from the table above by up to 0.5 mV with no change to the source. We take this to
+be the sink's added device, which shifts the mismatch draws of every device after it in the
+netlist.
+
+| row | corner | point | limit | CI run |
 |---|---|---|---|---|
-| `booster_window_mean_tt` | tt | 85 C, 1.62 V | at least 52.5 mV | 61.64 |
-| `booster_window_sigma_tt` | tt | 85 C, 1.62 V | at most 5 mV | 3.83 |
-| `booster_window_mean_ss_cold` | ss_cold | -40 C, 1.62 V | at least 52.5 mV | 55.29 |
-| `booster_window_sigma_ss_cold` | ss_cold | -40 C, 1.62 V | at most 5 mV | 3.96 |
-| `booster_window_mean_ff_hot` | ff_hot | 85 C, 1.62 V | at least 52.5 mV | 68.29 |
-| `booster_window_sigma_ff_hot` | ff_hot | 85 C, 1.62 V | at most 5 mV | 4.01 |
+| `booster_window_mean_tt` | tt | 85 C, 1.62 V | at least 52.5 mV | 61.61 |
+| `booster_window_sigma_tt` | tt | 85 C, 1.62 V | at most 5 mV | 3.74 |
+| `booster_window_mean_ss_cold` | ss_cold | -40 C, 1.62 V | at least 52.5 mV | 55.24 |
+| `booster_window_sigma_ss_cold` | ss_cold | -40 C, 1.62 V | at most 5 mV | 3.86 |
+| `booster_window_mean_ff_hot` | ff_hot | 85 C, 1.62 V | at least 52.5 mV | 68.24 |
+| `booster_window_sigma_ff_hot` | ff_hot | 85 C, 1.62 V | at most 5 mV | 3.54 |
+| `booster_window_mean_fine` | ss_cold | -40 C, 1.62 V | at least 75 mV | 82.53 |
+| `booster_window_sigma_fine` | ss_cold | -40 C, 1.62 V | at most 10 mV | 8.06 |
+| `booster_window_mean_sink_tt` | tt | 27 C, 1.98 V | at least 52.5 mV | 79.89 |
+| `booster_window_sigma_sink_tt` | tt | 27 C, 1.98 V | at most 5 mV | 3.49 |
+| `booster_window_mean_sink_ss_cold` | ss_cold | -40 C, 1.98 V | at least 52.5 mV | 62.89 |
+| `booster_window_sigma_sink_ss_cold` | ss_cold | -40 C, 1.98 V | at most 5 mV | 3.59 |
+| `booster_window_mean_sink_ff_hot` | ff_hot | 85 C, 1.98 V | at least 52.5 mV | 95.01 |
+| `booster_window_sigma_sink_ff_hot` | ff_hot | 85 C, 1.98 V | at most 5 mV | 3.48 |
 
 ## The window bench
 

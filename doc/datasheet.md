@@ -164,11 +164,12 @@ commit 4d52ab2).
 ### Supply
 
 The bias holds every core PMOS off until the supply is high enough for its constant-gm loop to
-regulate, near 1.48 V over the corners and crossings (`doc/inrush.md`). Below that the IP draws
-at most 0.7 mA at tt, and above it the operating current. Over a 100 us ramp from 0 to 1.98 V the
-largest supply current is the operating current at 1.98 V: 9.15 mA at tt, 6.72 mA at ss_cold and
-12.39 mA at ff_hot (rows `idd_ramp` and `idd_ramp_corners`, extracted core, from the run named
-in `doc/inrush.md`).
+regulate, at 1.48 V at tt and 1.40 to 1.57 V over the corners and crossings (`doc/inrush.md`).
+Below that the IP draws at most 0.7 mA at tt, and above it the operating current. Over a 100 us
+ramp from 0 to 1.98 V the largest supply current is the operating current at 1.98 V: 9.25 mA at
+tt, 6.81 mA at ss_cold and 12.52 mA at ff_hot (rows `idd_ramp` and `idd_ramp_corners`, extracted
+core, the README's CI run). The release has not been run over mismatch, and at ss with low
+passives, -40 C, it lies 53 mV below the least supply of 1.62 V.
 
 ![Supply current, vbp and rfout over a slow supply ramp at tt](plots/inrush.png)
 
@@ -223,8 +224,8 @@ At tt on the extracted core (`make p1db` and `make blocker`, recorded with their
 
 INV4 at z compresses first, while y still expands slightly. A -20 dBm blocker at 0.9 GHz lasting
 200 ns moves rfout - rep by -57.3 mV, which returns within 2 mV 280 ns after the burst while the
-fine start-up booster turns on and off once. The largest |S12| from 0.3 to 1.0 GHz is -72.0 dB
-at tt and -70.4 dB at its worst point (row `s12`, every corner and point).
+fine start-up booster turns on and off once. The largest |S12| from 0.3 to 1.0 GHz is -70.8 dB
+over every corner and point (row `s12`, extracted core, the README's CI run).
 
 ### Linearity
 
