@@ -152,6 +152,6 @@ of the window deck described above, which are not part of the project.
 The sink's inner nodes (h, h1, hs, nb and its output gate k) were saved in a copy of the stuck
 case's deck at ss_cold with a 20 ps step, from the run folder of the README's CI run. k turns on
 once, to 0.84 V at 15 ns, and falls smoothly below 0.1 V by 447 ns, without ringing, while h rises
-to its rest near 1.3 V and h1 stays within 75 mV of vdd after the first 20 ns. rfout - rep then overshoots to +55 mV
-at 520 ns and -18 mV at 650 ns as the core's loop finishes, and stays within 2 mV from 923 ns,
-against 902.6 ns at the bench's 50 ps step.
+to its rest near 1.3 V and h1 stays within 75 mV of vdd after the first 20 ns. rfout - rep then
+overshoots to +55 mV at 520 ns and -18 mV at 650 ns as the core's loop finishes, and stays within 2
+mV from 923 ns, against 902.6 ns at the bench's 50 ps step.
