@@ -136,10 +136,10 @@ shifts the mismatch draws of every device after it in the netlist.
 
 The stuck-input start-up at ss_cold, where the trip at -40 C and 1.62 V fell from 87 to 81 mV,
 now settles in 903 ns (911 ns before). At the crossed corners the stuck case settles in 388 to
-889 ns, the slowest at ff_high, 85 C, 1.98 V as before (888 ns), and at ss_low, -40 C, 1.62 V it
-is 29 ns faster. The ramp, held and supply-dip cases moved by under 2 ns at every locked and
-crossed point, and each booster switches twice in every case except the supply dip at ff_high,
--40 C, 1.62 V, which switched four times before and after. A copy of the window deck with
+889 ns (393 to 888 ns before), the slowest at ff_high, 85 C, 1.98 V as before, and at ss_low and
+1.62 V it is 18 to 29 ns faster. The ramp, held and supply-dip cases moved by under 2 ns at every
+locked and crossed point. Each booster switches twice in every case except the supply dip at
+ff_high, -40 C, 1.62 V, which switched four times before and after. A copy of the window deck with
 ff_high's passives gave a sink margin of 34 mV at 85 C and 1.98 V before and 72 mV now.
 
 Every figure is from the extracted core with the other blocks as schematics. The margins come from
