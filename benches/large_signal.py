@@ -139,15 +139,6 @@ def hertz(text):
 
 # RUNS
 
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        return "no commit"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "ip", "benches", "layout"],
-                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
-
-
 def simulate(bench, extra, jobs):
     os.makedirs(OUT, exist_ok=True)
     config = os.path.join(OUT, "large_signal.toml")
@@ -211,7 +202,7 @@ def compression(runs, freq_text, levels):
 
 def p1db_section(title, levels, jobs):
     target = f'make p1db TITLE="{title}"'
-    revision = commit()
+    revision = report.commit(ROOT)
     lines = [f"## Input P1dB: {title}", "",
              f"Run on {datetime.date.today()} with `{target}` on commit {revision}, extracted core, tt.", ""]
     try:
@@ -280,7 +271,7 @@ def filtering(limits, low_limits):
 
 def supply_section(title, jobs):
     target = f'make supply-rejection TITLE="{title}"'
-    revision = commit()
+    revision = report.commit(ROOT)
     lines = [f"## Supply rejection: {title}", "",
              f"Run on {datetime.date.today()} with `{target}` on commit {revision}, extracted core, tt.", ""]
     try:
@@ -336,7 +327,7 @@ def blocker_figures(path):
 
 def blocker_section(title, jobs):
     target = f'make blocker TITLE="{title}"'
-    revision = commit()
+    revision = report.commit(ROOT)
     lines = [f"## Blocker recovery: {title}", "",
              f"Run on {datetime.date.today()} with `{target}` on commit {revision}, extracted core, tt.", ""]
     try:

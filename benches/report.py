@@ -2,6 +2,7 @@
 
 import os
 import re
+import subprocess
 
 
 def write_section(path, header, title, lines):
@@ -16,3 +17,13 @@ def write_section(path, header, title, lines):
     with open(path, "w") as handle:
         handle.write(header.rstrip("\n") + "\n\n")
         handle.write("\n".join("\n".join(s).rstrip("\n") + "\n" for s in sections))
+
+
+def commit(root):
+    """The checked-out commit, marked when the circuits, benches or layout differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    if head.returncode != 0:
+        return "no commit"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "ip", "benches", "layout"],
+                           cwd=root, capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
