@@ -375,13 +375,13 @@ ramps, mismatch at the corners and the large-signal figures of a datasheet.
        bench runs one deck for each small-signal circuit and transfer level, with a 10 ns step
        limit on the settled holds (``doc/failures/model-bench-time.rst``). The configurations run
        side by side in ``make check``. No bench's minutes were raised.
-       Not met yet: on a clean clone with 8 idle cores CI took 1041 s against 15 minutes, and the
-       startup bench 600 to 606 s a corner, over a third of its 30-minute time-out, because its
-       ramp deck runs on through the supply-dip case (5 us at a 50 ps step). The model bench took
-       at most 289 s against 20 minutes. The runs add up to 7962 s as ``tools/run_times.py``
-       reads them (chain 2532 s, startup 1808 s, window 1032 s), so a shorter start-up deck alone
-       cannot bring CI within 15 minutes on 8 cores. The row ``ci_time`` in ``signoff/pending``
-       holds it.
+       Not met with margin: two clean-clone runs with 8 otherwise idle cores took 1041 s (6623fde)
+       and 840 s (4aa6e47) against 15 minutes, with the startup bench at 600 to 606 s and 478 to
+       501 s a corner against a third of its 30-minute time-out, because its ramp deck runs on
+       through the supply-dip case (5 us at a 50 ps step). The model bench took at most 289 s
+       against 20 minutes. The runs of the first add up to 7962 s as ``tools/run_times.py`` reads
+       them (chain 2532 s, startup 1808 s, window 1032 s), so CI has little room on 8 cores
+       whatever the start-up deck does. The row ``ci_time`` in ``signoff/pending`` holds it.
      - ``.ci/run`` prints its wall time and the five slowest runs with their seconds
    * - DR43
      - The datasheet had no input P1dB, S12, supply rejection, blocker recovery or inrush

@@ -56,7 +56,9 @@ worst case over the 27 points of each corner (three temperatures and three suppl
 where a row runs at every point.
 
 `signoff/sloop_front.toml`, verdict `SIGNOFF PASS`. `signoff/pending` holds one row of the
-project's own, `ci_time` (CI took 1041 s against 15 minutes, DR42). The rows of
+project's own, `ci_time`: CI took 1041 s in that run and 840 s in a second clean-clone run on
+commit 4aa6e47, whose circuits and benches are the same, against an aim of 15 minutes (DR42). The
+rows of
 the model come from its own bench (`doc/model.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
