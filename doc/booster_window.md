@@ -80,6 +80,15 @@ less current as vdd rises, and the limiter's bias is five times larger
 | ss_cold | -40 C, 1.98 V | 62.2 | 62.9 | 3.59 | 9.2 |
 | ff_hot | 85 C, 1.98 V | 94.1 | 95.0 | 3.48 | 18.7 |
 
+## Inner nodes
+
+The source's detector and output gate (a, b), the fine source's (f, g), yg and vbp were saved in a
+copy of the held case's deck at ss_cold (the bias's zero-current state, supply up) with a 20 ps
+step, on the circuit of the README's CI run, extracted core. The source's drive rises at 185 ns,
+once the bias has started, to 1.20 V and falls to below 0.1 V by 407 ns with no second peak. The
+fine source's drive is above 0.1 V from 185 to 571 ns. Each switches exactly twice, and rfout - rep
+stays within 2 mV from 830 ns (823.5 ns at the bench's 50 ps step).
+
 ## Rows
 
 Each booster's margin gets a mean row and a sigma row over the 20 samples at its worst point. A
