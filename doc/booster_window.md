@@ -86,7 +86,8 @@ The source's detector and output gate (a, b), the fine source's (f, g), yg and v
 copy of the held case's deck at ss_cold (the bias's zero-current state, supply up) with a 20 ps
 step, on the circuit of the README's CI run, extracted core. The source's drive rises at 185 ns,
 once the bias has started, to 1.20 V and falls to below 0.1 V by 407 ns with no second peak. The
-fine source's drive is above 0.1 V from 185 to 571 ns. Each switches exactly twice, and rfout - rep
+fine source's drive is above 0.1 V from 185 to 571 ns, apart from the first 30 ns, where both
+gates start from zero with the run. Each switches exactly twice, and rfout - rep
 stays within 2 mV from 830 ns (823.5 ns at the bench's 50 ps step).
 
 ## Rows
