@@ -38,10 +38,18 @@ tables: $(DEPS)
 
 # LAYOUT OF THE CORE
 # Magic's device generators and gdstk; the GDS is built here and never committed.
-layout: build/layout/sloop_core.gds
+layout: build/layout/sloop_core.gds build/extracted/sloop_core_merged.spice
 
 build/layout/sloop_core.gds: layout/sloop_core.py layout/devices.tcl ip/sloop_core.sp $(DEPS)
 	$(PYTHON) layout/sloop_core.py $@
+
+# The benches of sloop_front simulate Magic's extraction of the core with its parallel fingers
+# merged, which gives the same figures in half the time (doc/merged_fingers.md). signoff extract
+# matches the layout to the schematic before it writes Magic's netlist, and signoff matches the
+# merged netlist again before each run.
+build/extracted/sloop_core_merged.spice: build/layout/sloop_core.gds layout/merge_fingers.py
+	signoff extract signoff/sloop_core.toml sloop_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/sloop_core.spice $@
 
 # The picture in doc/ is committed; this target renews it.
 layout-picture: build/layout/sloop_core.gds

@@ -33,6 +33,8 @@ schematic = "ip/{cell}.sp"
 name = "sloop_core"
 layout = "build/layout/sloop_core.gds"
 parasitics = "c"
+# Magic's extraction with its parallel fingers merged (make layout, doc/merged_fingers.md)
+extracted = "build/extracted/sloop_core_merged.spice"
 
 [[cell]]
 name = "sky130_fd_sc_hd__buf_2"
