@@ -14,7 +14,8 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIGS = ["signoff/sloop_front.toml", "signoff/sloop_core.toml", "signoff/crossings.toml"]
 OUTPUT = "doc/datasheet_table.md"
-EXTRACTED_MARK = "sloop_core, extracted by Magic"
+# Magic's netlist, or the project's with its fingers merged (layout/merge_fingers.py)
+EXTRACTED_MARKS = ("sloop_core, extracted by Magic", "sloop_core, extracted by the project")
 KIT_CELL_PREFIX = "sky130_fd_sc_"
 
 
@@ -148,7 +149,7 @@ def source_of(row, config, folder):
         raise TableError(f"{runs}: no run holds cells.spice")
     with open(os.path.join(runs, points[0], "cells.spice")) as handle:
         titles = [line[1:].strip() for line in handle if line.startswith("* ")]
-    if any(title.startswith(EXTRACTED_MARK) for title in titles):
+    if any(title.startswith(EXTRACTED_MARKS) for title in titles):
         return "extracted core"
     blocks = [title for title in titles[1:] if not title.startswith(KIT_CELL_PREFIX)]
     if not blocks:

@@ -375,13 +375,12 @@ ramps, mismatch at the corners and the large-signal figures of a datasheet.
        bench runs one deck for each small-signal circuit and transfer level, with a 10 ns step
        limit on the settled holds (``doc/failures/model-bench-time.rst``). The configurations run
        side by side in ``make check``. No bench's minutes were raised.
-       Not met with margin: two clean-clone runs with 8 otherwise idle cores took 1041 s (6623fde)
-       and 840 s (4aa6e47) against 15 minutes, with the startup bench at 600 to 606 s and 478 to
-       501 s a corner against a third of its 30-minute time-out, because its ramp deck runs on
-       through the supply-dip case (5 us at a 50 ps step). The model bench took at most 289 s
-       against 20 minutes. The runs of the first add up to 7962 s as ``tools/run_times.py`` reads
-       them (chain 2532 s, startup 1808 s, window 1032 s), so CI has little room on 8 cores
-       whatever the start-up deck does. The row ``ci_time`` in ``signoff/pending`` holds it.
+       That left CI at 1041 s (6623fde) and 840 s (4aa6e47) on clean clones, the startup bench at
+       478 to 606 s a corner, because Magic writes the core as 384 fingers and every bench with
+       the core spent most of its time in their model equations. The benches now simulate that
+       extraction with each group of parallel fingers as one instance with m and mult, which
+       gives the same figures in half the time (``doc/merged_fingers.md``). The clean-clone run
+       of cf664dc took 417 s, its slowest run (startup at ff_hot) 199 s against 600 s.
      - ``.ci/run`` prints its wall time and the five slowest runs with their seconds
    * - DR43
      - The datasheet had no input P1dB, S12, supply rejection, blocker recovery or inrush

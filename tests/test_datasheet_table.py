@@ -213,3 +213,13 @@ def test_main_fails_without_report(tmp_path):
                          "--out", str(out), CONFIG])
     assert status == 1
     assert not out.exists()
+
+
+def test_merged_extraction_counts_as_extracted(case):
+    path = os.path.join(case, "runs", "lna", "spec", "sp", "tt", "cells.spice")
+    with open(path) as handle:
+        text = handle.read()
+    with open(path, "w") as handle:
+        handle.write(text.replace("extracted by Magic", "extracted by the project"))
+    _, rows = run(case)
+    assert by_name(rows)["s21"]["source"] == "extracted core"

@@ -25,7 +25,8 @@ COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 BAND_HZ = (0.3e9, 1.0e9)
 SIZE_IN = (6.0, 4.0)
 DPI = 100
-EXTRACTED_MARK = "sloop_core, extracted by Magic"
+# Magic's netlist, or the project's with its fingers merged (layout/merge_fingers.py)
+EXTRACTED_MARKS = ("sloop_core, extracted by Magic", "sloop_core, extracted by the project")
 
 
 class PlotError(Exception):
@@ -99,7 +100,7 @@ def core_netlist(folder):
             head = handle.read(4000)
     except OSError as error:
         raise PlotError(f"cannot read {name}: {error}") from error
-    return "extracted core" if EXTRACTED_MARK in head else "schematic core"
+    return "extracted core" if any(mark in head for mark in EXTRACTED_MARKS) else "schematic core"
 
 
 def corner_run(bench_path, corner):

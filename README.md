@@ -44,27 +44,24 @@ own drain voltage.
 
 ## Results
 
-The tables below are the results tables of the CI run `make check` on commit 6623fde,
-2026-12-25, on a clean clone with an empty HOME (1041 s on 8 cores), copied from that run's
+The tables below are the results tables of the CI run `make check` on commit cf664dc,
+2026-12-25, on a clean clone with an empty HOME (417 s on 8 cores), copied from that run's
 `build/signoff/NAME/spec/table.md`. Every figure of a bench that holds the core comes from the
-drawn core's extraction (Magic, capacitance only) with the other blocks as schematics and their
-estimated wire loads; the block benches of the bias, the comparator and the DAC simulate those
+drawn core's extraction (Magic, capacitance only, its parallel fingers merged) with the other
+blocks as schematics and their estimated wire loads; the block benches of the bias, the comparator and the DAC simulate those
 blocks' schematics.
 signoff's status column says "on the schematic" whenever any block of a run is a schematic; its
 notes list the blocks simulated from their SPICE netlists, and sloop_core is not among them. The
 worst case over the 27 points of each corner (three temperatures and three supplies) is shown
 where a row runs at every point.
 
-`signoff/sloop_front.toml`, verdict `SIGNOFF PASS`. `signoff/pending` holds one row of the
-project's own, `ci_time`: CI took 1041 s in that run and 840 s in a second clean-clone run on
-commit 4aa6e47, whose circuits and benches are the same, against an aim of 15 minutes (DR42). The
-rows of
+`signoff/sloop_front.toml`, verdict `SIGNOFF PASS`, with `signoff/pending` empty. The rows of
 the model come from its own bench (`doc/model.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | S21, 0.3 to 1.0 GHz, at typical | at least 14 | 19.801 | dB | tt | 19.801 | 19.801 | met on the schematic |
-| gain at 0.9 GHz of the whole circuit after calibration | at least 12 | 17.146 | dB | ff_hot | 17.146 | 20.577 | met on the schematic |
+| gain at 0.9 GHz of the whole circuit after calibration | at least 12 | 17.157 | dB | ff_hot | 17.157 | 20.577 | met on the schematic |
 | output offset after calibration, no mismatch | at most 20 | 0.73344 | mV | ff_hot | 0.53625 | 0.73344 | met on the schematic |
 | S21, 0.3 to 1.0 GHz | at least 12 | 16.645 | dB | ff_hot temp=85 vdd=1.62 | 16.645 | 21.514 | met on the schematic |
 | upper -3 dB edge of S21 | at least 1.5 | 2.0281 | GHz | ff_hot temp=85 vdd=1.62 | 2.0281 | 2.6464 | met on the schematic |
@@ -76,11 +73,11 @@ the model come from its own bench (`doc/model.md`).
 | phase margin of the buffer's feedback loop, output port open | at least 45 | 68.076 | deg | ss_cold temp=27 vdd=1.98 | 68.076 | 81.428 | met on the schematic |
 | settling of rfout - rep after the supply ramps, from zero nodes and from the bias's zero-current state | at most 1000 | 823.48 | ns | ss_cold | 452.52 | 823.48 | met on the schematic |
 | calibration time from en to done, 10 MHz clock | at most 64 | 39 | cycles | tt | 39 | 39 | met on the schematic |
-| output offset after calibration, 20 mismatch samples | at most 20 | 1.4545 | mV | tt sample 13 | 0.12317 | 1.4545 | met on the schematic |
-| output offset before calibration, 20 mismatch samples | no limit | 0.55161 | mV | tt sample 1 | 0.39472 | 9.1071 | measured on the schematic (stretch) |
+| output offset after calibration, 20 mismatch samples | at most 20 | 1.2356 | mV | tt sample 17 | 0.070689 | 1.2356 | met on the schematic |
+| output offset before calibration, 20 mismatch samples | no limit | 10.267 | mV | tt sample 1 | 0.63059 | 11.286 | measured on the schematic (stretch) |
 | supply current, comparator idle | at most 11 | 8.9438 | mA | tt | 8.9438 | 8.9438 | met on the schematic |
-| model against transistors, S21 at 0.9 GHz | at most 1 | 0.013378 | dB | ss_cold | 0.0091872 | 0.013378 | met on the schematic |
-| IIP3, two tones at 1 GHz +/- 1 MHz, from the model | at least -12 | -18.545 | dBm | ss_cold | -18.545 | -15.222 | missed on the schematic (stretch) |
+| model against transistors, S21 at 0.9 GHz | at most 1 | 0.013234 | dB | ss_cold | 0.0088676 | 0.013234 | met on the schematic |
+| IIP3, two tones at 1 GHz +/- 1 MHz, from the model | at least -12 | -18.545 | dBm | ss_cold | -18.545 | -15.223 | missed on the schematic (stretch) |
 | share of 1000 model samples within 20 mV after calibration | no limit | 100 | % | tt | 100 | 100 | measured on the schematic (stretch) |
 | failed checks of the SAR's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | SAR outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -97,24 +94,24 @@ the model come from its own bench (`doc/model.md`).
 | on and off transitions of each input booster from zero nodes, the bias's zero-current state and rfin at vdd, worst case, 50 ps step | at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
 | on and off transitions of each input booster after the 300 ns supply dip, worst booster, 50 ps step | at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
 | least margin of the input boosters' detectors to their trips at rest, at the gate | at least 30 | 55.339 | mV | ss_cold | 55.339 | 94.096 | met on the schematic |
-| least margin of the input boosters' detectors to their trips at rest, 20 mismatch samples | at least 30 | 68.666 | mV | tt sample 4 | 68.666 | 83.16 | met on the schematic |
-| mean of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 61.609 | mV | tt temp=85 vdd=1.62, mean of 20 samples | 61.609 | 61.609 | met on the schematic |
-| sigma of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 3.742 | mV | tt temp=85 vdd=1.62, sigma of 20 samples | 3.742 | 3.742 | met on the schematic |
-| mean of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 55.244 | mV | ss_cold temp=-40 vdd=1.62, mean of 20 samples | 55.244 | 55.244 | met on the schematic |
-| sigma of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 3.8565 | mV | ss_cold temp=-40 vdd=1.62, sigma of 20 samples | 3.8565 | 3.8565 | met on the schematic |
-| mean of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 68.244 | mV | ff_hot temp=85 vdd=1.62, mean of 20 samples | 68.244 | 68.244 | met on the schematic |
-| sigma of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 3.539 | mV | ff_hot temp=85 vdd=1.62, sigma of 20 samples | 3.539 | 3.539 | met on the schematic |
-| mean of the fine source booster's detector margin at yg, 20 mismatch samples at its worst point | at least 75 | 82.529 | mV | ss_cold temp=-40 vdd=1.62, mean of 20 samples | 82.529 | 82.529 | met on the schematic |
-| sigma of the fine source booster's detector margin at yg, 20 mismatch samples at its worst point | at most 10 | 8.059 | mV | ss_cold temp=-40 vdd=1.62, sigma of 20 samples | 8.059 | 8.059 | met on the schematic |
-| mean of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 79.893 | mV | tt temp=27 vdd=1.98, mean of 20 samples | 79.893 | 79.893 | met on the schematic |
-| sigma of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 3.492 | mV | tt temp=27 vdd=1.98, sigma of 20 samples | 3.492 | 3.492 | met on the schematic |
-| mean of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 62.891 | mV | ss_cold temp=-40 vdd=1.98, mean of 20 samples | 62.891 | 62.891 | met on the schematic |
-| sigma of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 3.5908 | mV | ss_cold temp=-40 vdd=1.98, sigma of 20 samples | 3.5908 | 3.5908 | met on the schematic |
-| mean of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 95.011 | mV | ff_hot temp=85 vdd=1.98, mean of 20 samples | 95.011 | 95.011 | met on the schematic |
-| sigma of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 3.484 | mV | ff_hot temp=85 vdd=1.98, sigma of 20 samples | 3.484 | 3.484 | met on the schematic |
+| least margin of the input boosters' detectors to their trips at rest, 20 mismatch samples | at least 30 | 64.477 | mV | tt sample 19 | 64.477 | 76.262 | met on the schematic |
+| mean of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 60.168 | mV | tt temp=85 vdd=1.62, mean of 20 samples | 60.168 | 60.168 | met on the schematic |
+| sigma of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 2.9805 | mV | tt temp=85 vdd=1.62, sigma of 20 samples | 2.9805 | 2.9805 | met on the schematic |
+| mean of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 53.784 | mV | ss_cold temp=-40 vdd=1.62, mean of 20 samples | 53.784 | 53.784 | met on the schematic |
+| sigma of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 3.0806 | mV | ss_cold temp=-40 vdd=1.62, sigma of 20 samples | 3.0806 | 3.0806 | met on the schematic |
+| mean of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 66.834 | mV | ff_hot temp=85 vdd=1.62, mean of 20 samples | 66.834 | 66.834 | met on the schematic |
+| sigma of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 3.1048 | mV | ff_hot temp=85 vdd=1.62, sigma of 20 samples | 3.1048 | 3.1048 | met on the schematic |
+| mean of the fine source booster's detector margin at yg, 20 mismatch samples at its worst point | at least 75 | 84.456 | mV | ss_cold temp=-40 vdd=1.62, mean of 20 samples | 84.456 | 84.456 | met on the schematic |
+| sigma of the fine source booster's detector margin at yg, 20 mismatch samples at its worst point | at most 10 | 9.3167 | mV | ss_cold temp=-40 vdd=1.62, sigma of 20 samples | 9.3167 | 9.3167 | met on the schematic |
+| mean of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 79.597 | mV | tt temp=27 vdd=1.98, mean of 20 samples | 79.597 | 79.597 | met on the schematic |
+| sigma of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 4.3307 | mV | tt temp=27 vdd=1.98, sigma of 20 samples | 4.3307 | 4.3307 | met on the schematic |
+| mean of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 62.697 | mV | ss_cold temp=-40 vdd=1.98, mean of 20 samples | 62.697 | 62.697 | met on the schematic |
+| sigma of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 3.9874 | mV | ss_cold temp=-40 vdd=1.98, sigma of 20 samples | 3.9874 | 3.9874 | met on the schematic |
+| mean of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 94.674 | mV | ff_hot temp=85 vdd=1.98, mean of 20 samples | 94.674 | 94.674 | met on the schematic |
+| sigma of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 4.8905 | mV | ff_hot temp=85 vdd=1.98, sigma of 20 samples | 4.8905 | 4.8905 | met on the schematic |
 | largest input booster current at rest, off-state leakage of its output device | at most 3000 | 703.66 | nA | ff_hot | 3.2084e-05 | 703.66 | met on the schematic |
 | largest supply current over a 100 us supply ramp from 0 to 1.98 V, en low | at most 11 | 9.2537 | mA | tt | 9.2537 | 9.2537 | met on the schematic |
-| largest supply current over a 100 us supply ramp from 0 to 1.98 V, en low, every corner | no limit | 9.2537 | mA | tt | 6.8097 | 12.521 | measured on the schematic (stretch) |
+| largest supply current over a 100 us supply ramp from 0 to 1.98 V, en low, every corner | no limit | 9.2537 | mA | tt | 6.8097 | 12.512 | measured on the schematic (stretch) |
 | bias generator start-up from its zero-current state, supply held | at most 500 | 404.84 | ns | ss_cold | 151.69 | 404.84 | met on the schematic |
 | comparator resolution of 1 mV, clock edge to q, fed through the real source impedances | at most 20 | 0.82 | ns | ss_cold | 0.44 | 0.82 | met on the schematic |
 | comparator trip point with its kickback, fed through 30 and 400 Ohm | at most 3 | 0.0012207 | mV | tt | 0.0012207 | 0.0012207 | met on the schematic |
@@ -178,7 +175,9 @@ wiring's capacitance on x and y low. The GDS is built by `make build` and never 
 `signoff/sloop_core.toml` (kind analog) checks the drawn core: DRC in KLayout and Magic, LVS,
 extraction, S21 of the core alone at 0.9 GHz and its area. Every transistor bench of
 `signoff/sloop_front.toml` and `signoff/crossings.toml` simulates Magic's extraction of it, with
-capacitance only; the other blocks are still schematics with estimated wire loads.
+capacitance only, after `layout/merge_fingers.py` has written each group of parallel fingers as one
+instance with m and mult; that netlist gives the same figures in half the time
+(`doc/merged_fingers.md`). The other blocks are still schematics with estimated wire loads.
 
 ## Sign-off
 

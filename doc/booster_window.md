@@ -99,7 +99,7 @@ read at yg, and its pair (sigma at most 10 mV, mean at least 75 mV) runs only at
 1.62 V, where its ratio is least and the source's samples already run. The rows add 120 runs of
 the `window` bench to CI.
 
-The figures are those of the README's CI run (commit 6623fde, extracted core). The source's
+The figures are those of the CI run of commit 6623fde (extracted core, Magic's netlist). The source's
 sigmas differ from the table above by up to 0.5 mV with no change to the source. We take this to
 be the sink's added device, which shifts the mismatch draws of every device after it in the
 netlist.

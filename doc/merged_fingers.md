@@ -46,3 +46,26 @@ against the clean-clone CI run of 4aa6e47 on Magic's netlist, both extracted:
 
 The runs of Magic's netlist on an idle core were timed by running each deck of the CI run's
 folders again by hand with signoff's ngspice settings.
+
+## Mismatch rows
+
+Whole CI runs on clean clones: 6623fde on Magic's netlist and cf664dc on the merged one. The
+draws differ, so the samples differ one by one, and the spreads agree within what 20 samples
+can tell.
+
+| row | Magic's netlist | merged |
+|---|---|---|
+| `offset_pre`, 20 samples at tt | 0.39 to 9.11 mV | 0.63 to 11.29 mV |
+| source detector margin, mean and sigma, tt / ss_cold / ff_hot | 61.61 / 55.24 / 68.24 mV, 3.74 / 3.86 / 3.54 mV | 60.17 / 53.78 / 66.83 mV, 2.98 / 3.08 / 3.10 mV |
+| fine source, mean and sigma | 82.53 mV, 8.06 mV | 84.46 mV, 9.32 mV |
+| sink, mean and sigma, tt / ss_cold / ff_hot | 79.89 / 62.89 / 95.01 mV, 3.49 / 3.59 / 3.48 mV | 79.60 / 62.70 / 94.67 mV, 4.33 / 3.99 / 4.89 mV |
+
+The sink's sigma at ff_hot (4.89 mV) now lies close to its 5 mV row. The sink and its detector
+are unchanged, and the core's rest point, which is in every margin, now draws its mismatch once
+a device instead of once a finger.
+
+## CI time
+
+The clean-clone run of cf664dc took 417 s against 840 and 1041 s before. Its slowest runs were
+the startup bench at 188 to 199 s a corner (a third of its time-out is 600 s) and the model bench
+at ss_cold, 109 s.
