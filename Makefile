@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl tables layout layout-picture test signoff results check review-runs iip3 crossings p1db supply-rejection blocker large-signal datasheet-plots datasheet-table clean
+.PHONY: all build rtl tables layout layout-picture test signoff results check review-runs iip3 buffer-iip3 crossings p1db supply-rejection blocker large-signal datasheet-plots datasheet-table clean
 
 all: build
 
@@ -99,8 +99,12 @@ review-runs: build
 # TITLE names the section of the record that a run writes or replaces.
 TITLE ?= Current design
 
+# Two-tone sweeps of the extracted core at tt, recorded in doc/iip3_sweep.md
 iip3: build
-	$(PYTHON) benches/iip3_sweep.py --title "$(TITLE)"
+	$(PYTHON) benches/iip3_sweep.py front --title "$(TITLE)"
+
+buffer-iip3: build
+	$(PYTHON) benches/iip3_sweep.py buffer --title "$(TITLE)"
 
 crossings: build
 	$(PYTHON) benches/crossings.py --title "$(TITLE)"

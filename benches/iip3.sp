@@ -1,18 +1,22 @@
-sloop-front two tones at 1 GHz +/- 1 MHz, code 100000, comparator idle
+sloop-front two tones at 1 GHz +/- fdelta, code 100000, comparator idle
 .include ip/sloop_core.sp
 .include ip/sloop_front.sp
 .option num_threads=1
 .option reltol=1e-4 vntol=1e-7 abstol=1e-13
 .param ptone=-40
+.param fdelta=1meg
+.param settle=150n
 .param vtone={2*sqrt(2*50*1m*pwr(10,ptone/10))}
-.param ftone1=0.999g
-.param ftone2=1.001g
+
+* The last 1/(2 fdelta), one period of the beat, is analysed after the settling time.
+.csparam tstart={settle}
+.csparam tstop={settle+1/(2*fdelta)}
 
 vdd vdd 0 {vdd}
 
 * TWO TONES, each of ptone dBm available from 50 Ohm
-vt1 src t1 dc 0 sin(0 {vtone} {ftone1} 0 0)
-vt2 t1 0 dc 0 sin(0 {vtone} {ftone2} 0 0)
+vt1 src t1 dc 0 sin(0 {vtone} {1g-fdelta} 0 0)
+vt2 t1 0 dc 0 sin(0 {vtone} {1g+fdelta} 0 0)
 rs src p1 50
 cb1 p1 rfin 300p
 cb2 rfout p2 300p
@@ -31,14 +35,14 @@ ccmp cmp 0 5f
 xdut rfin rfout d0 d1 d2 d3 d4 d5 clk cmp vdd 0 sloop_front
 .nodeset v(rfin)=0.8 v(rfout)=0.8 v(xdut.z)=0.8 v(xdut.xcore.y)=0.8 v(xdut.rep)=0.8
 
-* The run starts from the operating point. The first 150 ns let the couplings and the gate
-* networks settle, and the last 500 ns, one period of the 2 MHz beat, are analysed.
+* The run starts from the operating point, and the settling time lets the couplings and the
+* gate networks take up the tones.
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfin) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.z) v(p2)
-tran 10p 650n 150n 10p
-linearize v(rfin) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.z) v(p2)
-wrdata tones.txt v(rfin) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.z) v(p2)
+save v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.z) v(p2)
+tran 10p $&tstop $&tstart 10p
+linearize v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.z) v(p2)
+wrdata tones.txt v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.z) v(p2)
 .endc
 .end

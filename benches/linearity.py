@@ -63,6 +63,20 @@ def point(input_dbm, amplitudes):
     return {"input_dbm": float(input_dbm), "tone_dbm": dbm(tone), "im3_dbm": dbm(im3)}
 
 
+def dbc(amplitudes, *names):
+    """The strongest of the named products in dB relative to the weaker tone at the same node."""
+    if not names:
+        raise MeasureError("no product named")
+    try:
+        tone = min(float(amplitudes["tone1"]), float(amplitudes["tone2"]))
+        product = max(float(amplitudes[name]) for name in names)
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasureError(f"garbled product amplitudes: {error}") from error
+    if not (math.isfinite(tone) and math.isfinite(product) and tone > 0 and product > 0):
+        raise MeasureError(f"product {product} against tone {tone} has no level in dB")
+    return 20 * math.log10(product / tone)
+
+
 def local_slopes(x, y):
     return np.diff(y) / np.diff(x)
 
@@ -111,4 +125,6 @@ def fit_iip3(points):
         "gain_db": gain,
         "fit_from_dbm": float(pin[first]),
         "fit_to_dbm": float(pin[last]),
+        "tone_from_dbm": float(tone[first]),
+        "tone_to_dbm": float(tone[last]),
     }

@@ -13,6 +13,7 @@ import linearity  # noqa: E402
 import measure  # noqa: E402
 
 F1, F2 = 0.999e9, 1.001e9
+CASES = os.path.join(ROOT, "tests", "cases", "iip3_sweep")
 LEVELS = [-50.0, -47.5, -45.0, -42.5, -40.0, -37.5, -35.0, -32.5, -30.0]
 
 
@@ -128,14 +129,117 @@ def test_garbled_sweep_fails():
         linearity.fit_iip3(points)
 
 
+# PRODUCTS AT A NODE
+
+def test_products_relative_to_the_weaker_tone_in_both_orders():
+    f1, f2 = 0.99e9, 1.01e9
+    time = np.arange(0, 50e-9, 5e-12)
+    for strong, weak in ((0.1, 0.05), (0.05, 0.1)):
+        signal = (strong * np.cos(2 * np.pi * f1 * time) + weak * np.cos(2 * np.pi * f2 * time + 0.4)
+                  + 5e-4 * np.cos(2 * np.pi * (f2 - f1) * time + 0.3)
+                  + 1e-4 * np.cos(2 * np.pi * (2 * f1 - f2) * time)
+                  + 2e-4 * np.sin(2 * np.pi * (2 * f2 - f1) * time) + 0.8)
+        found = linearity.tone_amplitudes(time, signal, f1, f2)
+        assert linearity.dbc(found, "beat") == pytest.approx(-40.0, abs=0.01)
+        assert linearity.dbc(found, "im3_low", "im3_high") == pytest.approx(20 * math.log10(2e-4 / 0.05), abs=0.01)
+        assert linearity.dbc(found, "im3_low") == pytest.approx(-53.98, abs=0.01)
+
+
+def test_garbled_products_fail():
+    good = {"tone1": 0.1, "tone2": 0.05, "beat": 1e-3}
+    for amplitudes, names in (({"tone1": 0.1, "beat": 1e-3}, ("beat",)),
+                              (dict(good, tone2=0.0), ("beat",)),
+                              (dict(good, beat=float("nan")), ("beat",)),
+                              (dict(good, beat="n/a"), ("beat",)),
+                              (good, ("im3_low",)),
+                              (good, ())):
+        with pytest.raises(measure.MeasureError):
+            linearity.dbc(amplitudes, *names)
+
+
+# OUTPUT INTERCEPT WITH A CURRENT INPUT
+
+def test_transimpedance_cubic_of_known_oip3():
+    # v = r i - a3 i^3 from a current of each tone's peak in dBuA; the output intercept is
+    # r sqrt(4 r / (3 a3)) in amplitude, across the load
+    r, a3 = 120.0, 2.0e6
+    known = linearity.dbm(r * math.sqrt(4 * r / (3 * a3)))
+    time = window()
+    levels = [30.0, 35.0, 40.0, 45.0, 50.0, 55.0]
+    points = []
+    for level in levels:
+        amplitude = 1e-6 * 10 ** (level / 20)
+        current = amplitude * (np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time))
+        points.append(linearity.point(level, linearity.tone_amplitudes(time, r * current - a3 * current ** 3, F1, F2)))
+    fit = linearity.fit_iip3(points)
+    assert fit["oip3_dbm"] == pytest.approx(known, abs=0.1)
+    assert fit["tone_from_dbm"] == pytest.approx(linearity.dbm(r * 1e-6 * 10 ** (fit["fit_from_dbm"] / 20)), abs=0.05)
+    assert fit["tone_to_dbm"] > fit["tone_from_dbm"]
+
+
+# RUN FOLDERS
+
+def write_run(folder, nodes, products, spacing=10e6):
+    """A run folder of the extracted core whose tones.txt holds known products at each node."""
+    f1, f2 = iip3_sweep.CENTRE - spacing, iip3_sweep.CENTRE + spacing
+    time = np.arange(0, 1 / (2 * spacing), 50e-12)
+    frequencies = linearity.products(f1, f2)
+    columns = [time]
+    for node in nodes:
+        columns.append(0.8 + sum(amplitude * np.cos(2 * np.pi * frequencies[name] * time + 0.1 * k)
+                                 for k, (name, amplitude) in enumerate(products[node].items())))
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(f"* {iip3_sweep.EXTRACTED}\n")
+    np.savetxt(folder / "tones.txt", np.column_stack(columns), header=" ".join(["time", *nodes]), comments="")
+
+
+def test_front_run_of_known_products(tmp_path):
+    products = {
+        "x": {"tone1": 0.01, "tone2": 0.02, "im3_low": 1e-5, "beat": 1e-3},
+        "y": {"tone1": 0.1, "tone2": 0.1, "im3_high": 1e-3, "beat": 1e-2},
+        "z": {"tone1": 0.03, "tone2": 0.03, "im3_low": 3e-5, "im3_high": 3e-6},
+        "rfout": {"tone1": 0.1, "tone2": 0.05, "im3_low": 5e-5, "im3_high": 5e-4},
+    }
+    write_run(tmp_path / "spec" / "iip3" / "tt_fdelta_10meg_ptone_-40.0", iip3_sweep.FRONT_NODES, products)
+    [row] = iip3_sweep.analyse_front(str(tmp_path), [-40.0], "10meg")
+    assert row["tone_dbm"] == pytest.approx(linearity.dbm(0.05), abs=0.01)
+    assert row["im3_dbm"] == pytest.approx(linearity.dbm(5e-4), abs=0.01)
+    assert row["im3_x"] == pytest.approx(-60.0, abs=0.01)
+    assert row["im3_y"] == pytest.approx(-40.0, abs=0.01)
+    assert row["im3_z"] == pytest.approx(-60.0, abs=0.01)
+    assert row["im3_rfout"] == pytest.approx(-40.0, abs=0.01)
+    assert row["beat_x"] == pytest.approx(-20.0, abs=0.01)
+    assert row["beat_y"] == pytest.approx(-20.0, abs=0.01)
+
+
+def test_buffer_run_of_known_products(tmp_path):
+    products = {
+        "y": {"tone1": 1e-3, "tone2": 1e-3},
+        "z": {"tone1": 0.1, "tone2": 0.1, "im3_low": 1e-4},
+        "rfout": {"tone1": 0.2, "tone2": 0.2, "im3_high": 2e-3},
+    }
+    write_run(tmp_path / "spec" / "buffer_iip3" / "tt_fdelta_10meg_itone_50.0", iip3_sweep.BUFFER_NODES, products)
+    [row] = iip3_sweep.analyse_buffer(str(tmp_path), [50.0], "10meg")
+    assert row["y_to_z"] == pytest.approx(-40.0, abs=0.01)
+    assert row["im3_z"] == pytest.approx(-60.0, abs=0.01)
+    assert row["im3_rfout"] == pytest.approx(-40.0, abs=0.01)
+
+
 def test_missing_run_folder_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
-        iip3_sweep.analyse(str(tmp_path), [-40.0])
+        iip3_sweep.analyse_front(str(tmp_path), [-40.0], "1meg")
 
 
-def test_garbled_run_table_fails(tmp_path):
-    folder = tmp_path / "spec" / "iip3" / "tt_ptone_-40.0"
-    folder.mkdir(parents=True)
-    (folder / "tones.txt").write_text("time a b c d e\n0 1 2 3 4 5\n1e-12 1 2 x 4 5\n2e-12 1 2 3 4 5\n")
+def test_garbled_run_table_fails():
     with pytest.raises(measure.MeasureError):
-        iip3_sweep.analyse(str(tmp_path), [-40.0])
+        iip3_sweep.analyse_front(os.path.join(CASES, "garbled"), [-40.0], "1meg")
+
+
+def test_run_of_the_schematic_fails(tmp_path):
+    folder = tmp_path / "spec" / "iip3" / "tt_fdelta_10meg_ptone_-40.0"
+    tones = {"tone1": 0.1, "tone2": 0.1, "im3_low": 1e-4, "beat": 1e-3}
+    write_run(folder, iip3_sweep.FRONT_NODES, {node: tones for node in iip3_sweep.FRONT_NODES})
+    assert len(iip3_sweep.analyse_front(str(tmp_path), [-40.0], "10meg")) == 1
+    (folder / "cells.spice").write_text("* The cells of bench iip3\n* sloop_core\n")
+    with pytest.raises(measure.MeasureError):
+        iip3_sweep.analyse_front(str(tmp_path), [-40.0], "10meg")

@@ -1,0 +1,1 @@
+* sloop_core, extracted by the project

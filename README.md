@@ -200,7 +200,8 @@ Two commands do all the work. Both install the Python packages that the project 
 
 Recorded runs outside CI: `make review-runs` (the covering runs of the design review,
 `doc/review_runs.md`), `make crossings` (the block benches with transistors and passives on
-opposite corners, `doc/crossings.md`), `make iip3` (the two-tone level sweep at tt,
+opposite corners, `doc/crossings.md`), `make iip3` and `make buffer-iip3` (two-tone
+level sweeps at tt on the extracted core, of the whole IP and of its buffer alone,
 `doc/iip3_sweep.md`) and `make large-signal`, which is `make p1db`, `make supply-rejection` and
 `make blocker` (input P1dB, supply rejection and blocker recovery at tt on the extracted core,
 `doc/large_signal.md`); `TITLE=...` names the section that a run writes. The inrush curve of a
