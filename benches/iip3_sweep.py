@@ -17,6 +17,7 @@ import report
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "iip3")
 RECORD = os.path.join(ROOT, "doc", "iip3_sweep.md")
+PLOT = os.path.join(ROOT, "doc", "plots", "two_tone.png")
 CENTRE = 1e9
 SPACINGS = {"1meg": 1e6, "10meg": 10e6}    # deck parameter fdelta, each tone's offset from 1 GHz
 LEVELS = [-60.0, -55.0, -50.0, -45.0, -40.0, -35.0, -30.0, -25.0]
@@ -186,6 +187,35 @@ def run_line(target, runs, seconds, jobs):
             f"tt. Both spacings were one `signoff sim -j {jobs}` of {runs} runs, {seconds:.0f} s in all.")
 
 
+def plot_front(curves, path):
+    """Tone and IM3 at the load against the input level, a panel a spacing, with the fitted lines."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, panels = plt.subplots(1, len(curves), sharey=True, figsize=(8.0, 4.0), dpi=100)
+    for axes, (spacing, rows, fit) in zip(panels, curves):
+        inputs = [r["input_dbm"] for r in rows]
+        axes.plot(inputs, [r["tone_dbm"] for r in rows], "o-", label="tone")
+        axes.plot(inputs, [r["im3_dbm"] for r in rows], "s-", label="IM3")
+        if fit:
+            line = [min(inputs), fit["iip3_dbm"]]
+            axes.plot(line, [v + fit["gain_db"] for v in line], "--", color="grey", linewidth=0.8)
+            axes.plot(line, [fit["oip3_dbm"] + 3 * (v - fit["iip3_dbm"]) for v in line], "--",
+                      color="grey", linewidth=0.8)
+            axes.set_title(f"{spacing_text(spacing)}, IIP3 {fit['iip3_dbm']:.1f} dBm", fontsize=9)
+        else:
+            axes.set_title(spacing_text(spacing), fontsize=9)
+        axes.set_xlabel("input, dBm per tone")
+        axes.set_ylim(-130, 10)
+        axes.grid(True, linewidth=0.3)
+    panels[0].set_ylabel("at the 50 Ohm load, dBm")
+    panels[0].legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def front_sections(title, levels, jobs):
     titles = [f"{title}: extracted core, tones {spacing_text(s)}" for s in SPACINGS]
     try:
@@ -194,6 +224,7 @@ def front_sections(title, levels, jobs):
         return [[f"## {t}", "", f"The sweep failed: {error}", ""] for t in titles], False
     ok = True
     sections = []
+    curves = []
     for heading, spacing in zip(titles, SPACINGS):
         lines = [f"## {heading}", "", run_line("make iip3", len(levels) * len(SPACINGS), seconds, jobs), ""]
         try:
@@ -215,9 +246,14 @@ def front_sections(title, levels, jobs):
             lines += [f"Fitted from {fit['fit_from_dbm']:g} to {fit['fit_to_dbm']:g} dBm: IIP3 "
                       f"{fit['iip3_dbm']:.1f} dBm, OIP3 {fit['oip3_dbm']:.1f} dBm, gain {fit['gain_db']:.2f} dB.", ""]
         except measure.MeasureError as error:
+            fit = None
             lines += [f"No IIP3: {error}.", ""]
             ok = False
+        curves.append((spacing, rows, fit))
         sections.append(lines)
+    if len(curves) == len(SPACINGS):
+        plot_front(curves, PLOT)
+        sections[-1] += [f"The curves of both spacings are in `doc/plots/two_tone.png`, written by this run.", ""]
     return sections, ok
 
 
