@@ -173,3 +173,86 @@ extracted core, tt.
 run at both spacings. The inner nodes settle more slowly at this level. With tones 10 MHz apart,
 IM3 at x moves by 0.8 dB and the product at f2 - f1 at x by 0.6 dB between 150 and 300 ns. The
 fits use levels of -45 dBm and below.
+
+## Where the IM3 comes from
+
+We looked for the source of the IM3 with one level, -45 dBm per tone at 1 GHz +/- 1 MHz, on the
+schematic at tt. The runs were made on 2026-12-25 with `signoff sim` and a copy of
+`benches/iip3.sp` and of the schematic in a scratch folder outside the tree, in which the sizes
+below were deck parameters; they are not reproducible from a make target. IIP3 is read from the
+one level as -45 + (tone - IM3) / 2 at the load. The columns give IM3 in dBc at each node.
+
+| change from the design | rfin | x | y | z | load | IIP3, dBm |
+|---|---|---|---|---|---|---|
+| none | -51.2 | -52.9 | -52.8 | -52.1 | -46.1 | -22.0 |
+| tones 1 GHz +/- 10 MHz | -61.0 | -61.4 | -61.2 | -64.9 | -54.0 | -18.0 |
+| input coupling 3.3 nF instead of 300 pF | -58.2 | -59.5 | -60.2 | -61.4 | -48.6 | -20.7 |
+| output coupling 3.3 nF | -51.1 | -52.9 | -52.7 | -51.4 | -46.6 | -21.7 |
+| every PMOS gate high-pass at 10 kHz (gate resistors x 1000) | -50.6 | -51.2 | -51.2 | -51.0 | -46.9 | -21.6 |
+| INV5's gate high-pass alone at 10 kHz | -51.0 | -52.7 | -52.4 | -50.8 | -47.4 | -21.3 |
+| INV5 1.5 times as wide | -51.1 | -52.8 | -52.7 | -51.5 | -47.7 | -21.1 |
+| Rf_b 0.75 times | -51.1 | -52.9 | -52.7 | -52.0 | -46.4 | -21.8 |
+| INV4 twice as wide, Rf_b halved | -51.1 | -52.8 | -53.0 | -54.4 | -43.0 | -23.5 |
+| xc3 nine times the area (0.68 pF), INV3 0.95 times | -56.7 | -57.6 | -58.5 | -57.8 | -47.0 | -21.5 |
+| INV3's NMOS half as wide | -62.0 | -62.1 | -61.5 | -55.5 | -44.3 | -22.9 |
+| the same with xc3 0.68 pF, 10 MHz corner | -67.0 | -65.0 | -65.1 | -53.6 | -44.8 | -22.6 |
+
+- The gate couplings' high-pass is not what separates the two spacings. With every PMOS gate
+  coupled down to 10 kHz the inverters are complementary at 2 MHz, and IM3 does not move. The
+  300 pF input coupling is: at 2 MHz it leaves rfin with a high source impedance, and a 3.3 nF
+  coupling takes most of the way to the 10 MHz figures at rfin and y.
+- The product at f2 - f1 at rfin is -18 dBc at -45 dBm. Fitted drain currents of the same run
+  show it is carried into x and y as a linear signal, through INV1's and INV2's NMOS, and that
+  INV3, whose NMOS sees the core's largest swing at y, puts the second-order current into rfin.
+- INV3's second-order current falls when its NMOS runs at a higher density, where its g2/g1 is
+  lower (about 4.8 /V at 12 uA/um, 3.0 /V at 24 uA/um on a single finger). Halving the NMOS
+  brings IM3 at y down by 9 to 12 dB. But every NMOS gate in the core sits at one DC level set
+  by the common density J_n, so y rises by 66 mV, INV4 conducts twice its PMOS current, and
+  rfout - rep moves by about +47 mV, beyond the trim range. A higher density for INV3 alone
+  needs its NMOS gate biased apart from y and rfin's DC set another way, which is a change of
+  the architecture.
+- The buffer adds about 6 dB from z to the load. The buffer alone is 14 to 17 dB more linear
+  than that (section above), so the buffer mixes the products that arrive at z rather than
+  making its own.
+
+## Attempt 1
+
+INV3's PMOS coupled through ten times its gate capacitance: xc3 from 6 x 6 um (75 fF) to
+18 x 18 um (0.68 pF), the gate resistor kept (177 kOhm, so the corner moves from 12 to
+1.3 MHz), INV3 0.95 times as wide to hold the loop gain. On the schematic at -45 dBm (table
+above) IM3 at y falls by 5.7 dB and at the load by 0.9 dB.
+
+Drawn and extracted (`make layout`, `signoff run signoff/sloop_core.toml` SIGNOFF PASS, 2026-12-25),
+it missed two binding rows:
+
+- `startup`: 1401 ns at ss_cold (limit 1000), and `settle_stuck` 1043 ns at tt, because INV3's gate
+  now settles with a 120 ns time constant (`signoff sim signoff/sloop_front.toml startup
+  --corner ss_cold,tt`).
+- `loop_pm_crossed`: 43.7 deg at ss_low, 85 C, 1.98 V (limit 45), against 46.6 deg before
+  (`signoff sim signoff/crossings.toml sp noise stab`).
+
+## Attempt 2
+
+xc3 at 0.68 pF as in attempt 1, the gate resistor cut to 19.7 kOhm (six bars of 3.1 um) so
+that the corner stays near 12 MHz and start-up keeps its time constant, INV3 0.9 times as wide
+(4.5 and 9 um). Drawn and extracted, runs of 2026-12-25 on the extracted core:
+
+| figure | before | attempt 2 |
+|---|---|---|
+| IM3 at y, -45 dBm, 1 MHz, dBc | -51.1 | -54.9 |
+| IM3 at the load, -45 dBm, 1 MHz, dBc | -44.2 | -45.4 |
+| IIP3 from the -45 dBm point, 1 MHz, dBm | -22.9 | -22.3 |
+| `startup` at ss_cold, ns | 823.5 | 855.2 |
+| `settle_stuck` at ss_cold, ns | | 943.3 |
+| `loop_pm_crossed`, deg | 46.6 | 46.3 |
+| `f3db_crossed`, GHz | 1.526 | 1.522 |
+| `s11_crossed`, dB | -9.31 | -9.07 |
+| `nf_crossed`, dB | 4.952 | 4.931 |
+| `loop_pm`, deg | 48.0 | 48.2 |
+| `nf`, dB | 4.661 | 4.636 |
+
+The two-tone run (`python3 benches/iip3_sweep.py front --levels=-50,-45,-40`) gave no fitted IIP3
+from three levels because the -40 dBm level already bends, so the IIP3 is read from the -45 dBm
+point. Every binding row is met, but the output gains only 1.2 dB of IM3 (0.6 dB of IIP3) for
+0.24 dB of S11 and 0.3 degrees of loop margin at the crossed corners, where the issue's margins
+of 3 degrees and 0.1 GHz were already not met (46.6 deg, 1.526 GHz). We did not adopt it.
