@@ -201,8 +201,8 @@ one level as -45 + (tone - IM3) / 2 at the load. The columns give IM3 in dBc at 
   coupled down to 10 kHz the inverters are complementary at 2 MHz, and IM3 does not move. The
   300 pF input coupling is: at 2 MHz it leaves rfin with a high source impedance, and a 3.3 nF
   coupling takes most of the way to the 10 MHz figures at rfin and y.
-- The product at f2 - f1 at rfin is -18 dBc at -45 dBm. Fitted drain currents of the same run
-  show it is carried into x and y as a linear signal, through INV1's and INV2's NMOS, and that
+- The product at f2 - f1 at rfin is -18 dBc at -45 dBm. The drain currents of a second run of the
+  same deck, fitted in the same way, show it is carried into x and y as a linear signal, through INV1's and INV2's NMOS, and that
   INV3, whose NMOS sees the core's largest swing at y, puts the second-order current into rfin.
 - INV3's second-order current falls when its NMOS runs at a higher density, where its g2/g1 is
   lower (about 4.8 /V at 12 uA/um, 3.0 /V at 24 uA/um on a single finger). Halving the NMOS
@@ -243,7 +243,7 @@ that the corner stays near 12 MHz and start-up keeps its time constant, INV3 0.9
 | IM3 at the load, -45 dBm, 1 MHz, dBc | -44.2 | -45.4 |
 | IIP3 from the -45 dBm point, 1 MHz, dBm | -22.9 | -22.3 |
 | `startup` at ss_cold, ns | 823.5 | 855.2 |
-| `settle_stuck` at ss_cold, ns | | 943.3 |
+| `settle_stuck` at ss_cold, ns | 902.6 | 943.3 |
 | `loop_pm_crossed`, deg | 46.6 | 46.3 |
 | `f3db_crossed`, GHz | 1.526 | 1.522 |
 | `s11_crossed`, dB | -9.31 | -9.07 |
@@ -254,5 +254,6 @@ that the corner stays near 12 MHz and start-up keeps its time constant, INV3 0.9
 The two-tone run (`python3 benches/iip3_sweep.py front --levels=-50,-45,-40`) gave no fitted IIP3
 from three levels because the -40 dBm level already bends, so the IIP3 is read from the -45 dBm
 point. Every binding row is met, but the output gains only 1.2 dB of IM3 (0.6 dB of IIP3) for
-0.24 dB of S11 and 0.3 degrees of loop margin at the crossed corners, where the issue's margins
-of 3 degrees and 0.1 GHz were already not met (46.6 deg, 1.526 GHz). We did not adopt it.
+0.24 dB of S11 and 0.3 degrees of loop margin at the crossed corners, where the margins asked of
+the redesign (3 degrees and 0.1 GHz) were already not met (46.6 deg, 1.526 GHz). We did not
+adopt it.
