@@ -1,10 +1,13 @@
 """Model bench: simulates the blocks at signoff's corner, builds the model from them and prints
-its figures, with the transistors' S21 at 0.9 GHz beside the model's."""
+its figures, with the transistors' S21 at 0.9 GHz and, at tt, their two-tone IIP3 beside the
+model's."""
 
+import dataclasses
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -14,10 +17,15 @@ import sloop_model as model
 ROOT = os.getcwd()
 DECKS = os.path.join(ROOT, "model", "decks")
 S21_FREQ = 0.9e9
-TONE_FREQ = 1.0e9           # two tones at 1 GHz +/- 1 MHz
-TRANSFER_FREQ = 100e6       # tone of the transfer sweep
-TRANSFER_LEVELS_DBM = (-44, -41, -38, -35)
-TRANSFER_START = 10e-9      # one period of settling after the operating point
+TONE_FREQ = 1.0e9
+OFFSET = 1e6                # two tones at 1 GHz +/- 1 MHz
+WIDE_OFFSET = 10e6
+LOW_TONE_FREQ = 1e6         # below the PMOS gate high-pass; its second harmonic is the 2 MHz beat
+SINGLE_TONE_LEVELS_DBM = (-48, -44, -40)
+HIGH_TONE_START = 30e-9     # then 20 periods
+LOW_TONE_START = 2e-6       # then 2 periods
+TWO_TONE_BELOW_IIP3_DB = (35, 30, 25)   # third-order products 70 to 50 dB below the tones
+TWO_TONE_START = 150e-9     # then one period of the 2 MHz beat
 MISMATCH_SEEDS = range(1001, 1021)
 YIELD_LIMIT = 20e-3
 YIELD_COUNT = 1000
@@ -151,18 +159,168 @@ def at(blocks, freq):
     raise fit.ModelError(f"no AC point at {freq:g} Hz")
 
 
-def transfer_levels(paths):
-    """Source amplitude and the load's first and third harmonics, from one table a level."""
-    amplitudes, first, third = [], [], []
-    for path in paths:
-        table = fit.read_table(path, ["time", "v(s)", "v(q)"])
-        source = fit.harmonics(table["time"], table["v(s)"], TRANSFER_FREQ, 1, TRANSFER_START)
-        load = fit.signed_harmonics(
-            fit.harmonics(table["time"], table["v(q)"], TRANSFER_FREQ, 5, TRANSFER_START))
-        amplitudes.append(abs(source[0]))
-        first.append(load[0])
-        third.append(load[2])
-    return np.array(amplitudes), np.array(first), np.array(third)
+# DISTORTION
+# Node names of the distortion model and the vectors that model/decks/injection.sp and
+# single_tone_*.sp write for them. injection.sp names its tables after the drains.
+NODES = {
+    "in": "v(in)", "x": "v(xf.xcore.x)", "y": "v(xf.xcore.y)", "z": "v(z)", "out": "v(out)",
+    "g1": "v(xf.xcore.g1)", "g2": "v(xf.xcore.g2)", "g3": "v(xf.xcore.g3)",
+    "g4": "v(xf.xcore.g4)", "g5": "v(xf.xcore.g5)", model.LOAD: "v(q)",
+}
+STAGES = [
+    model.Stage("inv1", drain="x", gate="in", pmos_gate="g1"),
+    model.Stage("inv2", drain="y", gate="x", pmos_gate="g2"),
+    model.Stage("inv3", drain="in", gate="y", pmos_gate="g3"),
+    model.Stage("inv4", drain="z", gate="y", pmos_gate="g4"),
+    model.Stage("inv5", drain="out", gate="z", pmos_gate="g5"),
+]
+DRAINS = [stage.drain for stage in STAGES]
+
+
+def node_table(path, scale):
+    """Every node's column of one table of model/decks/injection.sp or single_tone_*.sp, with the
+    table's scale vector (frequency or time)."""
+    table = fit.read_table(path, [scale] + list(NODES.values()))
+    return {scale: table[scale]} | {node: table[vector] for node, vector in NODES.items()}
+
+
+def injection_networks(folder):
+    """The networks at every frequency of model/decks/injection.sp, by frequency."""
+    networks = {}
+    for band in ("high", "low"):
+        source = node_table(os.path.join(folder, f"source_{band}.txt"), "frequency")
+        injected = {drain: node_table(os.path.join(folder, f"{drain}_{band}.txt"), "frequency")
+                    for drain in DRAINS}
+        freqs = source["frequency"].real
+        for drain, table in injected.items():
+            if table["frequency"].shape != freqs.shape or not np.allclose(table["frequency"].real, freqs):
+                raise fit.ModelError(f"{drain}_{band}.txt: its frequencies differ from the source's")
+        for k, freq in enumerate(freqs):
+            networks[float(freq)] = model.Network(
+                freq=float(freq),
+                source={node: complex(source[node][k]) for node in NODES},
+                injection={drain: {node: complex(table[node][k]) for node in NODES}
+                           for drain, table in injected.items()})
+    return networks
+
+
+def network_at(networks, freq):
+    for known, network in networks.items():
+        if abs(known - freq) < 1e-6 * freq:
+            return network
+    raise fit.ModelError(f"no injection run at {freq:g} Hz")
+
+
+def single_tone(path, freq, start):
+    """The first three harmonics at every node of one single-tone run."""
+    table = node_table(path, "time")
+    return {node: fit.harmonics(table["time"], table[node], freq, 3, start) for node in NODES}
+
+
+def drain_currents(levels, network, order):
+    """Each level's nonlinear current into every drain at one harmonic, from the drains' voltages
+    at that harmonic and the network there."""
+    transfer = [[network.injection[source][drain] for source in DRAINS] for drain in DRAINS]
+    return [dict(zip(DRAINS, fit.injected_currents(transfer, [level[drain][order - 1] for drain in DRAINS])))
+            for level in levels]
+
+
+def level_fits(levels, values):
+    """Each stage's coefficient at zero level from its values at the levels, as a line in the square
+    of its gate's amplitude. Every fit is held to the largest coefficient of its kind in the front,
+    because a stage that adds almost nothing is measured in the simulator's noise."""
+    scale = max(np.max(np.abs(per_level)) for per_level in values.values())
+    return {stage.name: fit.level_intercept([level[stage.gate][0] for level in levels],
+                                            values[stage.name], scale)
+            for stage in STAGES}
+
+
+def stage_coefficients(high, low, networks):
+    """Every stage with n2, p2 and k3 from the single-tone levels at TONE_FREQ (high) and at
+    LOW_TONE_FREQ (low), below the PMOS gates' high-pass."""
+    second_high = drain_currents(high, network_at(networks, 2 * TONE_FREQ), 2)
+    second_low = drain_currents(low, network_at(networks, 2 * LOW_TONE_FREQ), 2)
+    third = drain_currents(high, network_at(networks, 3 * TONE_FREQ), 3)
+
+    # SECOND ORDER, NMOS AND PMOS
+    def ratios(levels, currents):
+        return {s.name: [2 * current[s.drain] / level[s.gate][0] ** 2
+                         for level, current in zip(levels, currents)] for s in STAGES}
+
+    ratio_high = level_fits(high, ratios(high, second_high))
+    ratio_low = level_fits(low, ratios(low, second_low))
+    split = {s.name: fit.split_second_order(ratio_high[s.name], ratio_low[s.name],
+                                            high[0][s.pmos_gate][0] / high[0][s.gate][0],
+                                            low[0][s.pmos_gate][0] / low[0][s.gate][0])
+             for s in STAGES}
+
+    # THIRD ORDER, LESS THE TONE MIXED WITH THE SECOND HARMONIC AT BOTH GATES
+    cubic = {}
+    for s in STAGES:
+        n2, p2 = split[s.name]
+        cubic[s.name] = [4 * (current[s.drain] - n2 * level[s.gate][0] * level[s.gate][1]
+                              - p2 * level[s.pmos_gate][0] * level[s.pmos_gate][1]) / level[s.gate][0] ** 3
+                         for level, current in zip(high, third)]
+    k3 = level_fits(high, cubic)
+    return [dataclasses.replace(s, n2=split[s.name][0], p2=split[s.name][1], k3=k3[s.name]) for s in STAGES]
+
+
+def write_intermod(path, stages, networks):
+    """Each stage's coefficients, and the IIP3 that each term of the third-order product would
+    give alone at both tone offsets (lower product)."""
+    tone, second = network_at(networks, TONE_FREQ), network_at(networks, 2 * TONE_FREQ)
+    gain = abs(tone.source[model.LOAD])
+    with open(path, "w") as handle:
+        handle.write("stage drain gate pmos_gate n2 p2 k3\n")
+        for stage in stages:
+            handle.write(f"{stage.name} {stage.drain} {stage.gate} {stage.pmos_gate} "
+                         f"{stage.n2:.5g} {stage.p2:.5g} {stage.k3:.5g}\n")
+        handle.write("\nterm offset_mhz iip3_alone_dbm\n")
+        for offset in (OFFSET, WIDE_OFFSET):
+            terms = model.intermod_terms(stages, tone, network_at(networks, 2 * offset), second)
+            for (kind, where), value in terms.items():
+                alone = fit.available_dbm(np.sqrt(gain / abs(value))) if abs(value) > 0 else np.inf
+                handle.write(f"{kind}:{where} {offset / 1e6:g} {alone:.2f}\n")
+
+
+def transistor_offsets(corner):
+    """Tone offsets of the transistor two-tone at this corner: the specification's at tt, and both
+    offsets at any corner run with --at two_tone=1, for the record."""
+    if float(os.environ.get("SIGNOFF_TWO_TONE", "0")) == 1:
+        return (OFFSET, WIDE_OFFSET)
+    return (OFFSET,) if corner == "tt" else ()
+
+
+def load_dbm(amplitude):
+    return 10 * np.log10(amplitude ** 2 / (2 * model.PORT_OHMS) / 1e-3)
+
+
+def two_tone_levels(iip3_dbm):
+    """Tone levels of the transistor two-tone, in whole dBm, TWO_TONE_BELOW_IIP3_DB under the
+    model's IIP3.
+
+    A product 80 dB under its tone reaches the transient's floor, which moved the IIP3 by 0.3 dB
+    at tt, and nearer the intercept the fifth order bends the 3:1 slope."""
+    return [round(iip3_dbm) - below for below in TWO_TONE_BELOW_IIP3_DB]
+
+
+def two_tone_sweep(folder, header, netlist, offset, levels):
+    """The transistors' IIP3 for tones at TONE_FREQ +/- offset, one run a level in its own folder."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set ngbehavior=hsa\n")
+    tones, products = [], []
+    for level in levels:
+        tag = f"offset{offset / 1e6:g}meg_level{-level}"
+        run_deck("two_tone.sp", folder, header, netlist, tag, params={"level": level, "offset": offset})
+        path = os.path.join(folder, f"two_tone_{tag}.txt")
+        os.replace(os.path.join(folder, "two_tone.txt"), path)
+        table = fit.read_table(path, ["time", "v(q)"])
+        amplitudes = fit.two_tone_products(table["time"], table["v(q)"], TONE_FREQ - offset,
+                                           TONE_FREQ + offset, TWO_TONE_START)
+        tones.append(load_dbm(min(amplitudes["tone1"], amplitudes["tone2"])))
+        products.append(load_dbm(max(amplitudes["lower"], amplitudes["upper"])))
+    return fit.two_tone_iip3(levels, tones, products)
 
 
 def main():
@@ -172,6 +330,39 @@ def main():
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set ngbehavior=hsa\n")
     figures = {}
+
+    # DISTORTION
+    run_deck("injection.sp", folder, header, netlist)
+    networks = injection_networks(folder)
+    high, low = [], []
+    for level in SINGLE_TONE_LEVELS_DBM:
+        for band, freq, start, runs in (("rf", TONE_FREQ, HIGH_TONE_START, high),
+                                        ("lf", LOW_TONE_FREQ, LOW_TONE_START, low)):
+            tag = f"level{-level}"
+            run_deck(f"single_tone_{band}.sp", folder, header, netlist, tag, params={"level": level})
+            path = os.path.join(folder, f"single_tone_{band}_{tag}.txt")
+            os.replace(os.path.join(folder, f"single_tone_{band}.txt"), path)
+            runs.append(single_tone(path, freq, start))
+    stages = stage_coefficients(high, low, networks)
+    tone, second = network_at(networks, TONE_FREQ), network_at(networks, 2 * TONE_FREQ)
+    difference = network_at(networks, 2 * OFFSET)
+    figures["iip3_dbm"] = model.two_tone_iip3_dbm(stages, tone, difference, second)
+    figures["iip3_wide_dbm"] = model.two_tone_iip3_dbm(
+        stages, tone, network_at(networks, 2 * WIDE_OFFSET), second)
+    figures["iip3_cubic_dbm"] = model.two_tone_iip3_dbm(
+        [dataclasses.replace(stage, n2=0j, p2=0j) for stage in stages], tone, difference, second)
+    write_intermod(os.path.join(folder, "model_intermod.txt"), stages, networks)
+
+    # TWO TONES ON THE TRANSISTORS
+    # The sweep runs beside the rest of the bench, one ngspice run at a time in a folder of its
+    # own, because its levels alone take longer than the rest. Its levels follow the model's IIP3.
+    model_iip3 = {OFFSET: figures["iip3_dbm"], WIDE_OFFSET: figures["iip3_wide_dbm"]}
+    tone_offsets = transistor_offsets(environment("SIGNOFF_CORNER"))
+    if tone_offsets:
+        sweep = ThreadPoolExecutor(max_workers=1).submit(
+            lambda: {offset: two_tone_sweep(os.path.join(folder, "two_tone"), header, netlist, offset,
+                                            two_tone_levels(model_iip3[offset]))
+                     for offset in tone_offsets})
 
     # GAIN AND MATCH
     # One run a circuit. Each AC analysis solves its own operating point, and for the four
@@ -205,21 +396,6 @@ def main():
     for block in ("xcore", "xstart", "xdac"):
         figures[f"nf_share_{block[1:]}"] = shares.get(block, 0.0)
 
-    # THIRD ORDER
-    # One run a level: a deck of four copies took twice as long as four runs of one.
-    tables = []
-    for level in TRANSFER_LEVELS_DBM:
-        tag = f"level{-level}"
-        run_deck("transfer.sp", folder, header, netlist, tag, params={"level": level})
-        tables.append(os.path.join(folder, f"transfer_{tag}.txt"))
-        os.replace(os.path.join(folder, "transfer.txt"), tables[-1])
-    amplitudes, first, third = transfer_levels(tables)
-    a1, a3, a5 = fit.cubic_fit(amplitudes, first, third)
-    figures["iip3_quasi_static_dbm"] = fit.available_dbm(fit.iip3_amplitude(a1, a3))
-    figures["iip3_dbm"] = model.iip3_dbm(
-        a1, a3, model.input_transfer(at(curve, TRANSFER_FREQ)),
-        model.input_transfer(at(points, TONE_FREQ)))
-
     # OFFSET AGAINST TRIM CODE
     run_deck("trim.sp", folder, header, netlist, settle_checked=True)
     offsets, preamps = trim_sweep(os.path.join(folder, "trim.txt"))
@@ -249,6 +425,14 @@ def main():
         float(np.mean(comparator)), float(np.std(comparator, ddof=1)), YIELD_LIMIT, YIELD_COUNT)
     figures["offset_yield_pct"] = percent
     figures["offset_after_max_mv"] = 1e3 * float(np.max(np.abs(residuals)))
+
+    if tone_offsets:
+        transistors = sweep.result()
+        figures["iip3_transistor"] = transistors[OFFSET]
+        figures["model_iip3_err"] = abs(figures["iip3_dbm"] - transistors[OFFSET])
+        if WIDE_OFFSET in transistors:
+            figures["iip3_wide_transistor"] = transistors[WIDE_OFFSET]
+            figures["model_iip3_wide_err"] = abs(figures["iip3_wide_dbm"] - transistors[WIDE_OFFSET])
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

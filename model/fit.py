@@ -133,56 +133,117 @@ def harmonics(time, signal, freq, count=5, start=0.0):
                      for k in range(1, count + 1)])
 
 
-def signed_harmonics(phasors):
-    """Real coefficients c_k of cos(k theta) that a memoryless stage would give, taking the
-    fundamental's phase as theta's origin (so c_1 is positive)."""
-    phase = np.angle(phasors[0])
-    return np.array([(p * np.exp(-1j * (k + 1) * phase)).real for k, p in enumerate(phasors)])
+# SECOND AND THIRD ORDER
+def injected_currents(transfer, voltages):
+    """Currents into the drain nodes that give these voltages there, transfer[i][j] being the
+    voltage at drain i per ampere into drain j."""
+    transfer = np.asarray(transfer, dtype=complex)
+    voltages = np.asarray(voltages, dtype=complex)
+    if transfer.ndim != 2 or transfer.shape[0] != transfer.shape[1] or voltages.shape != transfer.shape[:1]:
+        raise ModelError("a square transfer matrix and one voltage a drain are needed")
+    if not (np.all(np.isfinite(transfer)) and np.all(np.isfinite(voltages))):
+        raise ModelError("non-finite transfer or voltage")
+    if np.linalg.cond(transfer) > 1e9:
+        raise ModelError("the drains' transfer matrix is singular")
+    return np.linalg.solve(transfer, voltages)
 
 
-# THIRD-ORDER COEFFICIENT
-CUBIC_FIT_TOLERANCE = 0.15      # largest share by which the fit may miss a third harmonic
+LEVEL_FIT_TOLERANCE = 0.15      # largest miss of the line, as a share of the scale
 
 
-def cubic_fit(amplitudes, first, third):
-    """a1 and a3 of y = a1 x + a3 x^3 + a5 x^5 from single-tone levels.
+def level_intercept(amplitudes, values, scale=None):
+    """Coefficient at zero level from its values at three or more levels.
 
-    amplitudes are the tone's peak values at the stage's input; first and third are the signed
-    cosine coefficients of the output's fundamental and third harmonic. The third harmonic is
-    a3 x^3 / 4 + 5 a5 x^5 / 16, so c3 / x^3 is a line in x^2 whose intercept gives a3; a1
-    follows from the lowest level with the higher terms removed. The fit must meet every
-    third harmonic within CUBIC_FIT_TOLERANCE."""
-    amplitudes = np.asarray(amplitudes, dtype=float)
-    first = np.asarray(first, dtype=float)
-    third = np.asarray(third, dtype=float)
-    if amplitudes.ndim != 1 or len(amplitudes) < 3 or not (
-            amplitudes.shape == first.shape == third.shape):
-        raise ModelError("a cubic fit needs three or more levels with a fundamental and a third each")
-    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(first))
-            and np.all(np.isfinite(third))):
-        raise ModelError("non-finite level or harmonic")
-    order = np.argsort(amplitudes)
-    amplitudes, first, third = amplitudes[order], first[order], third[order]
-    if np.any(np.diff(amplitudes) <= 0) or amplitudes[0] <= 0:
+    The order two above moves a coefficient with the square of the amplitude, so the values are
+    fitted by a line in amplitude^2. The line must meet each value within LEVEL_FIT_TOLERANCE of
+    scale, by default the largest value."""
+    amplitudes = np.abs(np.asarray(amplitudes, dtype=complex))
+    values = np.asarray(values, dtype=complex)
+    if amplitudes.ndim != 1 or len(amplitudes) < 3 or values.shape != amplitudes.shape:
+        raise ModelError("a level fit needs three or more levels with one value each")
+    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(values))):
+        raise ModelError("non-finite level or value")
+    if np.any(amplitudes <= 0) or len(np.unique(amplitudes)) != len(amplitudes):
         raise ModelError("levels must be positive and distinct")
-    slope, intercept = np.polyfit(amplitudes ** 2, third / amplitudes ** 3, 1)
-    a3, a5 = 4 * intercept, 16 / 5 * slope
-    fitted = a3 * amplitudes ** 3 / 4 + 5 * a5 * amplitudes ** 5 / 16
-    miss = np.abs(fitted - third) / np.maximum(np.abs(third), 1e-300)
-    if np.max(miss) > CUBIC_FIT_TOLERANCE:
-        raise ModelError(f"the third harmonic misses a3 x^3 + a5 x^5 by {100 * np.max(miss):.0f} %")
-    x = amplitudes[0]
-    a1 = float(first[0] / x - 0.75 * a3 * x ** 2 - 0.625 * a5 * x ** 4)
-    if a1 <= 0:
-        raise ModelError("the fundamental's coefficient is not positive")
-    return a1, float(a3), float(a5)
+    basis = np.column_stack([np.ones_like(amplitudes), amplitudes ** 2])
+    line, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    scale = np.max(np.abs(values)) if scale is None else scale
+    miss = np.max(np.abs(basis @ line - values))
+    if not miss <= LEVEL_FIT_TOLERANCE * scale:
+        raise ModelError(f"the values miss a line in amplitude^2 by {miss:.3g}, "
+                         f"more than {100 * LEVEL_FIT_TOLERANCE:.0f} % of {scale:.3g}")
+    return complex(line[0])
 
 
-def iip3_amplitude(a1, a3):
-    """Input peak amplitude of each of two tones at which IM3 would equal the tone."""
-    if a3 == 0 or not math.isfinite(a3) or not math.isfinite(a1):
-        raise ModelError("IIP3 needs a finite, non-zero third-order coefficient")
-    return math.sqrt(4 / 3 * abs(a1 / a3))
+def split_second_order(ratio_high, ratio_low, follow_high, follow_low):
+    """NMOS and PMOS second-order coefficients (n2, p2) of a stage.
+
+    ratio is 2 i2 / vn^2 from a tone above and a tone below the PMOS gate's high-pass, at which
+    the PMOS gate follows the gate node by follow, so that ratio = n2 + p2 follow^2. Where both
+    tones see the same share the split is not determined, and the least-norm solution keeps both
+    ratios."""
+    values = np.array([ratio_high, ratio_low], dtype=complex)
+    matrix = np.array([[1, follow_high ** 2], [1, follow_low ** 2]], dtype=complex)
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(matrix))):
+        raise ModelError("non-finite second-order ratio or PMOS gate share")
+    (n2, p2), *_ = np.linalg.lstsq(matrix, values, rcond=1e-3)
+    return complex(n2), complex(p2)
+
+
+# TWO TONES
+def two_tone_products(time, signal, f1, f2, start):
+    """Peak amplitudes of the tones and of the lower and upper third-order products after start.
+
+    One least-squares fit with an offset and a linear drift, which also holds the second-order
+    and fifth-order products that would otherwise leak into them. The window must hold at least
+    one period of the beat."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise ModelError("time and signal must be matching vectors")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise ModelError("non-finite samples")
+    if np.any(np.diff(time) <= 0):
+        raise ModelError("time is not increasing")
+    keep = time >= start
+    span = time[-1] - start
+    if span * abs(f2 - f1) < 0.999 or np.count_nonzero(keep) < 20 * span * max(f1, f2):
+        raise ModelError(f"the window after {start:g} s cannot separate tones {abs(f2 - f1):g} Hz apart")
+    t = time[keep] - start
+    freqs = {"tone1": f1, "tone2": f2, "lower": 2 * f1 - f2, "upper": 2 * f2 - f1,
+             "difference": f2 - f1, "sum": f1 + f2, "second1": 2 * f1, "second2": 2 * f2,
+             "fifth_lower": 3 * f1 - 2 * f2, "fifth_upper": 3 * f2 - 2 * f1}
+    columns = [np.ones_like(t), t]
+    for freq in freqs.values():
+        columns += [np.cos(2 * np.pi * freq * t), np.sin(2 * np.pi * freq * t)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), signal[keep], rcond=None)
+    return {name: float(math.hypot(coefficients[2 + 2 * k], coefficients[3 + 2 * k]))
+            for k, name in enumerate(freqs)}
+
+
+SLOPE_TOLERANCE = 0.1           # share of the ideal slope, 1 for the tone and 3 for the product
+
+
+def two_tone_iip3(levels_dbm, tone_dbm, product_dbm):
+    """IIP3 in dBm from a level sweep, by a 1:1 line through the tone and a 3:1 line through the
+    product, both against the level. Every step between adjacent levels must keep both slopes
+    within SLOPE_TOLERANCE."""
+    try:
+        rows = np.array(sorted(zip(levels_dbm, tone_dbm, product_dbm, strict=True)), dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"garbled sweep: {error}") from error
+    if rows.ndim != 2 or len(rows) < 3 or not np.all(np.isfinite(rows)):
+        raise ModelError("a two-tone sweep needs three or more finite levels")
+    level, tone, product = rows.T
+    if np.any(np.diff(level) <= 0):
+        raise ModelError("the sweep repeats a level")
+    tone_slope = np.diff(tone) / np.diff(level)
+    product_slope = np.diff(product) / np.diff(level)
+    if np.any(np.abs(tone_slope - 1) > SLOPE_TOLERANCE) or np.any(
+            np.abs(product_slope - 3) > 3 * SLOPE_TOLERANCE):
+        raise ModelError(f"slopes {np.round(tone_slope, 2)} and {np.round(product_slope, 2)} "
+                         "are not 1 and 3")
+    return float(np.mean(level + (tone - product) / 2))
 
 
 def available_dbm(open_circuit_amplitude, ohms=50.0):

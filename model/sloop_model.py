@@ -1,4 +1,4 @@
-"""Behavioural model of sloop-front: gain and match, noise, third-order distortion and
+"""Behavioural model of sloop-front: gain and match, noise, two-tone intermodulation and
 offset against trim code, built from block parameters at one corner."""
 
 import math
@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from fit import ModelError, available_dbm, iip3_amplitude
+from fit import ModelError, available_dbm
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0                  # noise reference temperature of the source
@@ -82,13 +82,104 @@ def noise_figure_db(shares):
 
 
 # DISTORTION
-def iip3_dbm(a1, a3, transfer_fit, transfer_tone):
-    """IIP3 at the tone frequency from a cubic fitted at a lower one.
+LOAD = "load"
 
-    The cubic is taken as acting on v(in), so the source power that reaches the same v(in)
-    scales with the input transfer between the two frequencies."""
-    return (available_dbm(iip3_amplitude(a1, a3))
-            - 20 * math.log10(abs(transfer_tone) / abs(transfer_fit)))
+
+@dataclass
+class Stage:
+    """An inverter as a weakly nonlinear current into its drain node.
+
+    Its NMOS is driven by the gate node and its PMOS by the coupled PMOS gate, which follows the
+    gate node above the coupling's high-pass and stays near its bias below it. Beyond the linear
+    part the stage adds n2 vn^2 + p2 vp^2 + k3 vn^3, with k3 taken near the tone frequency, where
+    vp is a fixed share of vn."""
+    name: str
+    drain: str
+    gate: str
+    pmos_gate: str
+    n2: complex = 0j
+    p2: complex = 0j
+    k3: complex = 0j
+
+
+@dataclass
+class Network:
+    """The front as a linear network at one frequency, between its 50 Ohm ports.
+
+    source       node voltages per volt of source EMF
+    injection    for each drain node, the node voltages per ampere injected into it"""
+    freq: float
+    source: dict
+    injection: dict
+
+    def response(self, currents):
+        """Node voltages for currents injected into drain nodes."""
+        voltages = {node: 0j for node in self.source}
+        for drain, current in currents.items():
+            for node, transfer in self.injection[drain].items():
+                voltages[node] += transfer * current
+        return voltages
+
+
+def second_order_currents(stages, tone):
+    """Drain currents per squared volt of each tone's EMF, at the tones' difference f2 - f1 and at
+    the second harmonic of one tone. Both tones are taken at the tone frequency."""
+    u = tone.source
+    difference, harmonic = {}, {}
+    for s in stages:
+        vn, vp = u[s.gate], u[s.pmos_gate]
+        difference[s.drain] = difference.get(s.drain, 0j) + s.n2 * abs(vn) ** 2 + s.p2 * abs(vp) ** 2
+        harmonic[s.drain] = harmonic.get(s.drain, 0j) + (s.n2 * vn ** 2 + s.p2 * vp ** 2) / 2
+    return difference, harmonic
+
+
+def mixing(stages, tone, product):
+    """Third-order drain currents of a second-order product mixed with a tone in every stage,
+    n2 vn v + p2 vp v', from the tone's and the product's voltages at the gate and PMOS gate."""
+    currents = {}
+    for s in stages:
+        currents[s.drain] = currents.get(s.drain, 0j) + (
+            s.n2 * tone[s.gate] * product[s.gate] + s.p2 * tone[s.pmos_gate] * product[s.pmos_gate])
+    return currents
+
+
+def conjugate(voltages):
+    return {node: np.conj(value) for node, value in voltages.items()}
+
+
+def intermod_terms(stages, tone, difference, second, upper=False):
+    """Load voltage of one third-order product per cubed volt of each tone's EMF, term by term.
+
+    The lower product is 2 f1 - f2 and the upper one 2 f2 - f1. tone is the network near the
+    tones, where both tones and the products are taken, difference is at f2 - f1 and second at
+    twice the tone frequency. The terms are each stage's own cubic, ("cubic", stage), and the
+    second-order current of each drain, returned through the network to every gate and PMOS gate
+    and mixed there with the tones, ("difference", drain) and ("second", drain). The lower
+    product mixes the tone with the conjugate of the difference voltage, the upper one with the
+    voltage itself, and the second harmonic of one tone with the other tone's conjugate."""
+    u = tone.source
+    terms = {("cubic", s.name): tone.injection[s.drain][LOAD] * 0.75 * s.k3 * abs(u[s.gate]) ** 2 * u[s.gate]
+             for s in stages}
+
+    difference_currents, harmonic_currents = second_order_currents(stages, tone)
+    for drain in difference_currents:
+        beat = difference.response({drain: difference_currents[drain]})
+        harmonic = second.response({drain: harmonic_currents[drain]})
+        terms[("difference", drain)] = tone.response(
+            mixing(stages, u, beat if upper else conjugate(beat)))[LOAD]
+        terms[("second", drain)] = tone.response(mixing(stages, conjugate(u), harmonic))[LOAD]
+    return terms
+
+
+def two_tone_iip3_dbm(stages, tone, difference, second):
+    """IIP3 as power available from the source, from the tone at the load against the stronger
+    of the two third-order products."""
+    gain = abs(tone.source[LOAD])
+    product = max(abs(sum(intermod_terms(stages, tone, difference, second, upper).values()))
+                  for upper in (False, True))
+    if not (gain > 0 and product > 0 and math.isfinite(product)):
+        raise ModelError("the stages give no third-order product or the tone no gain")
+    return available_dbm(math.sqrt(gain / product))
 
 
 # OFFSET AGAINST TRIM CODE

@@ -13,84 +13,197 @@ import sloop_model as model  # noqa: E402
 
 FREQ = 100e6
 TIME = np.arange(0, 50e-9, 25e-12)
-LEVELS_DBM = [-47.0, -44.0, -41.0, -38.0, -35.0]
 
 
-def tone(amplitude, delay=0.0):
-    return amplitude * np.sin(2 * np.pi * FREQ * (TIME - delay))
-
-
-def levels_through(stage, delay=0.0):
-    amplitudes, first, third = [], [], []
-    for dbm in LEVELS_DBM:
-        amplitude = fit.open_circuit_amplitude(dbm)
-        source = fit.harmonics(TIME, tone(amplitude), FREQ, 1, 10e-9)
-        load = fit.signed_harmonics(fit.harmonics(TIME, stage(tone(amplitude, delay)), FREQ, 5, 10e-9))
-        amplitudes.append(abs(source[0]))
-        first.append(load[0])
-        third.append(load[2])
-    return np.array(amplitudes), np.array(first), np.array(third)
-
-
-# HARMONICS AND THE CUBIC
-def test_linear_stage_gain():
-    amplitudes, first, third = levels_through(lambda x: -4.0 * x + 0.3)
-    assert np.allclose(first / amplitudes, 4.0, rtol=1e-6)
-    assert np.all(np.abs(third) < 1e-9 * first)
-
-
-def test_linear_stage_has_no_iip3():
-    with pytest.raises(fit.ModelError):
-        fit.iip3_amplitude(4.0, 0.0)
-
-
-@pytest.mark.parametrize("a3", [-800.0, 800.0])
-@pytest.mark.parametrize("delay", [0.0, 0.3e-9])
-def test_pure_cubic_iip3(a3, delay):
-    a1 = 5.0
-    amplitudes, first, third = levels_through(lambda x: a1 * x + a3 * x ** 3, delay)
-    fitted_a1, fitted_a3, fitted_a5 = fit.cubic_fit(amplitudes, first, third)
-    assert fitted_a1 == pytest.approx(a1, rel=1e-4)
-    assert fitted_a3 == pytest.approx(a3, rel=1e-3)
-    expected = 10 * math.log10((4 / 3 * a1 / abs(a3)) / (8 * 50) / 1e-3)
-    assert fit.available_dbm(fit.iip3_amplitude(fitted_a1, fitted_a3)) == pytest.approx(expected, abs=0.01)
-    assert expected == pytest.approx(-16.81, abs=0.01)
-
-
-def test_fifth_order_does_not_move_a3():
-    amplitudes, first, third = levels_through(lambda x: 5.0 * x - 800.0 * x ** 3 + 2e5 * x ** 5)
-    _, a3, a5 = fit.cubic_fit(amplitudes, first, third)
-    assert a3 == pytest.approx(-800.0, rel=1e-3)
-    assert a5 == pytest.approx(2e5, rel=1e-2)
-
-
-def test_cubic_fit_refuses_a_third_harmonic_it_cannot_follow():
-    amplitudes = np.array([0.002, 0.004, 0.008, 0.016])
-    third = np.array([1e-6, -3e-6, 2e-6, -9e-6])
-    with pytest.raises(fit.ModelError):
-        fit.cubic_fit(amplitudes, 5 * amplitudes, third)
-
-
-@pytest.mark.parametrize("levels", [
-    ([0.002, 0.004], [0.01, 0.02], [1e-6, 8e-6]),
-    ([0.002, 0.002, 0.004], [0.01, 0.01, 0.02], [1e-6, 1e-6, 8e-6]),
-    ([0.002, float("nan"), 0.004], [0.01, 0.01, 0.02], [1e-6, 1e-6, 8e-6]),
-])
-def test_cubic_fit_refuses_a_garbled_sweep(levels):
-    with pytest.raises(fit.ModelError):
-        fit.cubic_fit(*levels)
+# HARMONICS
+def test_harmonics_of_a_known_signal():
+    omega = 2 * np.pi * FREQ
+    signal = (0.3 + 2 * np.cos(omega * TIME) - 0.5 * np.sin(2 * omega * TIME)
+              + 0.1 * np.cos(3 * omega * TIME + 1))
+    phasors = fit.harmonics(TIME, signal, FREQ, 3, 10e-9)
+    start = 10e-9 * omega
+    assert phasors[0] == pytest.approx(2 * np.exp(1j * start), abs=1e-9)
+    assert phasors[1] == pytest.approx(0.5j * np.exp(2j * start), abs=1e-9)
+    assert phasors[2] == pytest.approx(0.1 * np.exp(1j * (1 + 3 * start)), abs=1e-9)
 
 
 def test_harmonics_refuse_a_short_window():
     with pytest.raises(fit.ModelError):
-        fit.harmonics(TIME, tone(1.0), FREQ, 5, 40e-9)
+        fit.harmonics(TIME, np.cos(2 * np.pi * FREQ * TIME), FREQ, 5, 40e-9)
 
 
 def test_harmonics_refuse_time_going_back():
     time = TIME.copy()
     time[100] = time[99]
     with pytest.raises(fit.ModelError):
-        fit.harmonics(time, tone(1.0), FREQ, 5, 10e-9)
+        fit.harmonics(time, np.cos(2 * np.pi * FREQ * time), FREQ, 5, 10e-9)
+
+
+# DISTORTION
+# A memoryless cascade: stage a drives node w through R, stage b drives the load through RL, and
+# w's linear part is GAIN_A R per volt of source. The same network holds at every frequency.
+GAIN_A, R, RL, GAIN_B = 0.02, 300.0, 50.0, 0.01
+F1, F2 = 1e9 - 1e6, 1e9 + 1e6
+
+
+def cascade(n2=0.0, k3=0.0, load_n2=0.0, load_p2=0.0, blocked=False):
+    """Stages a and b, and the networks at the tone, the difference and the second harmonic.
+
+    b's PMOS gate wp follows w at the tone and its second harmonic. With blocked, wp does not
+    follow at the difference frequency, as behind a gate high-pass."""
+    def network(freq, follows):
+        source = {"g": 1.0, "w": GAIN_A * R, "wp": GAIN_A * R, model.LOAD: GAIN_B * GAIN_A * R * RL}
+        injection = {"w": {"g": 0.0, "w": R, "wp": R if follows else 0.0, model.LOAD: GAIN_B * R * RL},
+                     model.LOAD: {"g": 0.0, "w": 0.0, "wp": 0.0, model.LOAD: RL}}
+        return model.Network(freq, source, injection)
+    stages = [model.Stage("a", drain="w", gate="g", pmos_gate="g", n2=n2, k3=k3),
+              model.Stage("b", drain=model.LOAD, gate="w", pmos_gate="wp", n2=load_n2, p2=load_p2)]
+    return stages, network(1e9, True), network(F2 - F1, not blocked), network(2e9, True)
+
+
+def two_tone_load(amplitude, n2=0.0, k3=0.0, load_n2=0.0, load_p2=0.0, blocked=False):
+    """The cascade's load voltage in time, over one period of the beat."""
+    time = np.arange(0, 500e-9, 5e-12)
+    u = amplitude * (np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time))
+    square = u ** 2
+    w = R * (GAIN_A * u + n2 * square + k3 * u ** 3)
+    wp = w
+    if blocked:
+        wp = w - R * n2 * amplitude ** 2 * (1 + np.cos(2 * np.pi * (F2 - F1) * time))
+    return time, RL * (GAIN_B * w + load_n2 * w ** 2 + load_p2 * wp ** 2)
+
+
+@pytest.mark.parametrize("k3", [-3.2, 3.2])
+def test_pure_cubic_of_known_iip3(k3):
+    """The cascade's gain is 3 and a's current reaches the load through 150 Ohm, so the intercept
+    is 4/3 x 3 / (150 x 3.2) V^2 of source EMF."""
+    stages, tone, difference, second = cascade(k3=k3)
+    expected = 10 * math.log10(4 / 3 * 3 / (150 * 3.2) / (8 * 50) / 1e-3)
+    assert expected == pytest.approx(-16.81, abs=0.01)
+    assert model.two_tone_iip3_dbm(stages, tone, difference, second) == pytest.approx(expected, abs=1e-9)
+
+    amplitude = 1e-3
+    time, load = two_tone_load(amplitude, k3=k3)
+    measured = fit.two_tone_products(time, load, F1, F2, 0.0)
+    assert 20 * math.log10(measured["lower"] / measured["tone1"]) == pytest.approx(
+        2 * (fit.available_dbm(amplitude) - expected), abs=0.01)
+
+
+@pytest.mark.parametrize("blocked", [False, True])
+def test_second_order_returns_match_the_time_domain(blocked):
+    """b mixes the tones with a's second-order products at w. The difference product is known,
+    and behind a blocked PMOS gate only b's NMOS sees it."""
+    n2, load_n2, load_p2 = 0.3, 2.0, -1.5
+    stages, tone, difference, second = cascade(n2=n2, load_n2=load_n2, load_p2=load_p2, blocked=blocked)
+    amplitude = 1e-3
+    time, load = two_tone_load(amplitude, n2=n2, load_n2=load_n2, load_p2=load_p2, blocked=blocked)
+    measured = fit.two_tone_products(time, load, F1, F2, 0.0)
+
+    tone_at_w = GAIN_A * R * amplitude
+    beat = RL * (GAIN_B * R * n2 * amplitude ** 2 + (load_n2 + load_p2) * tone_at_w ** 2)
+    assert measured["difference"] == pytest.approx(beat, rel=5e-3)
+
+    terms = model.intermod_terms(stages, tone, difference, second)
+    lower = sum(terms.values()) * amplitude ** 3
+    assert abs(lower) == pytest.approx(measured["lower"], rel=2e-3)
+    pmos_share = 0.25 if blocked else 0.75       # the PMOS half loses the beat's -1/2 A^3
+    expected = RL * GAIN_A * n2 * R ** 2 * 2 * (0.75 * load_n2 + pmos_share * load_p2) * amplitude ** 3
+    assert abs(lower) == pytest.approx(abs(expected), rel=1e-9)
+
+
+def test_difference_and_second_returns_cancel_when_opposed():
+    """A return of -1/2 at the difference and +1 at the second harmonic cancels exactly, which
+    a lost factor of 2 in either path would not."""
+    stages, tone, difference, second = cascade(n2=0.3)
+    difference.injection["w"]["g"] = -0.5
+    second.injection["w"]["g"] = 1.0
+    terms = model.intermod_terms(stages, tone, difference, second)
+    assert abs(terms[("difference", "w")] + terms[("second", "w")]) < 1e-12 * abs(terms[("second", "w")])
+
+
+def test_lower_and_upper_products_take_the_difference_in_opposite_phase():
+    stages, tone, difference, second = cascade(n2=0.3)
+    difference.injection["w"]["g"] = 1j
+    lower = model.intermod_terms(stages, tone, difference, second)[("difference", "w")]
+    upper = model.intermod_terms(stages, tone, difference, second, upper=True)[("difference", "w")]
+    assert lower == pytest.approx(-upper)
+    assert lower == pytest.approx(0.3 * -0.3j * GAIN_B * R * RL)
+
+
+def test_a_linear_front_has_no_iip3():
+    stages, tone, difference, second = cascade()
+    with pytest.raises(fit.ModelError):
+        model.two_tone_iip3_dbm(stages, tone, difference, second)
+
+
+# MEASURING THE COEFFICIENTS
+def test_injected_currents_and_a_singular_network():
+    transfer = np.array([[50.0, 0.0], [200.0, 30.0]])
+    assert fit.injected_currents(transfer, transfer @ [1e-3, -2e-3]) == pytest.approx([1e-3, -2e-3])
+    with pytest.raises(fit.ModelError):
+        fit.injected_currents([[1.0, 2.0], [2.0, 4.0]], [1.0, 2.0])
+    with pytest.raises(fit.ModelError):
+        fit.injected_currents(transfer, [1.0])
+
+
+def test_level_intercept():
+    amplitudes = np.array([1e-3, 2e-3, 4e-3])
+    assert fit.level_intercept(amplitudes, (0.5 - 0.1j) + 3e3 * amplitudes ** 2) == pytest.approx(0.5 - 0.1j)
+    assert fit.level_intercept(amplitudes[::-1], (0.5 + 3e3 * amplitudes ** 2)[::-1]) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("amplitudes, values", [
+    ([1e-3, 2e-3], [1.0, 1.0]),
+    ([1e-3, 1e-3, 2e-3], [1.0, 1.0, 1.0]),
+    ([1e-3, 2e-3, 4e-3], [1.0, float("nan"), 1.0]),
+    ([1e-3, 2e-3, 4e-3], [1.0, -1.0, 1.0]),
+])
+def test_level_intercept_refuses_a_garbled_sweep(amplitudes, values):
+    with pytest.raises(fit.ModelError):
+        fit.level_intercept(amplitudes, values)
+
+
+def test_split_second_order():
+    n2, p2 = -0.13 + 0.01j, 0.045
+    high, low = 0.92, 0.05j
+    split = fit.split_second_order(n2 + p2 * high ** 2, n2 + p2 * low ** 2, high, low)
+    assert split == pytest.approx((n2, p2))
+    same = fit.split_second_order(n2 + p2 * high ** 2, n2 + p2 * high ** 2, high, high)
+    assert same[0] + same[1] * high ** 2 == pytest.approx(n2 + p2 * high ** 2)
+
+
+# TWO TONES ON THE TRANSISTORS
+def test_two_tone_products_of_a_known_stage():
+    time = np.arange(0, 500e-9, 5e-12)
+    amplitude, a2, a3 = 0.01, 0.4, -30.0
+    u = amplitude * (np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time + 0.7))
+    products = fit.two_tone_products(time, 3 * u + a2 * u ** 2 + a3 * u ** 3 + 1e3 * time, F1, F2, 0.0)
+    assert products["tone1"] == pytest.approx(3 * amplitude + 2.25 * a3 * amplitude ** 3, rel=1e-6)
+    assert products["difference"] == pytest.approx(a2 * amplitude ** 2, rel=1e-3)
+    assert products["lower"] == pytest.approx(0.75 * abs(a3) * amplitude ** 3, rel=1e-6)
+    assert products["upper"] == pytest.approx(0.75 * abs(a3) * amplitude ** 3, rel=1e-6)
+    with pytest.raises(fit.ModelError):
+        fit.two_tone_products(time, u, F1, F2, 100e-9)
+
+
+def test_two_tone_iip3_of_known_lines():
+    levels = [-55.0, -50.0, -45.0]
+    tone = [level + 20 for level in levels]
+    product = [3 * level + 66 for level in levels]
+    assert fit.two_tone_iip3(levels, tone, product) == pytest.approx(-23.0)
+    assert fit.two_tone_iip3(levels[::-1], tone[::-1], product[::-1]) == pytest.approx(-23.0)
+
+
+@pytest.mark.parametrize("levels, tone, product", [
+    ([-55.0, -50.0], [-35.0, -30.0], [-99.0, -84.0]),
+    ([-55.0, -50.0, -50.0], [-35.0, -30.0, -30.0], [-99.0, -84.0, -84.0]),
+    ([-55.0, -50.0, -45.0], [-35.0, -30.0, -25.0], [-99.0, -84.0, -79.0]),
+    ([-55.0, -50.0, -45.0], [-35.0, float("nan"), -25.0], [-99.0, -84.0, -69.0]),
+    ([-55.0, -50.0, -45.0], [-35.0, -30.0], [-99.0, -84.0, -69.0]),
+])
+def test_two_tone_iip3_refuses_a_garbled_sweep(levels, tone, product):
+    with pytest.raises(fit.ModelError):
+        fit.two_tone_iip3(levels, tone, product)
 
 
 # TABLES
@@ -190,13 +303,6 @@ def test_input_capacitance_moves_match_and_gain_the_right_way():
     loaded.input_admittance = 2j * math.pi * blocks.freq * 2e-12
     assert abs(model.s21(loaded)) < abs(model.s21(blocks))
     assert abs(model.s11(loaded)) > abs(model.s11(blocks))
-
-
-def test_iip3_referred_to_the_tone_frequency():
-    a1, a3 = 5.0, -800.0
-    quasi_static = fit.available_dbm(fit.iip3_amplitude(a1, a3))
-    assert model.iip3_dbm(a1, a3, 0.5, 0.5) == pytest.approx(quasi_static)
-    assert model.iip3_dbm(a1, a3, 0.5, 0.25) == pytest.approx(quasi_static + 20 * math.log10(2))
 
 
 # OFFSET AGAINST TRIM CODE
