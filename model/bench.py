@@ -299,8 +299,8 @@ def two_tone_levels(iip3_dbm):
     """Tone levels of the transistor two-tone, in whole dBm, TWO_TONE_BELOW_IIP3_DB under the
     model's IIP3.
 
-    A product 80 dB under its tone reaches the transient's floor, which moved the IIP3 by 0.3 dB
-    at tt, and nearer the intercept the fifth order bends the 3:1 slope."""
+    A product 85 dB under its tone moved the IIP3 by 0.35 dB at tt, which we take as the
+    transient's floor, and nearer the intercept the fifth order bends the 3:1 slope."""
     return [round(iip3_dbm) - below for below in TWO_TONE_BELOW_IIP3_DB]
 
 

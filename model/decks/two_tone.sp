@@ -23,8 +23,8 @@ rl q 0 50
 
 .nodeset v(in)=0.8 v(out)=0.8 v(z)=0.8 v(xf.xcore.y)=0.8 v(rep)=0.8
 
-* The last 500 ns are one period of the 2 MHz beat. Steps of 10 to 33 ps gave the same IIP3 within
-* 0.01 dB.
+* The last 500 ns are one period of the 2 MHz beat. Steps of 10 and 20 ps, and of 25 and 33 ps,
+* gave the same IIP3 within 0.01 dB.
 .control
 set wr_singlescale
 set wr_vecnames

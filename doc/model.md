@@ -36,20 +36,120 @@ one deck took over twice as long.
 
 `model/decks/noise.sp` runs .noise at 0.9 GHz with noiseless ports and sums the output noise
 of each block. Each block's share of the noise factor is its output noise over that of a 50 Ohm
-source at 290 K, and F = 1 + the sum of the shares. At tt the core's share is 1.26, the input
+source at 290 K, and F = 1 + the sum of the shares. At tt the core's share is 1.27, the input
 start-up network's 0.07 and the DAC's 0.04.
 
 ## Third order
 
-`model/decks/transfer.sp` drives the whole circuit with one 100 MHz tone, in one run each at
--44, -41, -38 and -35 dBm available from 50 Ohm, so that the PMOS gate couplings pass the tone
-and the tone and its harmonics lie in the band. The fundamental and third harmonic at the load
-give a1 and a3 of a polynomial in the source voltage, with a fifth-order term so that the higher
-levels do not bend a3. IIP3 is sqrt(4/3 |a1/a3|) as available power. The cubic is taken to act
-on v(in), so the model refers it to 1 GHz by the input transfer of the small-signal model
-between 100 MHz and 1 GHz. The lowest level of a first choice (-47 dBm) gave a third harmonic
-near -80 dBc that did not follow the others at ff_hot, which we take as the transient's
-numerical floor, so the levels start at -44 dBm.
+The model takes the two-tone IIP3 from the weak nonlinearity of the five inverters inside the
+linear network that the front forms with its ports. Each inverter is a stage that adds a current
+to its drain node. Its NMOS is driven by the gate node and its PMOS by the coupled PMOS gate, so
+beyond its linear part the stage adds
+
+    i = n2 vn^2 + p2 vp^2 + k3 vn^3
+
+with vn and vp the voltages at the gate and at the PMOS gate. k3 is taken at 1 GHz, where vp is
+a fixed share of vn.
+
+| stage | drain | gate | PMOS gate |
+|---|---|---|---|
+| INV1 | x | in | g1 |
+| INV2 | y | x | g2 |
+| INV3 | in | y | g3 |
+| INV4 | z | y | g4 |
+| INV5 | out | z | g5 |
+
+Two tones of source EMF A give each node A u, u being the node's response to the source at
+1 GHz, where both tones and both products are taken. Each stage's second-order current,
+A^2 (n2 |un|^2 + p2 |up|^2) at f2 - f1 and A^2 (n2 un^2 + p2 up^2) / 2 at 2 f1, returns through
+the network at that frequency to every gate and PMOS gate as vd and vs (vd' and vs' at the PMOS
+gate). There it mixes with the tones, and each stage's current at the lower product 2 f1 - f2 is
+
+    i3 = A^3 3/4 k3 |un|^2 un + A n2 (un conj(vd) + conj(un) vs) + A p2 (up conj(vd') + conj(up) vs')
+
+The upper product 2 f2 - f1 takes vd in place of its conjugate. The network at 1 GHz carries the
+currents to the load, and the IIP3 is the available source power at which the stronger product
+would equal the tone. Because the PMOS gate couplings are part of the network, the PMOS gates
+hardly move at a 2 MHz difference, and the beat mixes back through the NMOS halves alone. At
+20 MHz both halves see it and their terms partly cancel.
+
+The parameters come from three decks of the whole front with the application's 300 pF couplings
+and 50 Ohm ports:
+
+- `model/decks/injection.sp` runs AC analyses with the source, and with 1 A into each drain in
+  turn, at 1, 2 and 3 GHz and at 2 and 20 MHz (the differences of tones 1 and 10 MHz either side
+  of 1 GHz). These give u and the network.
+- `model/decks/single_tone_rf.sp` (1 GHz) and `single_tone_lf.sp` (1 MHz, below the 10 MHz gate
+  high-pass) run at -48, -44 and -40 dBm and save every gate, PMOS gate and drain.
+- The second and third harmonics at the drains, through the inverse of the drain-to-drain network
+  at that harmonic, give each drain's nonlinear current. The ratio 2 i2 / vn^2 is
+  n2 + p2 (vp / vn)^2, with vp / vn between 0.77 and 0.92 at 1 GHz and between 0.05 and 0.13
+  at 1 MHz, so the two tones give n2 and p2. The third harmonic, less the tone mixed with the
+  measured second harmonic at both gates, gives k3. Each coefficient is fitted at zero level by a
+  line in the square of the gate's amplitude.
+
+The stage table in `model/bench.py` names nodes only, and every coefficient and response is
+measured on the circuit as it stands, so a core with other couplings, sizes or gain needs no
+change to the model. Nonlinear charge at a drain is lumped into the stage that drives it. INV2's
+ratio at 1 GHz has an imaginary part nearly as large as its real part, so part of what the split
+calls its p2 is charge at y. The terms of x and y below carry little weight.
+
+`model_intermod.txt` in the run folder lists the coefficients and the IIP3 that each term would
+give alone. At tt (model, extracted core, the tt run of the figures at each corner below):
+
+| term | alone, +/-1 MHz, dBm | alone, +/-10 MHz, dBm |
+|---|---|---|
+| second-order current at in, at the difference | -21.1 | -15.7 |
+| second-order current at z, at the difference | -15.8 | -16.2 |
+| second-order current at out, at the difference | -15.3 | -11.3 |
+| INV4's cubic | -16.1 | -16.1 |
+| INV3's cubic | -14.4 | -14.4 |
+| second-order current at in, at the second harmonic | -11.1 | -11.1 |
+| second-order current at z, at the second harmonic | -12.4 | -12.4 |
+| INV5's cubic | -8.6 | -8.6 |
+| second-order current at out, at the second harmonic | -7.0 | -7.0 |
+| any term of x or y, INV1's or INV2's cubic | -1.7 or above | -1.7 or above |
+
+The product that sets the IIP3 at the specification's spacing is INV3's second-order current
+into in at 2 MHz. The core carries it from in to y with the gain of its NMOS halves (189 V/A
+against 85 V/A at 20 MHz), and it mixes back in INV3 and INV4, whose PMOS gates follow y at 2 MHz
+by only 0.16 and 0.20. The buffer's products at z and out come next. The stages' own cubics give
+-15.8 dBm together (`iip3_cubic_dbm`), and the second-order returns take 7.0 dB from that at
++/-1 MHz and 3.3 dB at +/-10 MHz.
+
+### Transistor two-tone in the bench
+
+`model/decks/two_tone.sp` runs the whole circuit through the same header and netlist, so on the
+extracted core, with two tones at 1 GHz +/- 1 MHz. Its three levels lie 35, 30 and 25 dB under
+the model's IIP3, rounded to whole dBm, so that the products stay 50 to 70 dB under the tones.
+Each run starts from the operating point and is read from 150 to 650 ns, one period of the beat,
+at a 25 ps step. The upper tone starts in antiphase, so the slow nodes settle within the first
+150 ns. Runs of the same circuit outside the bench, on the extracted core at tt, set these
+choices:
+
+- Started in phase, the IIP3 read 0.15 dB low after 150 ns against a run settled for 1 us, and
+  0.01 dB from it when started in antiphase.
+- Steps of 10 and 20 ps, and of 25 and 33 ps, gave the same IIP3 within 0.01 dB.
+- At -65 dBm a product 85 dB under its tone moved the IIP3 by 0.35 dB against -60 dBm, which
+  we take as the transient's floor. Nearer the intercept the fifth order bends the 3:1 slope.
+
+The IIP3 comes from a 1:1 line through the weaker tone and a 3:1 line through the stronger
+product, and every step between levels must keep both slopes within 10 %. At tt the bench prints
+`iip3_transistor` and `model_iip3_err` (rows `iip3_transistor`, a stretch row, and
+`model_iip3_err`, at most 1 dB). The sweep runs one level at a time in the run folder's
+`two_tone/`, beside the rest of the bench, since its three runs take longer than all the others.
+With `--at two_tone=1` the bench runs the sweep at both spacings at any corner, for the record. A
+`signoff sim` of ss_cold or ff_hot alone lists the two tt rows as not measured, whereas
+`signoff run` judges them at tt alone. The bench prints these distortion figures:
+
+| figure | meaning | where |
+|---|---|---|
+| `iip3_dbm` | model, 1 GHz +/- 1 MHz (row `iip3`) | every corner |
+| `iip3_wide_dbm` | model, 1 GHz +/- 10 MHz | every corner |
+| `iip3_cubic_dbm` | model, the stages' cubics alone, +/- 1 MHz | every corner |
+| `iip3_transistor` | transistors, +/- 1 MHz | tt, or with `two_tone=1` |
+| `model_iip3_err` | model against transistors, +/- 1 MHz, dB | tt, or with `two_tone=1` |
+| `iip3_wide_transistor`, `model_iip3_wide_err` | the same at +/- 10 MHz | with `two_tone=1` |
 
 ## Offset against trim code
 
@@ -77,51 +177,72 @@ gives -9.98 mV at code 43.
 
 ## Figures at each corner
 
-`signoff sim signoff/sloop_front.toml model` on 2026-12-24 at commit 8d5a374, extracted core. The
-CI run of commit b098943 printed the same figures to the digits shown, and so did `signoff sim` of
-the bench with one run for each small-signal circuit and transfer level and a 10 ns step limit on
-the trim and mismatch holds, at all three corners. That bench took 128 to 224 s of CPU for its
-ngspice runs against 246 to 357 s before, ss_cold being the slowest.
+`signoff sim signoff/sloop_front.toml model --corner tt -j 1` and the same with
+`--corner ss_cold,ff_hot` on 2026-12-25 at commit 181a54d, extracted core, model figures unless
+the row says transistors.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| S21 model / transistors, dB | 19.85 / 19.87 | 20.76 / 20.77 | 17.33 / 17.34 |
-| s21_err_db | 0.012 | 0.014 | 0.009 |
-| S11 model / transistors, dB | -18.9 / -19.0 | -20.0 / -20.1 | -14.1 / -14.2 |
-| NF, dB | 3.75 | 3.31 | 4.29 |
-| IIP3 at 100 MHz / referred to 1 GHz, dBm | -17.1 / -17.6 | -17.9 / -18.6 | -15.0 / -15.2 |
+| S21 model / transistors, dB | 19.84 / 19.85 | 20.74 / 20.75 | 17.31 / 17.32 |
+| s21_err_db | 0.011 | 0.013 | 0.009 |
+| S11 model / transistors, dB | -18.5 / -18.6 | -19.5 / -19.6 | -13.9 / -14.0 |
+| NF, dB | 3.77 | 3.34 | 4.32 |
+| IIP3, 1 GHz +/- 1 MHz, dBm | -22.7 | -25.3 | -19.1 |
+| IIP3, 1 GHz +/- 10 MHz, dBm | -19.0 | -20.5 | -16.8 |
+| IIP3 of the stages' cubics alone, dBm | -15.8 | -20.5 | -11.8 |
+| IIP3 of the transistors, 1 GHz +/- 1 MHz, dBm | -23.0 | | |
+| model_iip3_err, dB | 0.26 | | |
 | trim step, mV | 1.16 | 0.87 | 1.35 |
 | trim range, mV | 36.0 | 27.0 | 42.0 |
-| offset at code 100000, mean and sigma, mV | -1.25, 5.56 | -0.89, 5.92 | -1.23, 4.85 |
-| comparator offset sigma, mV | 0.46 | 0.44 | 0.47 |
+| offset at code 100000, mean and sigma, mV | -0.01, 5.78 | 0.50, 6.15 | -0.16, 5.01 |
+| comparator offset sigma, mV | 0.44 | 0.43 | 0.44 |
 | offset yield, % of 1000 | 100 | 100 | 100 |
-| largest offset after calibration, mV | 2.2 | 1.9 | 2.3 |
+| largest offset after calibration, mV | 2.3 | 2.1 | 2.5 |
+
+The bench took 193 s at tt, with the transistor two-tone, and 157 s at ss_cold and 95 s at
+ff_hot, with 5 to 6 of the host's 8 cores busy with other runs. At tt the distortion decks take
+about 46 s before the sweep starts, and its three levels about 49 s each. The extra time at
+ss_cold goes to its operating points, which need gmin stepping there. The 20 mismatch runs took
+64 s against 32 s at ff_hot, and the injection deck 19 s against 5 s.
 
 ## Held against the transistors
 
-Each comparison below was run once at tt, outside CI.
-
 - **S21.** Within 0.02 dB at 0.9 GHz at every corner (row `model_s21`). The band curve is in
   each run folder as `model_curves.txt`.
-- **Noise figure.** `signoff sim signoff/sloop_front.toml noise --corner tt` gave 3.7506 dB at
-  27 C and 1.80 V on the extracted core, and the model 3.7506 dB. The agreement only shows that
-  the grouping by block loses no contribution, since both come from the same .noise of the same
-  circuit; the model adds the breakdown by block.
-- **IIP3.** The model gives -17.6 dBm at 1 GHz. The two-tone level sweep of DR28
-  (`doc/iip3_sweep.md`, schematic, tt, 1 GHz +/- 1 MHz) gave -22.3 dBm, so the model is 4.7 dB
-  optimistic. A memoryless polynomial cannot hold the second-order products that mix back into
-  IM3: in the two-tone case the difference tone at 2 MHz lies below the 10 MHz high-pass of the
-  PMOS gate couplings, where each inverter keeps its NMOS gm alone, and the 2 GHz sum tone lies
-  near the upper edge. The single tone at 100 MHz sees neither. The sweep was on the schematic
-  and the model on the extracted core, which adds a difference that this record does not
-  separate. The model's IIP3 is therefore not a substitute for the two-tone sweep, and the row
-  `iip3` (a stretch row) is printed as measured.
-- **Offset spread.** The model's 20 samples give 5.56 mV sigma of the output offset at code
-  100000. The chain bench's 20 samples in the CI run of b098943 gave 4.32 mV RMS before
+- **Noise figure.** `signoff sim signoff/sloop_front.toml noise --corner tt --at temp=27
+  --at vdd=1.8` gave 3.7745 dB on the extracted core, and the model 3.7745 dB. The agreement only
+  shows that the grouping by block loses no contribution, since both come from the same .noise
+  of the same circuit; the model adds the breakdown by block.
+- **Offset spread.** The model's 20 samples give 5.78 mV sigma of the output offset at code
+  100000 at tt. The chain bench's 20 samples in the CI run of b098943 gave 4.32 mV RMS before
   calibration on the extracted core. The two sets use different seeds and 20 samples each, whose
-  sigma is uncertain by about 16 %, so they agree within their spread. The model's comparator
-  offset, 0.46 mV sigma, sits below the comparator bench's 0.53 mV because it leaves out the
-  StrongARM.
+  sigma is uncertain by about 16 %, and they differ by about one and a half times that spread.
+  The model's comparator offset, 0.44 mV sigma, sits below the comparator bench's 0.53 mV
+  because it leaves out the StrongARM.
+- **IIP3.** At tt the bench itself holds the model against the transistors' two-tone at
+  1 GHz +/- 1 MHz (row `model_iip3_err`). The other corners and the wider spacing were run once,
+  outside CI, as below.
+
+### Two-tone IIP3 at every corner
+
+`signoff sim signoff/sloop_front.toml model --corner tt,ss_cold,ff_hot -j 1 --at two_tone=1` on
+2026-12-25 at commit 181a54d ran the transistor two-tone at both spacings at every corner, on the
+extracted core, with levels 35, 30 and 25 dB under the model's IIP3 at that spacing.
+
+| corner | +/-1 MHz, model / transistors, dBm | levels, dBm | +/-10 MHz, model / transistors, dBm | levels, dBm |
+|---|---|---|---|---|
+| tt | -22.71 / -22.97 | -58 to -48 | -19.05 / -18.93 | -54 to -44 |
+| ss_cold | -25.27 / -25.42 | -60 to -50 | -20.45 / no 3:1 fit | -55 to -45 |
+| ff_hot | -19.06 / -19.44 | -54 to -44 | -16.79 / -16.89 | -52 to -42 |
+
+The model reads 0.15 to 0.39 dB high at +/-1 MHz and within 0.12 dB at +/-10 MHz. The
+transistors' IIP3 at the lowest level lies up to 0.13 dB under the fitted one, so against that
+level alone the model reads at most 0.42 dB high (ff_hot, +/-1 MHz). At ss_cold and +/-10 MHz the product
+rose by 13.3 dB between -50 and -45 dBm, outside the slope tolerance, so that run stopped without
+figures. Its levels read -20.52, -20.23 and -19.43 dBm from -55 to -45 dBm, and the model's
+-20.45 dBm lies 0.07 dB from the lowest. The upper product is the stronger one in both, at tt
+and +/-1 MHz by 1.3 dB on the transistors and 1.4 dB in the model. The schematic's sweep
+(`doc/iip3_sweep.md`, tt) gave -22.3 dBm against -23.0 dBm here on the extracted core.
 
 ## Planted circuit fault
 
