@@ -244,6 +244,16 @@ figures. Its levels read -20.52, -20.23 and -19.43 dBm from -55 to -45 dBm, and 
 and +/-1 MHz by 1.3 dB on the transistors and 1.4 dB in the model. The schematic's sweep
 (`doc/iip3_sweep.md`, tt) gave -22.3 dBm against -23.0 dBm here on the extracted core.
 
+To see the model follow a changed core with no change of its own, `signoff sim
+signoff/sloop_front.toml model --corner tt --schematic -j 1 --samples 0` ran at commit 7370e61 on
+the schematic, once as committed and once on a copy whose INV1, INV2, INV4 and INV5 PMOS gate
+resistors were ten times longer, which moves their high-pass to about 1 MHz.
+
+| schematic at tt | model, dBm | transistors, dBm |
+|---|---|---|
+| as committed | -21.82 | -22.04 |
+| gate high-pass of INV1, INV2, INV4 and INV5 near 1 MHz | -19.71 | -19.77 |
+
 ## Planted circuit fault
 
 `tests/faults/input_snubber_length.patch` draws the snubber resistor of the input network 5 um
