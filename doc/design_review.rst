@@ -316,19 +316,24 @@ ramps, mismatch at the corners and the large-signal figures of a datasheet.
        -25.1 dBm out, so INV5 alone has an OIP3 of at most about +0.7 dBm, and the IIP3 cannot pass
        OIP3 - S21 (-19 dBm at 20 dB).
      - the stretch IIP3 row out of reach with this buffer
-     - Not built yet. The linearity redesign budgets OIP3(INV5) at least the IIP3 target plus the
-       highest S21 plus 3 dB, from third-order cancellation between INV5's NMOS and PMOS.
-     - not built yet: a two-tone bench of the buffer alone; the whole-circuit two-tone at tt
-       (``make iip3``)
+     - The buffer alone, measured with its 50 Ohm load and DC block, has an OIP3 of +3.9 dBm at
+       1 MHz spacing and +9.3 dBm at 10 MHz, so it is not what caps the IP (-3.2 and +1.0 dBm):
+       most of the IM3 at rfout arises ahead of it. The model traces the intercept to INV3's
+       second-order current into rfin at the tones' difference, carried through the core's NMOS
+       halves and mixed back in INV3 and INV4 (``doc/model.md``). Two attempts on INV3's gate
+       coupling gained at most 0.6 dB and were not adopted (``doc/iip3_sweep.md``). The stretch
+       row stays missed at -22.9 dBm (extracted core, tt).
+     - ``make buffer-iip3`` and ``make iip3`` on the extracted core (``doc/iip3_sweep.md``); rows
+       ``iip3_transistor`` and ``model_iip3_err`` of the model bench at tt
    * - DR39
      - Lowering the core gain by k multiplies INV4's noise share by k^2: with k = 3 NF at the ff
        crossing goes from 4.92 to about 5.4 dB, and holding it needs gm4 times k^2, which also
        scales the trim range and the current.
      - NF, trim range and the 11 mA row fail together
-     - Not built yet. The linearity redesign caps k near 1.5, with INV4's current scaling as
-       k^2, the DAC range checked against the pre-trim sigma and the total within 11 mA at tt.
-     - not built yet: ``nf`` at every point and crossing, ``chain`` trim range at ss_cold,
-       ``idd``
+     - Not built. The core gain was not lowered: NF is 4.95 dB at the ff crossing and 4.66 dB at
+       ss_cold against 5 dB, so no share of the noise is free, and the model shows the
+       intercept set by the product at the tones' difference rather than by the buffer's swing.
+     - ``nf`` at every point, ``nf_crossed``, ``idd``, unchanged
    * - DR40
      - A 100 us supply ramp at tt drew 29.8 mA at vdd 1.29 V, and over 11 mA from 1.01 to
        1.36 V (20 mA at ss_cold, 40 mA at ff_hot). The bias's L = 1 PMOS (xm4, xla) had no

@@ -148,9 +148,10 @@ detector margin has its mean at least 6.5 sigma above 30 mV at every corner's wo
 
 The tightest margins are the start-up with rfin started at vdd at ss_cold (903 ns against 1000),
 the active-loop margin (48.0 degrees at ss_cold, 85 C, 1.98 V, and 46.6 at the ss crossing) and NF
-(4.66 dB at ss_cold, 85 C, 1.62 V, and 4.95 dB at the ff crossing). IIP3 from the two-tone sweep of the schematic at tt
-is -22.3 dBm (`doc/iip3_sweep.md`), short of the -12 dBm stretch row; the model's -17.6 dBm is
-optimistic for reasons given in `doc/model.md`. The model's S21 is within 0.014 dB of the
+(4.66 dB at ss_cold, 85 C, 1.62 V, and 4.95 dB at the ff crossing). The two-tone IIP3 at
+1 GHz +/- 1 MHz is -22.9 dBm on the extracted core at tt (`make iip3`, `doc/iip3_sweep.md`), short
+of the -12 dBm stretch row, and the model's two-tone IIP3 lies within 0.4 dB of the transistors'
+at every corner (`doc/model.md`). The model's S21 is within 0.014 dB of the
 transistors' at every corner, and 100 % of its 1000 offset samples end within 20 mV after
 calibration at every corner. Start-up also settles within 1 us at every crossed point, the slowest
 being 914 ns at ff with high passives, -40 C, 1.62 V on the extracted core (`doc/crossings.md`,

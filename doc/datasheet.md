@@ -229,11 +229,22 @@ over every corner and point (row `s12`, extracted core, the README's CI run).
 
 ### Linearity
 
-The two-tone level sweep of the schematic at tt gives an IIP3 of -22.3 dBm
-(`doc/iip3_sweep.md`), short of the specification's -12 dBm stretch row. The model's figure for
-that row is 4.7 dB more optimistic at tt, because its single-tone cubic misses the second-order
-products that mix back into IM3 (`doc/model.md`); the two-tone sweep is the figure to design
-with.
+Two tones at 1 GHz +/- 1 MHz give an IIP3 of -22.9 dBm on the extracted core at tt, and tones
+1 GHz +/- 10 MHz give -18.8 dBm at the same gain (`make iip3`, the record "Before redesign" in
+`doc/iip3_sweep.md`, run on commit d1d673e, whose circuits are this design's). The specification's
+stretch row asks -12 dBm and is not met.
+
+![two-tone tone and IM3 at the load against input level](plots/two_tone.png)
+
+The model's two-tone IIP3 follows the transistors within 0.4 dB at every corner and both
+spacings (`doc/model.md`). Its figure at each corner is the row `iip3` in the table above, and
+at tt the model bench also runs the transistors' two-tone (rows `iip3_transistor` and
+`model_iip3_err`). The model names the product that sets the intercept: INV3's second-order
+current into rfin at the tones' difference, which the 300 pF input coupling leaves at a high
+source impedance at 2 MHz. A larger input coupling helps (3.3 nF gave 1.3 dB more on the
+schematic) but slows start-up (see the start-up note). The buffer alone has an OIP3 of +3.9 dBm
+at 1 MHz spacing and +9.3 dBm at 10 MHz (`make buffer-iip3`), well clear of the whole IP's
+-3.2 and +1.0 dBm.
 
 ## Not covered
 
