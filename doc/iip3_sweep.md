@@ -257,3 +257,19 @@ point. Every binding row is met, but the output gains only 1.2 dB of IM3 (0.6 dB
 0.24 dB of S11 and 0.3 degrees of loop margin at the crossed corners, where the margins asked of
 the redesign (3 degrees and 0.1 GHz) were already not met (46.6 deg, 1.526 GHz). We did not
 adopt it.
+
+## What the stretch row would need
+
+The model (`doc/model.md`, extracted core, tt) gives the IIP3 that each product would allow
+alone. The second-order current into rfin at the tones' difference allows -21.1 dBm, the
+products at z and at the output at the difference -15.8 and -15.3 dBm, INV4's and INV3's own
+cubics -16.1 and -14.4 dBm, and INV5's cubic -8.6 dBm. A -12 dBm intercept needs every one of
+these well above -12 dBm, so no single stage's sizing reaches it. Two changes of the
+architecture would remove the largest terms, and neither is built:
+
+- Gate high-passes well below 2 MHz with start-up switches that short the gate resistors until
+  the bias has settled. The model's check on the schematic with INV1, INV2, INV4 and INV5 coupled
+  down to about 1 MHz moved the transistors' IIP3 from -22.0 to -19.8 dBm (start-up not run).
+- INV3's NMOS at about twice J_n, with its gate fed from y through a level shift, so that its
+  second-order current into rfin falls without moving the core's DC levels (table above: IM3 at
+  y 9 to 12 dB lower).
