@@ -44,8 +44,8 @@ own drain voltage.
 
 ## Results
 
-The tables below are the results tables of the CI run `make check` on commit cf664dc,
-2026-12-25, on a clean clone with an empty HOME (417 s on 8 cores), copied from that run's
+The tables below are the results tables of the CI run `make check` on commit e5ae5e2,
+2026-12-25, on a clean clone with an empty HOME, copied from that run's
 `build/signoff/NAME/spec/table.md`. Every figure of a bench that holds the core comes from the
 drawn core's extraction (Magic, capacitance only, its parallel fingers merged) with the other
 blocks as schematics and their estimated wire loads; the block benches of the bias, the comparator and the DAC simulate those
@@ -54,6 +54,10 @@ signoff's status column says "on the schematic" whenever any block of a run is a
 notes list the blocks simulated from their SPICE netlists, and sloop_core is not among them. The
 worst case over the 27 points of each corner (three temperatures and three supplies) is shown
 where a row runs at every point.
+
+That run took 1295 s while other simulations held most of the 8 cores; the last run on an
+otherwise idle machine, of commit cf664dc with the same circuits and the model bench before its
+two-tone, took 417 s.
 
 `signoff/sloop_front.toml`, verdict `SIGNOFF PASS`, with `signoff/pending` empty. The rows of
 the model come from its own bench (`doc/model.md`).
@@ -77,7 +81,7 @@ the model come from its own bench (`doc/model.md`).
 | output offset before calibration, 20 mismatch samples | no limit | 10.267 | mV | tt sample 1 | 0.63059 | 11.286 | measured on the schematic (stretch) |
 | supply current, comparator idle | at most 11 | 8.9438 | mA | tt | 8.9438 | 8.9438 | met on the schematic |
 | model against transistors, S21 at 0.9 GHz | at most 1 | 0.013234 | dB | ss_cold | 0.0088676 | 0.013234 | met on the schematic |
-| IIP3, two tones at 1 GHz +/- 1 MHz, from the model | at least -12 | -18.545 | dBm | ss_cold | -18.545 | -15.223 | missed on the schematic (stretch) |
+| IIP3, two tones at 1 GHz +/- 1 MHz, from the model | at least -12 | -25.275 | dBm | ss_cold | -25.275 | -19.057 | missed on the schematic (stretch) |
 | share of 1000 model samples within 20 mV after calibration | no limit | 100 | % | tt | 100 | 100 | measured on the schematic (stretch) |
 | failed checks of the SAR's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | SAR outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -117,6 +121,8 @@ the model come from its own bench (`doc/model.md`).
 | comparator trip point with its kickback, fed through 30 and 400 Ohm | at most 3 | 0.0012207 | mV | tt | 0.0012207 | 0.0012207 | met on the schematic |
 | comparator input-referred offset sigma at 0.77 V common mode, 20 mismatch samples | at most 1 | 0.53261 | mV | tt, sigma of 20 samples | 0.53261 | 0.53261 | met on the schematic |
 | largest step error of the trim DAC over its 64 codes | at most 0.5 | 3.8584e-07 | LSB | tt | 1.5896e-08 | 3.8584e-07 | met on the schematic |
+| IIP3 of the transistors, two tones at 1 GHz +/- 1 MHz, whole circuit | at least -12 | -22.968 | dBm | tt | -22.968 | -22.968 | missed on the schematic (stretch) |
+| model against transistors, two-tone IIP3 at 1 GHz +/- 1 MHz | at most 1 | 0.25671 | dB | tt | 0.25671 | 0.25671 | met on the schematic |
 
 `signoff/crossings.toml`, transistors and passives on opposite corners (ss with low resistors and
 capacitors, ff with high ones), verdict `SIGNOFF PASS`:

@@ -258,6 +258,33 @@ point. Every binding row is met, but the output gains only 1.2 dB of IM3 (0.6 dB
 the redesign (3 degrees and 0.1 GHz) were already not met (46.6 deg, 1.526 GHz). We did not
 adopt it.
 
+
+## Attempt 3
+
+INV5 with a denser NMOS, so that its second-order term at the tones' difference comes close to
+that of its coupled PMOS: NMOS 80 um in 2.5 um fingers (about twice J_n), PMOS 320 um, Rf_b
+198 Ohm, R5 4.7 kOhm, the replica's NMOS fingers following, 0.34 mA more in INV5. Drawn and
+extracted (`signoff run signoff/sloop_core.toml` SIGNOFF PASS), on 2026-12-25 it gave:
+
+| figure, extracted core | before | attempt 3 |
+|---|---|---|
+| buffer alone, OIP3 at 1 GHz +/- 1 MHz, tt / ff_hot, dBm | 3.9 / 5.3 | 8.9 / 8.5 |
+| buffer alone, OIP3 at 1 GHz +/- 10 MHz, tt / ss_cold / ff_hot, dBm | 9.3 / 9.6 / 7.8 | 10.5 / 13.4 / 10.1 |
+| whole circuit, IIP3 at the -45 dBm point, 1 MHz / 10 MHz, dBm | -22.9 / -18.5 | -22.1 / -17.4 |
+| iip3_transistor at tt (model bench, three levels), dBm | -22.97 | -22.22 |
+| idd at tt, mA | 8.94 | 9.29 |
+
+The sizes were chosen from 30 rows of trial sizes on a reduced buffer deck, and the binding rows of the
+three corners and the crossings were met on `signoff sim` runs. The whole CI run of this design
+on a clean clone then failed two checks, so it is not in the design:
+
+- `booster_window_sigma_fine`: 11.3 mV at ss_cold, -40 C, 1.62 V against at most 10 mV (9.3 mV
+  before). INV5's new finger count changes the order of the mismatch draws of the devices after
+  it, and the fine source's sigma over 20 samples moved with it.
+- The `model` bench at ss_cold stopped, because the operating point of its 1 GHz single-tone deck
+  fell back to a transient one with the new INV5. The two-tone decks converge there with nodesets
+  on the bias generator's nodes, and the model's decks do not have them yet.
+
 ## What the stretch row would need
 
 The model (`doc/model.md`, extracted core, tt) gives the IIP3 that each product would allow
@@ -273,3 +300,8 @@ architecture would remove the largest terms, and neither is built:
 - INV3's NMOS at about twice J_n, with its gate fed from y through a level shift, so that its
   second-order current into rfin falls without moving the core's DC levels (table above: IM3 at
   y 9 to 12 dB lower).
+
+The margins asked of the redesign at every point and crossing (S21 1 dB, edge 0.1 GHz, NF
+0.3 dB, S11 1 dB, loop margin 3 degrees) are not all met: at the crossed corners the edge is
+1.526 GHz, NF 4.952 dB and the loop margin 46.6 degrees on the extracted core (the README's CI
+run), as before the attempts.
