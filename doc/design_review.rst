@@ -321,8 +321,10 @@ ramps, mismatch at the corners and the large-signal figures of a datasheet.
        most of the IM3 at rfout arises ahead of it. The model traces the intercept to INV3's
        second-order current into rfin at the tones' difference, carried through the core's NMOS
        halves and mixed back in INV3 and INV4 (``doc/model.md``). Two attempts on INV3's gate
-       coupling gained at most 0.6 dB and were not adopted (``doc/iip3_sweep.md``). The stretch
-       row stays missed at -22.9 dBm (extracted core, tt).
+       coupling gained at most 0.6 dB and were not adopted. A third, INV5 with its NMOS near twice
+       J_n, raised the buffer's OIP3 to 8.9 dBm and the IIP3 to -22.1 dBm, but its CI run missed
+       the fine source's sigma row and the model bench at ss_cold, so it is not in the design
+       (``doc/iip3_sweep.md``). The stretch row stays missed at -22.9 dBm (extracted core, tt).
      - ``make buffer-iip3`` and ``make iip3`` on the extracted core (``doc/iip3_sweep.md``); rows
        ``iip3_transistor`` and ``model_iip3_err`` of the model bench at tt
    * - DR39
