@@ -8,17 +8,18 @@
 .model sloop_sar_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model sloop_sar_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
-.subckt sar_cosim clk rst_n en cmp d0 d1 d2 d3 d4 d5 cmp_clk done vdd vss
+.subckt sar_cosim clk rst_n en pd cmp d0 d1 d2 d3 d4 d5 cmp_clk done vdd vss
 
 * INPUT BUFFERS
 xbclk clk vss vss vdd vdd clk_b sky130_fd_sc_hd__buf_2
 xbrst rst_n vss vss vdd vdd rst_n_b sky130_fd_sc_hd__buf_2
 xben en vss vss vdd vdd en_b sky130_fd_sc_hd__buf_2
+xbpd pd vss vss vdd vdd pd_b sky130_fd_sc_hd__buf_2
 xbcmp cmp vss vss vdd vdd cmp_b sky130_fd_sc_hd__buf_2
 
 * LOGIC
-ain [clk_b rst_n_b en_b cmp_b] [clk_d rst_n_d en_d cmp_d] sloop_sar_in
-asar [clk_d rst_n_d en_d cmp_d] [d5_d d4_d d3_d d2_d d1_d d0_d cmp_clk_d done_d] sloop_sar_logic
+ain [clk_b rst_n_b en_b pd_b cmp_b] [clk_d rst_n_d en_d pd_d cmp_d] sloop_sar_in
+asar [clk_d rst_n_d en_d pd_d cmp_d] [d5_d d4_d d3_d d2_d d1_d d0_d cmp_clk_d done_d] sloop_sar_logic
 aout [d5_d d4_d d3_d d2_d d1_d d0_d cmp_clk_d done_d] [d5_a d4_a d3_a d2_a d1_a d0_a cmp_clk_a done_a] sloop_sar_out
 
 * OUTPUT BUFFERS

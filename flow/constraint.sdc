@@ -9,9 +9,9 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # ASYNCHRONOUS INPUTS
-# en enters the two-flop synchroniser. Only en_meta can change on the first edge after
-# reset, so the release of rst_n needs no recovery timing.
-set_false_path -from [get_ports {en rst_n}]
+# en and pd enter two-flop synchronisers. Only en_meta and pd_meta can change on the first
+# edge after reset, so the release of rst_n needs no recovery timing.
+set_false_path -from [get_ports {en pd rst_n}]
 
 # COMPARATOR
 # q resolves within 20 ns of the strobe edge, after the strobe flop and two kit buffers.

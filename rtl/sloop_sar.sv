@@ -5,6 +5,7 @@ module sloop_sar (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
+    input  logic       pd,
     input  logic       cmp,
     output logic [5:0] trim,
     output logic       cmp_clk,
@@ -20,8 +21,10 @@ module sloop_sar (
     localparam logic [2:0] SETTLE = 3'd2;
     localparam logic [2:0] STROBE = 3'd3;
     localparam logic [2:0] FINISH = 3'd4;
+    localparam logic [2:0] PARK = 3'd5;
 
     logic       en_meta, en_sync, en_last;
+    logic       pd_meta, pd_sync;
     logic [2:0] state;
     logic [3:0] count;
     logic [2:0] bit_index;
@@ -39,6 +42,17 @@ module sloop_sar (
         end
     end
 
+    // PD SYNCHRONISER
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd_meta <= 1'b0;
+            pd_sync <= 1'b0;
+        end else begin
+            pd_meta <= pd;
+            pd_sync <= pd_meta;
+        end
+    end
+
     // SEARCH
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -52,6 +66,12 @@ module sloop_sar (
             state   <= IDLE;
             cmp_clk <= 1'b0;
             done    <= 1'b0;
+        end else if (pd_sync) begin
+            // Every state but a finished IDLE parks, FINISH included. pd reaches the analog front
+            // two edges before pd_sync, so the last decision is kept only if pd_sync is still low
+            // on the edge after it.
+            cmp_clk <= 1'b0;
+            if (state != IDLE || !en_last) state <= PARK;
         end else begin
             case (state)
                 IDLE: begin
@@ -95,6 +115,13 @@ module sloop_sar (
                 FINISH: begin
                     state <= IDLE;
                     done  <= 1'b1;
+                end
+
+                PARK: begin
+                    state     <= WAIT;
+                    count     <= 4'd0;
+                    bit_index <= 3'd5;
+                    trim      <= MID_CODE;
                 end
 
                 default: state <= IDLE;

@@ -21,33 +21,34 @@ SAR model in d_cosim, logic only
 vclk clk 0 {clock}
 vrst rst_n 0 {reset}
 ven en 0 pwl(0 0 1025n 0 1026n 1.8)
+vpd pd 0 {pd}
 vcmp cmp 0 {cmp}
 
-ain [clk rst_n en cmp] [clk_d rst_n_d en_d cmp_d] to_digital
-asar [clk_d rst_n_d en_d cmp_d] [d5_d d4_d d3_d d2_d d1_d d0_d cmp_clk_d done_d] logic
+ain [clk rst_n en pd cmp] [clk_d rst_n_d en_d pd_d cmp_d] to_digital
+asar [clk_d rst_n_d en_d pd_d cmp_d] [d5_d d4_d d3_d d2_d d1_d d0_d cmp_clk_d done_d] logic
 aout [d5_d d4_d d3_d d2_d d1_d d0_d cmp_clk_d done_d] [d5 d4 d3 d2 d1 d0 cmp_clk done] to_analog
 
 .control
 set num_threads=1
-tran 0.1n 5.5u 0 1n
+tran 0.1n {stop} 0 1n
 {measures}
 .endc
 .end
 """
 
 
-def simulate(library, folder, clock, reset, cmp):
+def simulate(library, folder, clock, reset, cmp, pd="0", stop=5.5e-6):
     measures = ["meas tran t_clk when v(clk)=0.9 rise=1",
                 "meas tran t_en when v(en)=0.9 rise=1"]
     for name in OUTPUTS:
-        measures += [f"meas tran {name}_min min v({name}) from=1n to=5.5u",
-                     f"meas tran {name}_max max v({name}) from=1n to=5.5u",
-                     f"meas tran {name}_end find v({name}) at=5.4u"]
+        measures += [f"meas tran {name}_min min v({name}) from=1n to={stop}",
+                     f"meas tran {name}_max max v({name}) from=1n to={stop}",
+                     f"meas tran {name}_end find v({name}) at={stop - 0.1e-6}"]
     measures += ["meas tran t_strobe when v(cmp_clk)=0.9 rise=1",
                  "meas tran t_done when v(done)=0.9 rise=1"]
     deck = folder / "cosim.sp"
-    deck.write_text(DECK.format(library=library, clock=clock, reset=reset, cmp=cmp,
-                                measures="\n".join(measures)))
+    deck.write_text(DECK.format(library=library, clock=clock, reset=reset, cmp=cmp, pd=pd,
+                                stop=stop, measures="\n".join(measures)))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -76,7 +77,7 @@ def test_build_makes_the_library(library):
 
     # d_cosim binds pins by position, so the model must keep one vector each way
     headers = library.parent / "sloop_sar_cosim_obj_dir"
-    assert re.findall(r"VL_DATA\(.*\)", (headers / "inputs.h").read_text()) == ["VL_DATA(8,pins_in,3,0)"]
+    assert re.findall(r"VL_DATA\(.*\)", (headers / "inputs.h").read_text()) == ["VL_DATA(8,pins_in,4,0)"]
     assert re.findall(r"VL_DATA\(.*\)", (headers / "outputs.h").read_text()) == ["VL_DATA(8,pins_out,7,0)"]
     assert re.findall(r"VL_DATA\(.*\)", (headers / "inouts.h").read_text()) == []
 
@@ -105,3 +106,18 @@ def test_search_edges_and_code(library, tmp_path, cmp, code):
     assert sum(bit << index for index, bit in enumerate(bits)) == code
     assert high(figures, "done_end")
     assert not high(figures, "cmp_clk_end")
+
+
+# POWER-DOWN
+
+def test_pd_in_the_wait_restarts_the_search(library, tmp_path):
+    figures = simulate(library, tmp_path, CLOCK, reset="pwl(0 0 320n 0 321n 1.8)", cmp="1.8",
+                       pd="pwl(0 0 1525n 0 1526n 1.8 2025n 1.8 2026n 0)", stop=6.5e-6)
+    start = figures["t_clk"]
+    pd_edge = math.floor((2025.5e-9 - start) / PERIOD)
+    assert math.floor((figures["t_strobe"] - start) / PERIOD) - pd_edge == 17
+    assert math.floor((figures["t_done"] - start) / PERIOD) - pd_edge == 39
+
+    bits = [high(figures, f"d{index}_end") for index in range(6)]
+    assert sum(bit << index for index, bit in enumerate(bits)) == 0b111111
+    assert high(figures, "done_end")

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "rtl" / "tb"))
 sys.path.insert(0, str(ROOT / "flow"))
 
 import run_flow  # noqa: E402
@@ -45,17 +45,19 @@ def test_tb_log_rejected(text):
         sar_tb.parse_log(text)
 
 
-def test_tb_passes_and_fault_is_caught(tmp_path):
-    checks, failures = sar_tb.run(tmp_path / "clean")
+def test_tb_passes(tmp_path):
+    checks, failures = sar_tb.run(tmp_path)
     assert failures == 0
-    assert checks > 900
+    assert checks > 1900
 
+
+@pytest.mark.parametrize("fault", ["sar_early_decision", "sar_pd_resume"])
+def test_tb_catches_fault(tmp_path, fault):
     copy = tmp_path / "copy"
-    for folder in ("rtl", "benches"):
-        shutil.copytree(ROOT / folder, copy / folder)
-    patch = ROOT / "tests" / "faults" / "sar_early_decision.patch"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    patch = ROOT / "tests" / "faults" / f"{fault}.patch"
     subprocess.run(["patch", "-s", "-p1", "-i", str(patch)], cwd=copy, check=True)
-    result = subprocess.run([sys.executable, str(copy / "benches" / "sar_tb.py")],
+    result = subprocess.run([sys.executable, str(copy / "rtl" / "tb" / "sar_tb.py")],
                             capture_output=True, text=True,
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path / "fault")})
     assert result.returncode == 0
@@ -83,6 +85,12 @@ def test_reset_all_known():
 def test_reset_all_unknown():
     text = "SAMPLE a xxxxxx x x\nEND samples=1\n"
     assert sar_reset.count_unknown(text) == (1, 8)
+
+
+def test_reset_passes(tmp_path):
+    samples, unknown = sar_reset.run(tmp_path)
+    assert unknown == 0
+    assert samples == 25
 
 
 @pytest.mark.parametrize("text", [

@@ -14,7 +14,7 @@ xrrst rst_src rst_n vss sky130_fd_pr__res_high_po w=5.73 l=2
 xren en_src en vss sky130_fd_pr__res_high_po w=5.73 l=2
 
 * SAR
-xsar clk rst_n en cmp d0 d1 d2 d3 d4 d5 cmp_clk done vdd vss sar_cosim
+xsar clk rst_n en vss cmp d0 d1 d2 d3 d4 d5 cmp_clk done vdd vss sar_cosim
 xlcc cmp_clk vss vss vdd vdd cmp_clk_load sky130_fd_sc_hd__buf_2
 
 * R-2R LADDER STAND-IN FOR THE DAC

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from icarus import ROOT, compile_and_run
 
-SOURCES = ["rtl/sloop_sar.sv", "benches/sar_reset.sv"]
+SOURCES = ["rtl/sloop_sar.sv", "rtl/tb/sar_reset.sv"]
 OUTPUT_BITS = 8     # trim[5:0], cmp_clk, done
 
 SAMPLE = re.compile(r"^SAMPLE (\w+) ([01xzXZ]{6}) ([01xzXZ]) ([01xzXZ])$")

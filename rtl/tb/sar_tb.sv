@@ -9,21 +9,25 @@ module sar_tb;
     localparam int DROP_EDGE = 3;       // done falls on the third edge after en falls
     localparam int FIRST_STROBE = 17;
     localparam int BIT_CYCLES = 4;
+    localparam int LAST_STROBE = FIRST_STROBE + 5 * BIT_CYCLES;
+    localparam int PARK_EDGE = 3;       // cmp_clk is low from the third edge after pd rises
+    localparam int PD_CYCLES = 5;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       en = 1'b0;
+    logic       pd = 1'b0;
     logic       cmp;
     logic [5:0] trim;
     logic       cmp_clk;
     logic       done;
 
     sloop_sar dut (
-        .clk(clk), .rst_n(rst_n), .en(en), .cmp(cmp),
+        .clk(clk), .rst_n(rst_n), .en(en), .pd(pd), .cmp(cmp),
         .trim(trim), .cmp_clk(cmp_clk), .done(done)
     );
 
-    sar_front_model front (.trim(trim), .cmp_clk(cmp_clk), .cmp(cmp));
+    sar_front_model front (.trim(trim), .cmp_clk(cmp_clk), .pd(pd), .cmp(cmp));
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
@@ -76,6 +80,28 @@ module sar_tb;
     always @(negedge cmp_clk) begin
         if (strobes > 0 && edges - strobe_edge != 1) width_errors++;
     end
+
+    // POWER-DOWN MONITORS
+    int pd_edges = 0;               // clk rising edges since pd rose
+    int parked_errors = 0;
+    int done_falls = 0;
+
+    // Sampled 5 ns after the edge, clear of the bench's own steps at 1 ns.
+    always @(posedge clk) begin
+        #5;
+        if (pd === 1'b1) begin
+            pd_edges = pd_edges + 1;
+            if (pd_edges >= PARK_EDGE && cmp_clk !== 1'b0) parked_errors++;
+        end else begin
+            pd_edges = 0;
+        end
+    end
+
+    always @(posedge cmp_clk) begin
+        if (pd === 1'b1 && pd_edges >= PARK_EDGE) parked_errors++;
+    end
+
+    always @(negedge done) done_falls = done_falls + 1;
 
     task automatic mark();
         edges = 0;
@@ -131,25 +157,37 @@ module sar_tb;
         check(trial_errors == 0, $sformatf("%s %0d wrong trial codes", label, trial_errors));
     endtask
 
-    task automatic run_search(input real offset_mv, input real phase_ns, input string label);
+    task automatic check_parked(input string label);
+        check(parked_errors == 0,
+              $sformatf("%s cmp_clk high %0d times with pd high", label, parked_errors));
+        parked_errors = 0;
+    endtask
+
+    task automatic hold_and_release(input real offset_mv, input real phase_ns, input string label);
         logic [5:0] code;
         int         drop;
-
-        front.offset_mv = offset_mv;
-        wait_phase(phase_ns);
-        en = 1'b1;
-        mark();
-        checking_trials = 1'b1;
-        check_search(offset_mv, label);
-        checking_trials = 1'b0;
         code = trim;
 
         // held with en high
         strobes = 0;
+        done_falls = 0;
         front.offset_mv = -offset_mv;
         wait_edges(12);
         check(done === 1'b1 && trim === code && strobes == 0,
               $sformatf("%s code or done moved after the search", label));
+
+        // pd after done
+        wait_phase(phase_ns);
+        pd = 1'b1;
+        wait_edges(PD_CYCLES);
+        check(done === 1'b1 && trim === code && cmp_clk === 1'b0 && strobes == 0,
+              $sformatf("%s code or done moved with pd high", label));
+        wait_phase(phase_ns);
+        pd = 1'b0;
+        wait_edges(20);
+        check(done === 1'b1 && done_falls == 0 && trim === code && strobes == 0,
+              $sformatf("%s code or done moved after pd fell", label));
+        check_parked(label);
 
         // en low
         wait_phase(phase_ns);
@@ -166,6 +204,73 @@ module sar_tb;
         wait_edges(20);
         check(trim === code && done === 1'b0 && cmp_clk === 1'b0 && strobes == 0,
               $sformatf("%s code not held with en low", label));
+    endtask
+
+    task automatic run_search(input real offset_mv, input real phase_ns, input string label);
+        front.offset_mv = offset_mv;
+        wait_phase(phase_ns);
+        en = 1'b1;
+        mark();
+        checking_trials = 1'b1;
+        check_search(offset_mv, label);
+        checking_trials = 1'b0;
+        hold_and_release(offset_mv, phase_ns, label);
+    endtask
+
+    // pd rises in the given cycle of a search, counted from en (0 is with en), and stays high
+    // for PD_CYCLES cycles. A search whose last strobe rose before pd is kept, and any other
+    // restarts when pd falls, with the timing and code of an undisturbed search.
+    task automatic run_interrupted(input int cycle, input real offset_mv, input logic stuck,
+                                   input real phase_ns, input string label);
+        logic [5:0] code;
+        bit         kept;
+        int         strobes_before;
+        code = reference_code(offset_mv);
+        expected_code = code;
+        front.offset_mv = offset_mv;
+        front.stuck = stuck;
+        parked_errors = 0;
+        done_falls = 0;
+
+        wait_phase(50.0);
+        en = 1'b1;
+        mark();
+        checking_trials = 1'b1;
+        if (cycle > 0) begin
+            repeat (cycle) @(posedge clk);
+            #(phase_ns);
+        end
+        pd = 1'b1;
+        kept = (cycle >= LAST_STROBE);
+        strobes_before = strobes;
+        check(width_errors == 0 && position_errors == 0 && settle_errors == 0 && trial_errors == 0,
+              $sformatf("%s search went wrong before pd", label));
+
+        wait_edges(PARK_EDGE);
+        check(cmp_clk === 1'b0, $sformatf("%s cmp_clk not low on the third edge of pd", label));
+        wait_edges(PD_CYCLES - PARK_EDGE);
+        #(phase_ns);
+        if (!kept) begin
+            check(done === 1'b0, $sformatf("%s done rose on an interrupted search", label));
+            check(strobes - strobes_before <= 1,
+                  $sformatf("%s %0d strobes after pd rose", label, strobes - strobes_before));
+        end
+        pd = 1'b0;
+
+        if (kept) begin
+            strobes = 0;
+            wait_edges(20);
+            check(done === 1'b1 && done_edge == DONE_EDGE && done_falls == 0 && strobes == 0,
+                  $sformatf("%s done not kept through pd", label));
+            check(trim === code,
+                  $sformatf("%s code %b not kept through pd, expected %b", label, trim, code));
+        end else begin
+            mark();
+            check_search(offset_mv, $sformatf("%s restart", label));
+        end
+        checking_trials = 1'b0;
+        check_parked(label);
+        hold_and_release(offset_mv, phase_ns, label);
     endtask
 
     // CASES
@@ -205,6 +310,92 @@ module sar_tb;
             run_search(offsets[i], phases[count % 4], $sformatf("case %0d", i));
             count++;
         end
+
+        // pd in each cycle of a search
+        for (int cycle = 0; cycle <= DONE_EDGE + 2; cycle++) begin
+            run_interrupted(cycle, ((cycle * 23) % 64 + 0.5 - 32.0) * front.step_mv, cycle % 2,
+                            phases[cycle % 4], $sformatf("pd in cycle %0d", cycle));
+        end
+
+        // pd before en, through power-up
+        front.offset_mv = -29.0;
+        front.stuck = 1'b0;
+        wait_phase(30.0);
+        pd = 1'b1;
+        wait_edges(6);
+        wait_phase(50.0);
+        en = 1'b1;
+        strobes = 0;
+        wait_edges(30);
+        check(done === 1'b0 && cmp_clk === 1'b0 && strobes == 0,
+              "search ran with pd high from before en");
+        wait_phase(70.0);
+        pd = 1'b0;
+        mark();
+        checking_trials = 1'b1;
+        check_search(-29.0, "search after pd from before en");
+        checking_trials = 1'b0;
+        check_parked("pd from before en");
+        hold_and_release(-29.0, 70.0, "pd from before en");
+
+        // pd of one cycle, twice in one search
+        front.offset_mv = 17.0;
+        front.stuck = 1'b1;
+        wait_phase(50.0);
+        en = 1'b1;
+        mark();
+        wait_edges(9);
+        #(30.0) pd = 1'b1;
+        #(PERIOD_NS) pd = 1'b0;
+        wait_edges(25);
+        #(30.0) pd = 1'b1;
+        #(PERIOD_NS) pd = 1'b0;
+        mark();
+        checking_trials = 1'b1;
+        check_search(17.0, "search after two short pd pulses");
+        checking_trials = 1'b0;
+        hold_and_release(17.0, 30.0, "two short pd pulses");
+
+        // en falls with pd high, then a search without pd
+        front.offset_mv = 9.0;
+        wait_phase(50.0);
+        en = 1'b1;
+        wait_edges(20);
+        #(40.0) pd = 1'b1;
+        wait_edges(PD_CYCLES);
+        #(40.0) en = 1'b0;
+        wait_edges(DROP_EDGE + 2);
+        #(40.0) pd = 1'b0;
+        strobes = 0;
+        wait_edges(30);
+        check(done === 1'b0 && cmp_clk === 1'b0 && strobes == 0,
+              "search ran after en fell with pd high");
+        check_parked("en low with pd high");
+        run_search(-13.0, 50.0, "search after en fell with pd high");
+
+        // en falls with pd high after done
+        front.offset_mv = -7.0;
+        wait_phase(50.0);
+        en = 1'b1;
+        mark();
+        checking_trials = 1'b1;
+        check_search(-7.0, "search before pd and en low");
+        checking_trials = 1'b0;
+        code = trim;
+        wait_phase(20.0);
+        pd = 1'b1;
+        wait_edges(PD_CYCLES);
+        #(40.0) en = 1'b0;
+        strobes = 0;
+        wait_edges(DROP_EDGE - 1);
+        check(done === 1'b1, "done fell early after en with pd high");
+        wait_edges(1);
+        check(done === 1'b0 && trim === code, "en low with pd high did not clear done");
+        #(40.0) pd = 1'b0;
+        wait_edges(20);
+        check(done === 1'b0 && cmp_clk === 1'b0 && strobes == 0 && trim === code,
+              "code or done moved after en and pd fell");
+        check_parked("en low after done with pd high");
 
         // en falls during the search
         for (int stop = 5; stop < 40; stop += 7) begin

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from icarus import ROOT, compile_and_run
 
-SOURCES = ["rtl/sloop_sar.sv", "benches/sar_front_model.sv", "benches/sar_tb.sv"]
+SOURCES = ["rtl/sloop_sar.sv", "rtl/tb/sar_front_model.sv", "rtl/tb/sar_tb.sv"]
 
 SUMMARY = re.compile(r"^SUMMARY checks=(\d+) failures=(\d+)$")
 
