@@ -297,10 +297,14 @@ ramps, mismatch at the corners and the large-signal figures of a datasheet.
        comparator's pair is off, every strobe gives the same answer, and the code ends at 000000
        or 111111 with done high, which pd then holds.
      - a wrong code held as calibrated
-     - Not built yet. pd will enter the SAR through its synchroniser, park the search with
-       cmp_clk low, restart an unfinished search from 100000 after pd falls and the settling
-       wait, and keep done on a finished code.
-     - not built yet: the SAR bench raising pd at each cycle, row ``pd_during_cal``
+     - Built in the SAR. pd enters through its own synchroniser and parks the search with
+       cmp_clk low and the code held. An unfinished search restarts from 100000 after pd falls
+       and the settling wait, and a finished code keeps done. A search whose last strobe rose
+       after pd is unfinished, because the SAR acts on pd three edges after the front. The pin does
+       not reach the analog blocks yet.
+     - ``sar_tb`` (row ``sar_bench``) raising pd in each cycle of a search, ``sar_reset`` with
+       pd held high and low, the planted fault ``sar_pd_resume``; not built yet: the
+       whole-circuit row ``pd_during_cal``
    * - DR37
      - A low-gain mode made by switching Rf and INV3 at DC: Rf near 100 Ohm puts I(INV2) Rf at
        0.25 to 0.30 V, below Vgs_n, and the stuck state of DR13 returns; a second INV3 carrying DC

@@ -26,7 +26,7 @@ own drain voltage.
    bias (constant gm, replica-set vbp) --> vbp to every PMOS, unit current to trim_dac
    trim_dac --> z                    rep, rfout --> comparator (preamplifier, StrongARM)
                                                    |  ^
-                                                   q  cmp_clk <-- sloop_sar <-- clk, en, rst_n
+                                                   q  cmp_clk <-- sloop_sar <-- clk, en, pd, rst_n
                                                    +----------------^  (done, trim[5:0] on pins)
 ```
 
@@ -40,7 +40,7 @@ own drain voltage.
 | `ip/trim_dac.sp` | d0 .. d5 ibias iout vdd vss | binary PMOS sources steered to z or a dump, fixed sink of 32 units |
 | `ip/comparator.sp` | inp inn clk q vdd vss | resistor-loaded preamplifier (gain about 17) and StrongARM with an SR latch |
 | `ip/sloop_front.sp` | rfin rfout d0 .. d5 cmp_clk cmp vdd vss | the IP, with kit buffers on the digital pins and the wire loads between blocks |
-| `rtl/sloop_sar.sv` | clk rst_n en cmp trim[5:0] cmp_clk done | SAR search and a registered comparator strobe |
+| `rtl/sloop_sar.sv` | clk rst_n en pd cmp trim[5:0] cmp_clk done | SAR search and a registered comparator strobe, parked by pd (see the datasheet's power-down note) |
 
 ## Results
 
@@ -222,7 +222,8 @@ Icarus Verilog, Yosys, Magic, KLayout, OpenROAD-flow-scripts (`$FLOW_HOME`) and 
 | `ip/` | one hand-written SPICE subcircuit per block |
 | `layout/` | the gdstk script of the core, the Magic script that draws its devices, the picture script |
 | `rtl/` | the SAR and its co-simulation wrapper |
-| `benches/` | ngspice decks, the scripts that compute their figures, the SAR bench and reset test |
+| `rtl/tb/` | the SAR's self-checking testbench with its behavioural front model, the reset test, and their Icarus runners |
+| `benches/` | ngspice decks and the scripts that compute their figures |
 | `model/` | the behavioural model, its bench and the decks of its block simulations |
 | `tools/` | gm/ID, fT and delay tables built from the kit |
 | `flow/` | OpenROAD-flow-scripts configuration and the script that runs it |

@@ -26,7 +26,7 @@ linearity. The comparator is clocked only during this calibration.
    rfout, rep --> comparator --> cmp                 cmp_clk
                                   |                     ^
                                   +--> sloop_sar -------+--> trim[5:0] = d5..d0, done
-                                         ^  clk, rst_n, en
+                                         ^  clk, rst_n, en, pd
 ```
 
 Every inverter carries a defined current. Its NMOS gate is driven at DC by the signal chain, and
@@ -55,6 +55,7 @@ The SAR logic, `sloop_sar`:
 | clk | input | digital, vdd | calibration clock, 10 MHz |
 | rst_n | input | digital, vdd | asynchronous reset, active low, which sets the code to 100000 with done and cmp_clk low |
 | en | input | digital, vdd | a rising edge starts one calibration; low drops done and holds the code |
+| pd | input | digital, vdd | power-down; high parks an unfinished calibration with cmp_clk low, which restarts when pd falls |
 | cmp | input | digital, vdd | from `cmp` of sloop_front |
 | trim[5:0] | output | digital, vdd | trim code, to d5 .. d0; held after calibration |
 | cmp_clk | output | digital, vdd | registered comparator strobe, to `cmp_clk` of sloop_front |
@@ -211,6 +212,36 @@ well inside that range.
 The supply current, taken after `done` with the comparator idle, was 6.1 mA at ss_cold and
 12.3 mA at ff_hot in the same run. The specification limits it at typical only (row `idd`).
 
+### Power-down
+
+A radio powers its front end down between packets with `pd`. So far the pin reaches the SAR
+only. The analog blocks have no power-down switches yet, sloop_front has no `pd` pin, and the IP
+draws its operating current whatever `pd` is. The whole-circuit benches tie the SAR's `pd` low.
+
+In the SAR, `pd` passes through its own two-flop synchroniser, as `en` does. While it is high
+the comparator is not strobed, since rfout and rep decay and every strobe would give the
+latch's own answer.
+
+| SAR when pd rises | while pd is high | after pd falls |
+|---|---|---|
+| `en` low | idle, and an `en` that rises now parks the calibration | idle, or the parked calibration starts |
+| `en` has risen, calibration not finished | parked with `cmp_clk` low, code held, `done` low | restarts from 100000 with the full wait, as after `en` |
+| `done` high | code and `done` held, `cmp_clk` low | code and `done` held |
+
+A restarted calibration strobes first 17 edges after `pd` falls and raises `done` 39 edges
+after it, so the front has at least 1.6 us to settle before the first strobe. `en` low returns
+the SAR to idle and clears `done` whether `pd` is high or not.
+
+The SAR acts on `pd` at the third edge after it rises, while the front will see it at once.
+Decisions taken in between are thrown away. A calibration is kept only when its last strobe,
+on edge 37 after `en`, rose before `pd` did. A `pd` in any earlier cycle restarts it, and `done`
+does not rise until the restarted search ends.
+
+The SAR's testbench (`rtl/tb/sar_tb.sv`) raises `pd` for five cycles in each cycle from the one
+in which `en` rises to two cycles after `done`, and also before `en`, in two one-cycle pulses, and
+after every finished search. Its front model answers every strobe with a fixed value while `pd`
+is high and for 1 us after it falls. The reset test holds `pd` high and low out of reset.
+
 ### Large signals
 
 At tt on the extracted core (`make p1db` and `make blocker`, recorded with their commits in
@@ -256,3 +287,4 @@ at 1 MHz spacing and +9.3 dBm at 10 MHz (`make buffer-iip3`), well clear of the 
   is how the LNA runs after calibration.
 - Calibration with a signal present, and couplings other than 300 pF and 1 nF.
 - Supply rejection and supply ramps other than those of the start-up benches.
+- Power-down of the analog blocks. `pd` acts on the SAR alone so far.
