@@ -37,7 +37,7 @@ rd5 b5 d5 1k
 rclk clk 0 1k
 ccmp cmp 0 5f
 
-xdut rfin rfout d0 d1 d2 d3 d4 d5 clk cmp vdd 0 sloop_front
+xdut rfin rfout d0 d1 d2 d3 d4 d5 clk cmp 0 0 vdd 0 sloop_front
 .nodeset v(rfin)=0.8 v(rfout)=0.8 v(xdut.z)=0.8 v(xdut.xcore.y)=0.8 v(xdut.rep)=0.8
 
 .control

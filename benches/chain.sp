@@ -29,7 +29,7 @@ cb2 rfout p2 {ccpl}
 rload p2 0 50
 
 * THE IP AND ITS LOGIC
-xdut rfin rfout d0 d1 d2 d3 d4 d5 cmp_clk cmp vdd 0 sloop_front
+xdut rfin rfout d0 d1 d2 d3 d4 d5 cmp_clk cmp 0 0 vdd 0 sloop_front
 xsar clk rst_n en 0 cmp d0 d1 d2 d3 d4 d5 cmp_clk done vdd 0 sar_cosim
 
 .control

@@ -19,7 +19,7 @@ rs1 p1 0 50
 cb2 rfout p2 300p
 rl p2 0 50
 
-xdut rfin rfout lo lo lo lo lo dhi lo cmp vdd 0 sloop_front
+xdut rfin rfout lo lo lo lo lo dhi lo cmp 0 0 vdd 0 sloop_front
 
 .control
 set num_threads=1

@@ -18,7 +18,7 @@ cb1 p1 rfin 300p
 rs1 p1 0 50
 cb2 rfout p2 300p
 rl p2 0 50
-xdut rfin rfout lo lo lo lo lo dhi lo cmp supply 0 sloop_front
+xdut rfin rfout lo lo lo lo lo dhi lo cmp 0 0 supply 0 sloop_front
 
 * zero-current state of the beta-multiplier
 .ic v(xdut.vbp)={vdd} v(xdut.xbias.ng)=0

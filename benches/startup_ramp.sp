@@ -19,7 +19,7 @@ cb1 p1 rfin 300p
 rs1 p1 0 50
 cb2 rfout p2 300p
 rl p2 0 50
-xdut rfin rfout lo lo lo lo lo dhi lo cmp supply 0 sloop_front
+xdut rfin rfout lo lo lo lo lo dhi lo cmp 0 0 supply 0 sloop_front
 
 .control
 set wr_singlescale

@@ -22,7 +22,7 @@ ccmp cmp 0 5f
 cb2 rfout p2 300p
 rl p2 0 50
 
-xdut rfin rfout lo lo lo lo lo dhi lo cmp vdd 0 sloop_front
+xdut rfin rfout lo lo lo lo lo dhi lo cmp 0 0 vdd 0 sloop_front
 .nodeset v(rfout)=0.8 v(xdut.z)=0.8 v(xdut.xcore.y)=0.8 v(xdut.rep)=0.8
 
 * The input is AC-coupled, so rest is where the forced source carries no current. Every booster

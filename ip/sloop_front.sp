@@ -1,4 +1,4 @@
-.subckt sloop_front rfin rfout d0 d1 d2 d3 d4 d5 cmp_clk cmp vdd vss
+.subckt sloop_front rfin rfout d0 d1 d2 d3 d4 d5 cmp_clk cmp pd lg vdd vss
 
 * SIGNAL PATH
 xcore rfin rfin yf yg z z rfout rep vbp vdd vss sloop_core
@@ -19,6 +19,11 @@ xb4 d4 vss vss vdd vdd t4 sky130_fd_sc_hd__buf_2
 xb5 d5 vss vss vdd vdd t5 sky130_fd_sc_hd__buf_2
 xbc cmp_clk vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 xbq q vss vss vdd vdd cmp sky130_fd_sc_hd__buf_2
+
+* MODE PINS
+* pd: power-down, lg: low gain, both high-active in the vdd domain.
+xbpd pd vss vss vdd vdd pdi sky130_fd_sc_hd__buf_2
+xblg lg vss vss vdd vdd lgi sky130_fd_sc_hd__buf_2
 .ends sloop_front
 
 * WIRES BETWEEN THE BLOCKS (ESTIMATE)

@@ -6,7 +6,7 @@ sloop-front model: output offset and comparator preamplifier output of one misma
 .param MC_MM_SWITCH=1
 
 vdd vdd 0 {vdd}
-xdut rfin rfout 0 0 0 0 0 vdd 0 cmp vdd 0 sloop_front
+xdut rfin rfout 0 0 0 0 0 vdd 0 cmp 0 0 vdd 0 sloop_front
 
 .control
 set wr_singlescale
