@@ -2,7 +2,7 @@ bias generator: operating point on core-like loads, start-up from the zero-curre
 
 * BIAS AND ITS SUPPLY
 * vddb feeds the generator and the ibias load, so idd_bias_ua counts every branch.
-xb vbp ibias vddb 0 bias
+xb vbp ibias 0 vddb 0 bias
 vddb vddb 0 {vdd}
 
 * IBIAS LOAD

@@ -29,11 +29,11 @@ cinj inj z 300p
 
 * THE BLOCKS OF SLOOP_FRONT, WITH Z BROUGHT OUT
 xcore rfin rfin yf yg z z rfout rep vbp vdd 0 sloop_core
-xstart rfin yf yg vbp vdd 0 input_start
+xstart rfin yf yg vbp 0 vdd 0 input_start
 xnets rfin yf yg z rep rfout 0 sloop_nets
-xbias vbp ibias vdd 0 bias
+xbias vbp ibias 0 vdd 0 bias
 xdac t0 t1 t2 t3 t4 t5 ibias z vdd 0 trim_dac
-xcmp rfout rep clk q vdd 0 comparator
+xcmp rfout rep clk q 0 vdd 0 comparator
 vlo lo 0 0
 vhi hi 0 {vdd}
 xb0 lo 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2

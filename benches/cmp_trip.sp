@@ -20,7 +20,7 @@ xrclk src_clk clk_in 0 sky130_fd_pr__res_high_po w=0.69 l=2
 xbclk clk_in 0 0 vdig vdig clk sky130_fd_sc_hd__buf_2
 
 * COMPARATOR AND ITS LOAD
-xcmp inp rep clk q vdd 0 comparator
+xcmp inp rep clk q 0 vdd 0 comparator
 xbq q 0 0 vdig vdig q_out sky130_fd_sc_hd__buf_2
 
 .control

@@ -9,7 +9,7 @@ cb1 p1 rfin 3.3n
 cb2 rfout p2 3.3n
 
 xcore rfin rfin yf yg z z rfout rep vbp vdd 0 sloop_core
-xbias vbp ibias vdd 0 bias
+xbias vbp ibias 0 vdd 0 bias
 vibias ibias vdd 0
 * The core alone has no start-up boosters. At ss_cold, -40 C, 1.62 V Newton failed on the bias's
 * headroom latch, and ngspice's transient fallback left the core stuck with rfin near 1.07 V

@@ -1,4 +1,4 @@
-.subckt bias vbp ibias vdd vss
+.subckt bias vbp ibias pd vdd vss
 
 * CONSTANT-GM LOOP
 * The loop uses L = 1 devices. At L = 0.15 the drain voltages of xm2 and xm3 follow vdd,
@@ -13,7 +13,7 @@ xm4 vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.3
 * wake is high only while ng carries less than about a third of its current, and xms then
 * injects into ng. The detector watches ng rather than vbp, because vbp has no defined level
 * while the replica loop is off.
-xpu wake vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpu wake vss wake_supply vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsn wake ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms vdd wake ng vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -72,6 +72,21 @@ xbk bm nok vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 * IBIAS
 xm5 ibias ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ I_ref, 10 uA at tt
 
+* POWER-DOWN
+* With pd high, ng and wake are held at vss and the pull-up loses its supply, so the generator
+* stays in its zero-current state and wakes through the start-up path. Holding ng alone would
+* fight xms (about 0.5 mA). vbp is pulled to vdd so that every PMOS fed from it is off, and
+* vpg and ibias are pulled up because their diodes would otherwise pass a current that dies
+* away over microseconds, which the trim DAC multiplies by about 60.
+xqp run pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqn run pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqs wake_supply pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ least width, in series with the l = 8 pull-up
+xqw wake pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ least width, wake holds only its own charge once xqs is off
+xqg ng pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42          $ least width, outruns the 20 uA of xm3 while vpg rises
+xqv vbp run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ as xpv, which does the same once ok falls
+xqa vpg run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ least width, vpg holds only its gate charge
+xqi ibias run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42       $ least width, ibias holds only its gate charge
+
 * ESTIMATED WIRE LOADS
 cw1 ng vss 10f
 cw2 vpg vss 10f
@@ -88,4 +103,6 @@ cw12 bm vss 2f
 cw13 hd vss 2f
 cw14 ok vss 5f
 cw15 nok vss 2f
+cw16 run vss 2f
+cw17 wake_supply vss 1f
 .ends

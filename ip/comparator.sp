@@ -1,4 +1,4 @@
-.subckt comparator inp inn clk q vdd vss
+.subckt comparator inp inn clk q pd vdd vss
 
 * INPUT FILTERS
 * The kickback charge lands on two equal capacitors and not on the unequal
@@ -22,7 +22,7 @@ xr4 vdd pre_p vss sky130_fd_pr__res_high_po w=0.69 l=105
 * PREAMPLIFIER BIAS
 * The load drop is a resistor ratio times vdd - Vgs, so the gain holds over
 * the corners.
-xr5 vdd pbias vss sky130_fd_pr__res_high_po w=0.35 l=230                     $ 230 kOhm, 4.9 uA at tt
+xr5 bias_supply pbias vss sky130_fd_pr__res_high_po w=0.35 l=230             $ 230 kOhm, 4.9 uA at tt
 xm33 pbias pbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm30 ptail pbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9   $ eight times the reference
 
@@ -62,6 +62,11 @@ xm20 stack_qb q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xm21 qb set vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm22 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* POWER-DOWN
+* The preamplifier's bias comes from vdd and not from vbp, so it has its own switch.
+xm34 bias_supply pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ about 0.6 kOhm on, 3 mV beside xr5 at 4.9 uA
+xm35 pbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ least width, pbias carries only its own charge once xm34 is off
+
 * ESTIMATED WIRE LOADS
 cw1 mid_p vss 1f
 cw2 mid_n vss 1f
@@ -76,5 +81,6 @@ cw6 set vss 1f
 cw7 reset vss 1f
 cw8 q vss 2f
 cw9 qb vss 2f
+cw14 bias_supply vss 1f
 
 .ends

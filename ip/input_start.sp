@@ -1,4 +1,4 @@
-.subckt input_start in yf yg vbp vdd vss
+.subckt input_start in yf yg vbp pd vdd vss
 
 * INPUT START-UP
 * Rfin low after power-up leaves y low, rfin high leaves it high. Three boosters drive rfin back
@@ -68,4 +68,9 @@ xrk k vss vss sky130_fd_pr__res_high_po w=0.35 l=48                             
 xcin in vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                             $ 1.0 pF
 xrsn in sn vss sky130_fd_pr__res_high_po w=5.73 l=0.5                                        $ 100 Ohm, also keeps the input resistance positive above the band
 xcsn sn vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5                                         $ 0.7 pF, zero near 2.3 GHz
+
+* POWER-DOWN
+* vbp at vdd turns every reference off, but nb would then fall through its diode over microseconds,
+* and xnl would pass a current that dies away as slowly through xnh, which rfin leaves on.
+xqb nb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42       $ least width, nb holds only its gate charge
 .ends input_start

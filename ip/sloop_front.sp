@@ -2,13 +2,13 @@
 
 * SIGNAL PATH
 xcore rfin rfin yf yg z z rfout rep vbp vdd vss sloop_core
-xstart rfin yf yg vbp vdd vss input_start
-xbias vbp ibias vdd vss bias
+xstart rfin yf yg vbp pdi vdd vss input_start
+xbias vbp ibias pdi vdd vss bias
 xnets rfin yf yg z rep rfout vss sloop_nets
 
 * CALIBRATION
 xdac t0 t1 t2 t3 t4 t5 ibias z vdd vss trim_dac
-xcmp rfout rep clk q vdd vss comparator
+xcmp rfout rep clk q pdi vdd vss comparator
 
 * DIGITAL INPUTS AND THE COMPARATOR OUTPUT
 xb0 d0 vss vss vdd vdd t0 sky130_fd_sc_hd__buf_2

@@ -1,11 +1,11 @@
 * SLOOP_FRONT WITH BOTH LOOPS BROUGHT OUT, CODE 100000, COMPARATOR IDLE
 .subckt front_open in fb z zg out rep vdd vss
 xcore in fb yf yg z zg out rep vbp vdd vss sloop_core
-xstart in yf yg vbp vdd vss input_start
+xstart in yf yg vbp vss vdd vss input_start
 xnets in yf yg z rep out vss sloop_nets
-xbias vbp ibias vdd vss bias
+xbias vbp ibias vss vdd vss bias
 xdac t0 t1 t2 t3 t4 t5 ibias z vdd vss trim_dac
-xcmp out rep clk q vdd vss comparator
+xcmp out rep clk q vss vdd vss comparator
 rlo lo vss 1k
 rhi hi vdd 1k
 xb0 lo vss vss vdd vdd t0 sky130_fd_sc_hd__buf_2
