@@ -334,6 +334,37 @@ def slope(x, y):
     return float(np.polyfit(x, y, 1)[0])
 
 
+def single_crossing(time, signal, level, rising=True):
+    """Time of the one crossing of level in one direction; none or several fail."""
+    found = crossings(time, signal, level, rising)
+    if len(found) != 1:
+        edge = "rising" if rising else "falling"
+        raise MeasureError(f"{len(found)} {edge} crossings of {level:g}, expected one")
+    return float(found[0])
+
+
+# POWER-DOWN
+
+def settled_mean(time, signal, stop, span, tolerance, floor=0.0):
+    """Mean over the span that ends at stop, once the signal has settled.
+
+    The mean over that span and over the span before it must agree within tolerance, a share of
+    the later mean, plus floor. A signal that still moves by more fails, whichever way it moves."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 3:
+        raise MeasureError("a settled mean needs matching time and signal of three points or more")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    if not (span > 0 and time[0] <= stop - 2 * span and stop <= time[-1]):
+        raise MeasureError(f"two spans of {span:g} s before {stop:g} s do not fit in the run")
+    late = window_mean(time, signal, stop - span, stop)
+    early = window_mean(time, signal, stop - 2 * span, stop - span)
+    if abs(late - early) > tolerance * abs(late) + floor:
+        raise MeasureError(f"still moving: mean {early:g} then {late:g} over spans of {span:g} s")
+    return late
+
+
 # LARGE SIGNAL
 
 def harmonic_amplitudes(time, signal, freq, start, stop, count=3):

@@ -3,6 +3,8 @@
 import os
 import sys
 
+import numpy as np
+
 import measure
 
 
@@ -128,12 +130,15 @@ def window(path):
 
 
 CHAIN_COLUMNS = ["clk", "en", "done", "cmp_clk", "rfout", "rep", "p2", "src", "idd",
-                 "d0", "d1", "d2", "d3", "d4", "d5"]
+                 "d0", "d1", "d2", "d3", "d4", "d5", "pd"]
 TONE_HZ = 0.9e9
 TONE_START_S = 5.4e-6     # ttone of benches/chain.sp
+TONE_STOP_S = 5.45e-6     # tstop
+HELD_FROM_S = 1.0e-6      # offset with the held code, from pd falling
+HELD_SPAN_S = 0.2e-6
 
 
-def chain(path, tone_start=TONE_START_S):
+def chain(path, tone_start=TONE_START_S, tone_stop=TONE_STOP_S):
     data = measure.read_table(os.path.join(path, "chain.txt"), 1 + len(CHAIN_COLUMNS))
     time = data[:, 0]
     wave = dict(zip(CHAIN_COLUMNS, data[:, 1:].T))
@@ -171,8 +176,23 @@ def chain(path, tone_start=TONE_START_S):
 
     # tone
     tone_from = tone_start + 10e-9
-    gain = 2 * measure.tone_amplitude(time, wave["p2"], TONE_HZ, tone_from, time[-1]) / \
-        measure.tone_amplitude(time, wave["src"], TONE_HZ, tone_from, time[-1])
+    gain = 2 * measure.tone_amplitude(time, wave["p2"], TONE_HZ, tone_from, tone_stop) / \
+        measure.tone_amplitude(time, wave["src"], TONE_HZ, tone_from, tone_stop)
+
+    # power-down after the tone and wake with the held code
+    rise = measure.single_crossing(time, wave["pd"], half, rising=True)
+    fall = measure.single_crossing(time, wave["pd"], half, rising=False)
+    if not tone_stop <= rise < fall:
+        raise measure.MeasureError("pd does not rise after the tone and fall later")
+    if measure.crossings(time, wave["cmp_clk"], half)[-1] > done:
+        raise measure.MeasureError("the comparator was strobed after done")
+    held = fall + HELD_FROM_S
+    if held + HELD_SPAN_S > time[-1]:
+        raise measure.MeasureError("the run ends before the offset with the held code is read")
+    if measure.code_at(time, bits, held + HELD_SPAN_S, half) != final or \
+            measure.crossings(time, wave["done"], half, rising=False).size:
+        raise measure.MeasureError("the code or done moved through the power-down")
+    offset_held = measure.window_mean(time, offset, held, held + HELD_SPAN_S)
 
     return {
         "cal_cycles": cycles,
@@ -183,6 +203,99 @@ def chain(path, tone_start=TONE_START_S):
         "trim_code": final,
         "trim_step_mv": abs(step) * 1e3,
         "trim_range_mv": abs(step) * 32e3,
+        "offset_held_mv": abs(offset_held) * 1e3,
+    }
+
+
+PD_COLUMNS = ["pd", "rfout", "rep", "idd"]
+WAKE_COLUMNS = PD_COLUMNS + ["source", "fine", "sink"]
+PD_GUARD_S = 10e-9
+PD_SPAN_S = 500e-9
+PD_SETTLED = 0.1
+PD_FLOOR_A = 1e-9
+OFFSET_LIMIT_V = 20e-3
+
+
+def powered_down(path, table, columns):
+    """Table, waves, supply and the rising edge of pd of a run that starts at its operating point.
+
+    The run must be at its operating point before pd rises, so that a failed operating point
+    cannot read as a power-down."""
+    data = measure.read_table(os.path.join(path, table), 1 + len(columns))
+    time = data[:, 0]
+    wave = dict(zip(columns, data[:, 1:].T))
+    supply = float(os.environ.get("SIGNOFF_VDD", "0")) or wave["pd"].max()
+    rise = measure.single_crossing(time, wave["pd"], supply / 2, rising=True)
+    before = time < rise - PD_GUARD_S
+    level = measure.window_mean(time, wave["rep"], time[0], rise - PD_GUARD_S)
+    if level < OPERATING_FLOOR or np.abs(wave["rfout"] - wave["rep"])[before].max() > OFFSET_LIMIT_V:
+        raise measure.MeasureError("the circuit was not at its operating point before pd rose")
+    return time, wave, supply, rise
+
+
+def pd(path):
+    time, wave, supply, rise = powered_down(path, "pd.txt", PD_COLUMNS)
+    if wave["pd"][-1] < supply / 2:
+        raise measure.MeasureError("pd is low at the end of the run")
+    current = measure.settled_mean(time, wave["idd"], time[-1], PD_SPAN_S, PD_SETTLED, PD_FLOOR_A)
+    return {
+        "idd_on_ma": measure.window_mean(time, wave["idd"], time[0], rise - PD_GUARD_S) * 1e3,
+        "idd_pd_ua": current * 1e6,
+    }
+
+
+def wake(path):
+    time, wave, supply, rise = powered_down(path, "wake.txt", WAKE_COLUMNS)
+    fall = measure.single_crossing(time, wave["pd"], supply / 2, rising=False)
+    if fall <= rise:
+        raise measure.MeasureError("pd falls before it rises")
+    settle = measure.settle_time(time, wave["rfout"] - wave["rep"], fall, SETTLE_VOLTS,
+                                 level=wave["rep"], floor=OPERATING_FLOOR)
+    drives = [supply - wave["source"], supply - wave["fine"], wave["sink"]]
+    return {
+        "wake_ns": settle * 1e9,
+        "wake_switches": max(measure.switchings(time, drive, fall) for drive in drives),
+    }
+
+
+PD_CAL_COLUMNS = ["clk", "en", "done", "cmp_clk", "rfout", "rep", "pd",
+                  "d0", "d1", "d2", "d3", "d4", "d5"]
+QUIET_FROM_S = 300e-9
+QUIET_SPAN_S = 200e-9
+
+
+def pd_cal(path):
+    data = measure.read_table(os.path.join(path, "pd_cal.txt"), 1 + len(PD_CAL_COLUMNS))
+    time = data[:, 0]
+    wave = dict(zip(PD_CAL_COLUMNS, data[:, 1:].T))
+    supply = float(os.environ.get("SIGNOFF_VDD", "0")) or wave["clk"].max()
+    half = supply / 2
+    bits = [wave[f"d{k}"] for k in range(6)]
+    enable = measure.single_crossing(time, wave["en"], half, rising=True)
+    rise = measure.single_crossing(time, wave["pd"], half, rising=True)
+    fall = measure.single_crossing(time, wave["pd"], half, rising=False)
+    if not enable < rise < fall:
+        raise measure.MeasureError("pd does not rise after en and fall later")
+    strobes = measure.crossings(time, wave["cmp_clk"], half)
+    clock = measure.crossings(time, wave["clk"], half)
+
+    # done after the restarted search
+    finished = [t for t in measure.crossings(time, wave["done"], half) if t > enable]
+    done = finished[0] if finished else None
+    done_low = done is None or done < fall or wave["done"][-1] < half
+    quiet = (done + QUIET_FROM_S) if done is not None else time[-1] - QUIET_SPAN_S
+    if quiet + QUIET_SPAN_S > time[-1]:
+        raise measure.MeasureError("the run ends before the offset after done is read")
+    code = measure.code_at(time, bits, quiet + QUIET_SPAN_S, half)
+    offset = measure.window_mean(time, wave["rfout"] - wave["rep"], quiet, quiet + QUIET_SPAN_S)
+    return {
+        "offset_mv": abs(offset) * 1e3,
+        "done_low": int(done_low),
+        "rail_code": int(code in (0, 63)),
+        "code": code,
+        "strobes_before_pd": int(((strobes > enable) & (strobes < rise)).sum()),
+        "strobes_after_pd": int((strobes > fall).sum()),
+        "cycles_after_pd": measure.edges_between(clock, fall, done) if done is not None else 0,
     }
 
 
@@ -210,7 +323,7 @@ def nodes(path):
 
 
 BENCHES = {"sp": sp, "noise": noise, "stab": stab, "startup": startup, "chain": chain,
-           "nodes": nodes, "window": window}
+           "nodes": nodes, "window": window, "pd": pd, "wake": wake, "pd_cal": pd_cal}
 
 
 def main(argv):

@@ -234,11 +234,14 @@ def test_post_garbled_noise_fails(tmp_path):
 
 # CHAIN
 
-def synthetic_chain(path, enable_at=0.9e-6, cycles=39, residual=0.004, gain=8.0, drop_strobe=False):
-    """A chain table with known answers: a SAR that decides bit by bit toward code 45."""
+def synthetic_chain(path, enable_at=0.9e-6, cycles=39, residual=0.004, gain=8.0, drop_strobe=False,
+                    held=0.006, pd_at=5.46e-6, pd_fall=5.96e-6, end=7.2e-6, code_after=None):
+    """A chain table with known answers: a SAR that decides bit by bit toward code 45, then pd high
+    from pd_at to pd_fall, after which rfout - rep is held from 0.5 us on."""
     coarse = np.arange(0, 5.4e-6, 1e-9)
     fine = np.arange(5.4e-6, 5.45e-6, 10e-12)
-    time = np.concatenate([coarse, fine])
+    late = np.arange(5.451e-6, end, 1e-9)
+    time = np.concatenate([coarse, fine, late])
     vdd = 1.8
     period = 100e-9
     clk = np.where(((time - 50e-9) % period) < period / 2, vdd, 0.0) * (time >= 50e-9)
@@ -263,13 +266,19 @@ def synthetic_chain(path, enable_at=0.9e-6, cycles=39, residual=0.004, gain=8.0,
             trial &= ~(1 << bit)
         code[time >= on + period] = trial
     offset = step * (code - target) + residual
+    pd = np.where((time >= pd_at) & (time < pd_fall), vdd, 0.0)
+    offset[time >= pd_at] = -0.3
+    offset[time >= pd_fall + 0.5e-6] = held
+    if code_after is not None:
+        code[time >= pd_fall] = code_after
     rep = np.full(time.shape, 0.8)
     rfout = rep + offset
-    src = np.where(time >= 5.4e-6, 0.01 * np.sin(2 * np.pi * 0.9e9 * (time - 5.4e-6)), 0.0)
+    tone = (time >= 5.4e-6) & (time < 5.45e-6)
+    src = np.where(tone, 0.01 * np.sin(2 * np.pi * 0.9e9 * (time - 5.4e-6)), 0.0)
     p2 = gain / 2 * src
     idd = np.full(time.shape, 9.5e-3)
     bits = [np.where((code >> k) & 1, vdd, 0.0) for k in range(6)]
-    columns = [clk, en, done, strobe, rfout, rep, p2, src, idd] + bits
+    columns = [clk, en, done, strobe, rfout, rep, p2, src, idd] + bits + [pd]
     header = ["time"] + [f"c{k}" for k in range(len(columns))]
     write_table(path / "chain.txt", header, np.column_stack([time] + columns))
     return step, residual
@@ -287,6 +296,32 @@ def test_chain_known_answers(tmp_path, monkeypatch):
     assert figures["gain_db"] == pytest.approx(20 * math.log10(8.0), abs=0.05)
     assert figures["idd_ma"] == pytest.approx(9.5, abs=1e-3)
     assert figures["trim_step_mv"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_chain_offset_with_held_code(tmp_path, monkeypatch):
+    import post
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    synthetic_chain(tmp_path, residual=0.004, held=-0.009)
+    figures = post.chain(str(tmp_path))
+    assert figures["offset_held_mv"] == pytest.approx(9.0, abs=0.05)
+    assert figures["offset_mv"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_chain_held_offset_read_after_the_wake(tmp_path, monkeypatch):
+    import post
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    synthetic_chain(tmp_path, pd_fall=6.5e-6, end=7.8e-6, held=0.002)
+    assert post.chain(str(tmp_path))["offset_held_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+@pytest.mark.parametrize("changes", [dict(code_after=44), dict(end=7.0e-6), dict(pd_at=7.5e-6)],
+                         ids=["code moved", "short run", "no pd"])
+def test_chain_power_down_faults_fail(tmp_path, monkeypatch, changes):
+    import post
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    synthetic_chain(tmp_path, **changes)
+    with pytest.raises(measure.MeasureError):
+        post.chain(str(tmp_path))
 
 
 def test_chain_sign_of_offset_is_magnitude(tmp_path, monkeypatch):
