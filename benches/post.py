@@ -208,7 +208,7 @@ def chain(path, tone_start=TONE_START_S, tone_stop=TONE_STOP_S):
 
 
 PD_COLUMNS = ["pd", "rfout", "rep", "idd"]
-WAKE_COLUMNS = PD_COLUMNS + ["source", "fine", "sink"]
+WAKE_COLUMNS = ["pd", "rfout", "rep", "source", "fine", "sink"]
 PD_GUARD_S = 10e-9
 PD_SPAN_S = 500e-9
 PD_SETTLED = 0.1
@@ -216,27 +216,22 @@ PD_FLOOR_A = 1e-9
 OFFSET_LIMIT_V = 20e-3
 
 
-def powered_down(path, table, columns):
-    """Table, waves, supply and the rising edge of pd of a run that starts at its operating point.
+def pd(path):
+    """Supply current with pd high, in a run that starts at its operating point with pd low.
 
     The run must be at its operating point before pd rises, so that a failed operating point
     cannot read as a power-down."""
-    data = measure.read_table(os.path.join(path, table), 1 + len(columns))
+    data = measure.read_table(os.path.join(path, "pd.txt"), 1 + len(PD_COLUMNS))
     time = data[:, 0]
-    wave = dict(zip(columns, data[:, 1:].T))
+    wave = dict(zip(PD_COLUMNS, data[:, 1:].T))
     supply = float(os.environ.get("SIGNOFF_VDD", "0")) or wave["pd"].max()
     rise = measure.single_crossing(time, wave["pd"], supply / 2, rising=True)
+    if wave["pd"][-1] < supply / 2:
+        raise measure.MeasureError("pd is low at the end of the run")
     before = time < rise - PD_GUARD_S
     level = measure.window_mean(time, wave["rep"], time[0], rise - PD_GUARD_S)
     if level < OPERATING_FLOOR or np.abs(wave["rfout"] - wave["rep"])[before].max() > OFFSET_LIMIT_V:
         raise measure.MeasureError("the circuit was not at its operating point before pd rose")
-    return time, wave, supply, rise
-
-
-def pd(path):
-    time, wave, supply, rise = powered_down(path, "pd.txt", PD_COLUMNS)
-    if wave["pd"][-1] < supply / 2:
-        raise measure.MeasureError("pd is low at the end of the run")
     current = measure.settled_mean(time, wave["idd"], time[-1], PD_SPAN_S, PD_SETTLED, PD_FLOOR_A)
     return {
         "idd_on_ma": measure.window_mean(time, wave["idd"], time[0], rise - PD_GUARD_S) * 1e3,
@@ -245,10 +240,14 @@ def pd(path):
 
 
 def wake(path):
-    time, wave, supply, rise = powered_down(path, "wake.txt", WAKE_COLUMNS)
+    """Settling of rfout - rep after pd falls, in a run that starts powered down."""
+    data = measure.read_table(os.path.join(path, "wake.txt"), 1 + len(WAKE_COLUMNS))
+    time = data[:, 0]
+    wave = dict(zip(WAKE_COLUMNS, data[:, 1:].T))
+    supply = float(os.environ.get("SIGNOFF_VDD", "0")) or wave["pd"].max()
     fall = measure.single_crossing(time, wave["pd"], supply / 2, rising=False)
-    if fall <= rise:
-        raise measure.MeasureError("pd falls before it rises")
+    if wave["pd"][0] < supply / 2:
+        raise measure.MeasureError("pd is low at the start of the run")
     settle = measure.settle_time(time, wave["rfout"] - wave["rep"], fall, SETTLE_VOLTS,
                                  level=wave["rep"], floor=OPERATING_FLOOR)
     drives = [supply - wave["source"], supply - wave["fine"], wave["sink"]]

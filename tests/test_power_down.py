@@ -121,16 +121,15 @@ def test_post_pd_prints_figures_and_fails_on_bad_tables(tmp_path):
 
 # WAKE
 
-def synthetic_wake(path, rise=50e-9, fall=1.05e-6, delay=300e-9, step=0.1, tau=50e-9, end=2.55e-6,
-                   ring=0, blip=False):
-    """pd high from rise to fall; rfout - rep stays off by step until delay after the fall, then
-    settles with tau. The sink booster turns on 50 ns after the fall for 100 ns and then rings
-    ring times. A blip turns it on for 50 ns while pd is high."""
+def synthetic_wake(path, fall=50e-9, delay=300e-9, step=0.1, tau=50e-9, end=1.55e-6, ring=0,
+                   blip=False):
+    """pd high until fall; rfout - rep stays off by step until delay after the fall, then settles
+    with tau. The sink booster turns on 50 ns after the fall for 100 ns and then rings ring
+    times. A blip turns it on for 30 ns while pd is high."""
     time = np.arange(0, end, 0.5e-9)
-    pd = np.where((time >= rise) & (time < fall), VDD, 0.0)
+    pd = np.where(time < fall, VDD, 0.0)
     rep = np.full(time.shape, 0.8)
-    offset = np.zeros(time.shape)
-    offset[time >= rise] = step
+    offset = np.full(time.shape, step)
     later = time >= fall + delay
     offset[later] = step * np.exp(-(time[later] - fall - delay) / tau)
     period = 2.5e-9
@@ -139,10 +138,9 @@ def synthetic_wake(path, rise=50e-9, fall=1.05e-6, delay=300e-9, step=0.1, tau=5
     ringing = (time >= off) & (time < off + ring * period)
     sink[ringing] = np.where(((time[ringing] - off) % period) < period / 2, 1.0, 0.0)
     if blip:
-        sink[(time >= rise + 100e-9) & (time < rise + 150e-9)] = 1.0
-    idd = np.where(pd > 0, 1e-7, 9e-3)
+        sink[(time >= fall - 40e-9) & (time < fall - 10e-9)] = 1.0
     supply = np.full(time.shape, VDD)
-    write_table(path / "wake.txt", [time, pd, rep + offset, rep, idd, supply, supply, sink])
+    write_table(path / "wake.txt", [time, pd, rep + offset, rep, supply, supply, sink])
 
 
 def test_wake_known_answers(tmp_path, monkeypatch):
@@ -155,7 +153,7 @@ def test_wake_known_answers(tmp_path, monkeypatch):
 
 def test_wake_counts_from_the_falling_edge(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    synthetic_wake(tmp_path, fall=0.55e-6, delay=100e-9, ring=5, blip=True)
+    synthetic_wake(tmp_path, fall=0.25e-6, delay=100e-9, ring=5, blip=True)
     figures = post.wake(str(tmp_path))
     assert figures["wake_ns"] == pytest.approx(100 + 50 * math.log(0.1 / 2e-3), abs=1)
     assert figures["wake_switches"] == 2 * 5
@@ -167,12 +165,22 @@ def test_wake_never_settled_reads_the_whole_run(tmp_path, monkeypatch):
     assert post.wake(str(tmp_path))["wake_ns"] == pytest.approx(1500, abs=1)
 
 
+def test_wake_run_that_starts_awake_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    time = np.arange(0, 1.55e-6, 0.5e-9)
+    pd = np.where((time >= 20e-9) & (time < 50e-9), VDD, 0.0)
+    flat = np.full(time.shape, 0.8)
+    write_table(tmp_path / "wake.txt", [time, pd, flat, flat, flat, flat, flat])
+    with pytest.raises(measure.MeasureError):
+        post.wake(str(tmp_path))
+
+
 def test_post_wake_garbled_or_missing_table_fails(tmp_path):
     assert run_post("wake", tmp_path).returncode != 0
     synthetic_wake(tmp_path)
     assert run_post("wake", tmp_path).returncode == 0
-    (tmp_path / "wake.txt").write_text("time a b c d e f g\n0 0 1 1 1 1 1 nan\n1e-9 0 1 1 1 1 1 1\n"
-                                       "2e-9 0 1 1 1 1 1 1\n")
+    (tmp_path / "wake.txt").write_text("time a b c d e f\n0 0 1 1 1 1 nan\n1e-9 0 1 1 1 1 1\n"
+                                       "2e-9 0 1 1 1 1 1\n")
     assert run_post("wake", tmp_path).returncode != 0
 
 
