@@ -84,7 +84,7 @@ xqs wake_supply pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as
 xqw wake pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ least width, wake holds only its own charge once xqs is off
 xqg ng pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42          $ least width, outruns the 20 uA of xm3 while vpg rises
 xqv vbp run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ as xpv, which does the same once ok falls
-xqa vpg run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ least width, vpg holds only its gate charge
+xqa vpg run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42         $ least width; l = 0.5 keeps its leakage at ff_hot out of the zero-current start
 xqi ibias run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42       $ least width, ibias holds only its gate charge
 
 * ESTIMATED WIRE LOADS
