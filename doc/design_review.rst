@@ -286,12 +286,18 @@ ramps, mismatch at the corners and the large-signal figures of a datasheet.
        start-up device restarts it, clamping ng fights that device (about 0.5 mA), and pulling
        wake low draws 1.4 uA through the always-on pull-up.
      - the 1 uA power-down budget fails by 40 times
-     - Not built yet. The power-down mode will open each current path with a series switch
-       (above the preamplifier's resistor, above the start-up pull-up), pull pbias, wake and ng
-       down and vbp up. The headroom detector of DR40 already holds vbp at vdd while the
-       reference is dead, which makes wake the zero-current start-up case.
-     - not built yet: rows ``idd_pd`` and ``wake`` and a planted fault that leaves one path
-       unswitched, with the power-down mode
+     - pd reaches sloop_front through a kit buffer. A series PMOS opens the supply of the start-up
+       pull-up and NMOS pull-downs hold wake and ng, so the generator stays in its zero-current
+       state and wakes as from it. vbp, vpg and ibias are pulled to vdd, the input start-up's
+       limiter bias to vss, and the preamplifier's bias resistor has its own series switch with
+       pbias pulled down. The pull-ups on vpg and ibias and the pull-down on nb came after a first
+       cut left diodes charging their own gates (``doc/failures/power-down-diode-tails.rst``).
+       0.117 uA at tt, 37.2 uA at ff_hot (core PMOS leakage). Wake after a long power-down takes
+       1075 ns at ss_cold, with rfin drifted to 1.07 V on its coupling, and is pending
+       (``doc/power_down.md``, ``doc/failures/wake-long-power-down.rst``).
+     - rows ``idd_pd``, ``idd_pd_corners`` (``pd``) and ``wake`` (``wake``); the planted fault
+       ``cmp_preamp_unswitched``, which leaves the preamplifier's bias path unswitched (7.9 uA at
+       tt)
    * - DR36
      - pd high through power-up with en rising, or during a search: rfout and rep decay, the
        comparator's pair is off, every strobe gives the same answer, and the code ends at 000000
@@ -300,11 +306,14 @@ ramps, mismatch at the corners and the large-signal figures of a datasheet.
      - Built in the SAR. pd enters through its own synchroniser and parks the search with
        cmp_clk low and the code held. An unfinished search restarts from 100000 after pd falls
        and the settling wait, and a finished code keeps done. A search whose last strobe rose
-       after pd is unfinished, because the SAR acts on pd three edges after the front. The pin does
-       not reach the analog blocks yet.
+       after pd is unfinished, because the SAR acts on pd three edges after the front. In the
+       whole circuit a pd during the search restarts it and ends with the uninterrupted code, and
+       a pd after done keeps the code and done.
      - ``sar_tb`` (row ``sar_bench``) raising pd in each cycle of a search, ``sar_reset`` with
-       pd held high and low, the planted fault ``sar_pd_resume``; not built yet: the
-       whole-circuit row ``pd_during_cal``
+       pd held high and low, the planted fault ``sar_pd_resume``; rows ``pd_during_cal``,
+       ``pd_during_cal_done`` and ``pd_during_cal_rail`` (``pd_cal``, pd during the search at
+       every corner) and ``offset_held`` (``chain``, pd after done, 20 mismatch samples). pd high
+       through power-up with en rising is run in ``sar_tb`` only.
    * - DR37
      - A low-gain mode made by switching Rf and INV3 at DC: Rf near 100 Ohm puts I(INV2) Rf at
        0.25 to 0.30 V, below Vgs_n, and the stuck state of DR13 returns; a second INV3 carrying DC

@@ -35,11 +35,11 @@ own drain voltage.
 | file | ports | contents |
 |---|---|---|
 | `ip/sloop_core.sp` | in fb yf yg z zg out rep vbp vdd vss | INV1 to INV5, Rf, Rf_b, the PMOS gate couplings and resistors, the replica and its 2 pF, the boosters' detector filters; the drawn block |
-| `ip/input_start.sp` | in yf yg vbp vdd vss | input capacitor, snubber, proportional start-up boosters |
-| `ip/bias.sp` | vbp ibias vdd vss | constant-gm generator with start-up, vbp set by a replica at the core's drain voltage, a headroom detector that holds vbp at vdd until the generator can regulate |
+| `ip/input_start.sp` | in yf yg vbp pd vdd vss | input capacitor, snubber, proportional start-up boosters, the limiter bias held off by pd |
+| `ip/bias.sp` | vbp ibias pd vdd vss | constant-gm generator with start-up, vbp set by a replica at the core's drain voltage, a headroom detector that holds vbp at vdd until the generator can regulate, power-down switches |
 | `ip/trim_dac.sp` | d0 .. d5 ibias iout vdd vss | binary PMOS sources steered to z or a dump, fixed sink of 32 units |
-| `ip/comparator.sp` | inp inn clk q vdd vss | resistor-loaded preamplifier (gain about 17) and StrongARM with an SR latch |
-| `ip/sloop_front.sp` | rfin rfout d0 .. d5 cmp_clk cmp vdd vss | the IP, with kit buffers on the digital pins and the wire loads between blocks |
+| `ip/comparator.sp` | inp inn clk q pd vdd vss | resistor-loaded preamplifier (gain about 17) with a power-down switch on its bias, and StrongARM with an SR latch |
+| `ip/sloop_front.sp` | rfin rfout d0 .. d5 cmp_clk cmp pd lg vdd vss | the IP, with kit buffers on the digital pins and the wire loads between blocks; pd powers the analog blocks down, lg is not wired yet |
 | `rtl/sloop_sar.sv` | clk rst_n en pd cmp trim[5:0] cmp_clk done | SAR search and a registered comparator strobe, parked by pd (see the datasheet's power-down note) |
 
 ## Results

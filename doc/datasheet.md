@@ -45,6 +45,7 @@ The analog IP, `sloop_front`:
 | d0 .. d5 | input | digital, vdd | trim code with d0 as its least significant bit (a higher code lowers rfout) |
 | cmp_clk | input | digital, vdd | comparator strobe, held low outside calibration |
 | cmp | output | digital, vdd | comparator decision, high when rfout is above rep at the strobe |
+| pd | input | digital, vdd | power-down of the analog blocks, high-active; tie it to `pd` of sloop_sar |
 | vdd | supply | | 1.62 to 1.98 V |
 | vss | ground | | |
 
@@ -214,9 +215,25 @@ The supply current, taken after `done` with the comparator idle, was 6.1 mA at s
 
 ### Power-down
 
-A radio powers its front end down between packets with `pd`. So far the pin reaches the SAR
-only. The analog blocks have no power-down switches yet, sloop_front has no `pd` pin, and the IP
-draws its operating current whatever `pd` is. The whole-circuit benches tie the SAR's `pd` low.
+A radio powers its front end down between packets with `pd`, which goes to `pd` of both
+sloop_front and sloop_sar. While it is high the bias generator is held in its zero-current state
+and vbp at vdd, so every PMOS of the core, the replica and the input boosters is off, and the
+comparator's preamplifier bias is switched off. The trim code stays on d0 .. d5, held by the SAR.
+When `pd` falls the generator starts through its start-up device as at power-up, and rfout - rep
+settles with the held code.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| supply current with `pd` high (row `idd_pd`, at most 1 uA at tt) | 0.117 uA | 0.021 uA | 37.2 uA |
+| `pd` falling to rfout - rep within 2 mV after 1 us of power-down, code held | 463 ns | 976 ns | 457 ns |
+| the same after a long power-down (row `wake`, at most 1 us, not met at ss_cold) | 684 ns | 1075 ns | 555 ns |
+| offset with the held code 1 us after `pd` falls, 20 mismatch samples (row `offset_held`) | at most 2.02 mV | | |
+
+The current with `pd` high is the off-state leakage of the core's PMOS, which rises steeply with
+temperature, and the specification limits it at typical only. During a long power-down rfin
+drifts on its coupling with the leakage, to about 1.1 V at ss_cold, and the sink booster then
+takes about 600 ns to return it, so the wake misses 1 us at ss_cold. The figures come from the
+benches `pd`, `wake` and `chain` on the extracted core (`doc/power_down.md`).
 
 In the SAR, `pd` passes through its own two-flop synchroniser, as `en` does. While it is high
 the comparator is not strobed, since rfout and rep decay and every strobe would give the
@@ -232,7 +249,7 @@ A restarted calibration strobes first 17 edges after `pd` falls and raises `done
 after it, so the front has at least 1.6 us to settle before the first strobe. `en` low returns
 the SAR to idle and clears `done` whether `pd` is high or not.
 
-The SAR acts on `pd` at the third edge after it rises, while the front will see it at once.
+The SAR acts on `pd` at the third edge after it rises, while the front sees it at once.
 Decisions taken in between are thrown away. A calibration is kept only when its last strobe,
 on edge 37 after `en`, rose before `pd` did. A `pd` in any earlier cycle restarts it, and `done`
 does not rise until the restarted search ends.
@@ -240,7 +257,10 @@ does not rise until the restarted search ends.
 The SAR's testbench (`rtl/tb/sar_tb.sv`) raises `pd` for five cycles in each cycle from the one
 in which `en` rises to two cycles after `done`, and also before `en`, in two one-cycle pulses, and
 after every finished search. Its front model answers every strobe with a fixed value while `pd`
-is high and for 1 us after it falls. The reset test holds `pd` high and low out of reset.
+is high and for 1 us after it falls. The reset test holds `pd` high and low out of reset. In the
+whole circuit with the SAR (bench `pd_cal`), `pd` raised for 0.5 us between the second and the
+third strobe restarts the search, which ends 39 edges after `pd` falls with code 31 and an offset
+of 0.54, 0.62 and 0.73 mV at tt, ss_cold and ff_hot, as the uninterrupted calibration does.
 
 ### Large signals
 
@@ -287,4 +307,4 @@ at 1 MHz spacing and +9.3 dBm at 10 MHz (`make buffer-iip3`), well clear of the 
   is how the LNA runs after calibration.
 - Calibration with a signal present, and couplings other than 300 pF and 1 nF.
 - Supply rejection and supply ramps other than those of the start-up benches.
-- Power-down of the analog blocks. `pd` acts on the SAR alone so far.
+- Power-down with the low-gain pin `lg` high, and `lg` itself, which is not wired yet.
