@@ -13,9 +13,8 @@ rhi dhi hi 1k
 ccmp cmp 0 5f
 
 * PD THROUGH 1 KOHM, FALLING AT 50 NS WITH A 1 NS EDGE
-* The operating point with pd high is the state after a long power-down: the couplings have
-* followed the leakage, which leaves rfin near 1.1 V at ss_cold and 1.7 V at tt. That wakes more
-* slowly than a power-down of 1 us or 10 us, after which rfin is still near its operating point.
+* The operating point with pd high is the state after a long power-down, with rfin held at vss and
+* its coupling discharged. It wakes more slowly than a power-down of 0.3 to 3 us.
 vpd pd_source 0 pwl(0 {vdd} 50n {vdd} 51n 0)
 rpd pd_source pd 1k
 

@@ -292,9 +292,10 @@ ramps, mismatch at the corners and the large-signal figures of a datasheet.
        limiter bias to vss, and the preamplifier's bias resistor has its own series switch with
        pbias pulled down. The pull-ups on vpg and ibias and the pull-down on nb came after a first
        cut left diodes charging their own gates (``doc/failures/power-down-diode-tails.rst``).
-       0.117 uA at tt, 37.2 uA at ff_hot (core PMOS leakage). Wake after a long power-down takes
-       1075 ns at ss_cold, with rfin drifted to 1.07 V on its coupling, and is pending
-       (``doc/power_down.md``, ``doc/failures/wake-long-power-down.rst``).
+       A 1 um NMOS holds rfin at vss, since left floating it drifted to 1.07 V on its coupling
+       and woke in 1075 ns at ss_cold (``doc/failures/wake-long-power-down.rst``). 0.058 uA at tt,
+       25.4 uA at ff_hot (core PMOS leakage); wake 598, 877 and 492 ns at tt, ss_cold and ff_hot
+       (``doc/power_down.md``).
      - rows ``idd_pd``, ``idd_pd_corners`` (``pd``) and ``wake`` (``wake``); the planted fault
        ``cmp_preamp_unswitched``, which leaves the preamplifier's bias path unswitched (7.9 uA at
        tt)

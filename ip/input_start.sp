@@ -73,4 +73,7 @@ xcsn sn vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5                            
 * vbp at vdd turns every reference off, but nb would then fall through its diode over microseconds,
 * and xnl would pass a current that dies away as slowly through xnh, which rfin leaves on.
 xqb nb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42       $ least width, nb holds only its gate charge
+* Left floating, rfin follows the PMOS leakage on its coupling (1.1 V at ss_cold, 1.7 V at tt), and the
+* sink and INV3 then take 600 ns to return it after pd falls. Held at vss, it wakes on the source's side.
+xqi in pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ outruns the leakage of xpo, xpgo and INV3 at ff_hot; 1 fF on rfin
 .ends input_start

@@ -16,8 +16,8 @@ sink booster turns on and with INV3 returns rfin to rest over about 600 ns, the 
 is on for about 150 ns meanwhile. The bias restart is not the slow part (20 ps step limit, tt and
 ss_cold, each booster on and off once).
 
-Fix: not made yet. The row stands in ``signoff/pending``. The candidates are an NMOS that holds
-rfin at vss while pd is high, which makes wake the start-up row's zero-current case (828 ns at
-ss_cold) at the cost of a junction on rfin, or a stronger sink at ss_cold, which would also shorten
-``settle_stuck``. Figures from ``signoff sim signoff/sloop_front.toml wake`` and copies of its deck
+Fix: a 1 um NMOS (xqi in ip/input_start.sp) holds rfin at vss while pd is high, so the core
+wakes from rfin low on the source booster's side, as in the start-up row's zero-current case.
+``wake`` then reads 598 ns at tt, 877 ns at ss_cold and 492 ns at ff_hot, and 736 to 845 ns at
+ss_cold after power-downs of 0.3 to 3 us. The clamp adds about 1 fF to rfin. Figures from ``signoff sim signoff/sloop_front.toml wake`` and copies of its deck
 run outside CI, schematic blocks and extracted core.

@@ -224,15 +224,15 @@ settles with the held code.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| supply current with `pd` high (row `idd_pd`, at most 1 uA at tt) | 0.117 uA | 0.021 uA | 37.2 uA |
-| `pd` falling to rfout - rep within 2 mV after 1 us of power-down, code held | 463 ns | 976 ns | 457 ns |
-| the same after a long power-down (row `wake`, at most 1 us, not met at ss_cold) | 684 ns | 1075 ns | 555 ns |
-| offset with the held code 1 us after `pd` falls, 20 mismatch samples (row `offset_held`) | at most 2.02 mV | | |
+| supply current with `pd` high (row `idd_pd`, at most 1 uA at tt) | 0.058 uA | 0.040 uA | 25.4 uA |
+| `pd` falling to rfout - rep within 2 mV after 1 us of power-down, code held | 570 ns | 819 ns | 488 ns |
+| the same after a long power-down (row `wake`, at most 1 us) | 598 ns | 877 ns | 492 ns |
+| offset with the held code 1 us after `pd` falls, 20 mismatch samples (row `offset_held`) | at most 1.84 mV | | |
 
 The current with `pd` high is the off-state leakage of the core's PMOS, which rises steeply with
-temperature, and the specification limits it at typical only. During a long power-down rfin
-drifts on its coupling with the leakage, to about 1.1 V at ss_cold, and the sink booster then
-takes about 600 ns to return it, so the wake misses 1 us at ss_cold. The figures come from the
+temperature, and the specification limits it at typical only. rfin is held at vss while `pd` is
+high, so the input coupling discharges and the core wakes from rfin low, the slowest case being a
+long power-down at ss_cold. The figures come from the
 benches `pd`, `wake` and `chain` on the extracted core (`doc/power_down.md`).
 
 In the SAR, `pd` passes through its own two-flop synchroniser, as `en` does. While it is high

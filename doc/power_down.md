@@ -24,6 +24,7 @@ The devices with pd high, all of them off while pd is low:
 | bias | xqa | pulls vpg to vdd | least width, l = 0.5 so that its leakage at ff_hot does not slow the zero-current start |
 | bias | xqi | pulls ibias to vdd | least width |
 | input_start | xqb | holds the sink's limiter bias nb at vss | least width |
+| input_start | xqi | holds rfin at vss | 1 um, outruns the PMOS leakage into rfin at ff_hot with 1 fF on rfin |
 | comparator | xm34 | opens the supply of the bias resistor xr5 | w = 4, about 0.6 kOhm, 3 mV beside xr5 at 4.9 uA |
 | comparator | xm35 | holds pbias at vss | least width |
 
@@ -44,22 +45,26 @@ extraction of the drawn core with the other blocks as schematics. The planted fa
 `cmp_preamp_unswitched`, applied to a copy on commit 4840664, reads 7.87 uA at tt in `pd`
 (`signoff sim ... pd --corner tt` in the copy); `signoff run --only faults` was not run.
 
-`wake` misses at ss_cold and stands in `signoff/pending`
-(`doc/failures/wake-long-power-down.rst`).
+The rfin clamp xqi came after `wake` missed at ss_cold with rfin left floating
+(`doc/failures/wake-long-power-down.rst`). The figures of `idd_pd`, `wake`, `pd_during_cal` and
+`offset_held` at tt are from the circuit with the clamp (`signoff sim signoff/sloop_front.toml
+wake pd --corner tt,ss_cold,ff_hot -j 3 --samples 0` and `signoff sim signoff/sloop_front.toml
+pd_cal chain --corner tt -j 5` on the commit that adds it); `offset_held` at ss_cold and ff_hot
+and `pd_during_cal` at ss_cold and ff_hot are from commit 21388c4, before it.
 
 | row | bench | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| `idd_pd`, supply current with pd high | pd | at most 1 uA at tt | 0.117 uA | 0.021 uA | 37.2 uA |
-| `wake`, pd falling to rfout - rep within 2 mV, after a long power-down | wake | at most 1000 ns | 684 ns | 1075 ns, missed | 555 ns |
+| `idd_pd`, supply current with pd high | pd | at most 1 uA at tt | 0.058 uA | 0.040 uA | 25.4 uA |
+| `wake`, pd falling to rfout - rep within 2 mV, after a long power-down | wake | at most 1000 ns | 598 ns | 877 ns | 492 ns |
 | `offset_held`, nominal | chain | | 0.83 mV | 0.19 mV | 0.93 mV |
-| `offset_held`, 20 mismatch samples | chain | at most 20 mV | 0.038 to 2.02 mV | | |
+| `offset_held`, 20 mismatch samples | chain | at most 20 mV | 0.024 to 1.84 mV | | |
 | `pd_during_cal`, offset after the restarted search | pd_cal | at most 20 mV | 0.54 mV | 0.62 mV | 0.73 mV |
 | `pd_during_cal_done`, done low at the end | pd_cal | 0 | 0 | 0 | 0 |
 | `pd_during_cal_rail`, code 000000 or 111111 | pd_cal | 0 | 0 | 0 | 0 |
 
 `idd_pd_corners` prints the power-down current at every corner without a limit. At ff_hot it is
-the off-state leakage of the core's PMOS with their gates at vdd: INV1 and INV2 (950 um of
-l = 0.15 PMOS with their drains near 0 V) carry 30 uA of the 37 uA.
+the off-state leakage of the core's PMOS with their gates at vdd, mostly in INV1 and INV2 (950 um
+of l = 0.15 PMOS). Before the rfin clamp it was 37.2 uA, with INV1's NMOS held on by rfin.
 
 ### Benches
 
@@ -102,35 +107,33 @@ new benches and the fault add about 450 s of CPU in runs of at most about 70 s, 
 ## Wake
 
 The couplings keep the nodes' charge while the core is off, so the state at the falling edge
-depends on how long pd was high. x and y fall to 0 V at once. rfin stays near its operating level
-for microseconds and then drifts with the leakage into its 300 pF, to 1.07 V at ss_cold and
-1.71 V at tt at the operating point with pd high. rfout and rep fall toward 0.3 V.
+depends on how long pd was high. x and y fall to 0 V at once, rfout and rep fall toward 0.3 V,
+and xqi pulls rfin down its 300 pF coupling over a few microseconds. The row starts from the
+operating point with pd high, the state after a long power-down, with rfin at vss.
 
-| power-down before the edge | step limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| 1 us | 50 ps | 463 ns | 976 ns | 457 ns |
-| 1 us | 2 ns | | 971 ns | |
-| 10 us | 2 ns | | 989 ns | |
-| long (operating point with pd high), the row | 50 ps | 684 ns | 1075 ns | 555 ns |
+| power-down before the edge | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.3 us | 549 ns | 736 ns | 448 ns |
+| 1 us | 570 ns | 819 ns | 488 ns |
+| 3 us | 580 ns | 845 ns | 493 ns |
+| long (operating point with pd high), the row | 598 ns | 877 ns | 492 ns |
 
-The 1 us case is the earlier form of the wake deck, run with `signoff sim` on commit 21388c4, and
-the 2 ns cases are copies of the `pd` deck with pd falling, run outside CI. The bias is not the slow
-part. After 1 us of power-down at tt, wake rises 14 ns after pd falls, ng passes 0.3 V at 18 ns,
-ok rises at 34 ns and vbp falls past 1.2 V at 112 ns. At ss_cold the same steps take 22, 30, 108
-and 209 ns. The core then needs about 770 ns at ss_cold: when vbp comes down with y at 0 V, INV3's
-PMOS and the fine source booster drive rfin about 100 mV above rest, and the sink booster and
-INV3 bring it back, slowly at ss_cold as in `settle_stuck`. From the long power-down rfin starts
-0.26 V above rest and the sink turns on as soon as vbp comes down (209 ns at ss_cold), and the
-return takes about 600 ns.
+The shorter power-downs are copies of the wake deck with pd raised from the normal operating point
+(with the nodesets of `benches/pd.sp`), run outside CI with a 50 ps step limit. Their operating
+point at ss_cold came from ngspice's transient fallback; rfout - rep read -0.28 mV before pd rose.
 
-The inner nodes (ng, wake, ok, vbp, rfin, y, z, rfout, rep, idd and the three boosters' output
-gates) were saved once at tt and at ss_cold with a 20 ps step limit, for the 1 us power-down and
-for the long one, from copies of the wake deck run outside CI, and plotted. Neither rings nor
-chatters. wake rises once and falls once as ng comes up, ok rises once, vbp falls with one
-undershoot of about 0.1 V, and each booster turns on and off once (two transitions, the main
-source none). rfin, vbp, y and rfout have at most six turning points of more than 1 mV after the
-edge. The wake times at 20 ps agree with the 50 ps deck within 0.3 ns (463.1 and 975.8 ns for the
-1 us power-down, 684.2 and 1075.0 ns for the long one).
+The bias is not the slow part. At ss_cold, 20 ps step limit, wake rises and ng follows within
+30 ns, ok rises at about 200 ns after pd falls and vbp comes down with one undershoot to 0.5 V and
+two smaller swings over the next 100 ns. x and y dip to -0.3 V as vbp falls, and the source
+booster and then the fine source bring rfin up from vss, each turning on and off once (two
+transitions, the sink none). rfout - rep is within 2 mV 877 ns after the edge, against 876.8 ns
+at the bench's 50 ps. This run was a copy of the wake deck with more nodes saved, outside CI, and
+was looked at as a plot of ng, wake, ok, vbp, rfin, x, y, the boosters' gates and rfout - rep.
+
+Without the clamp rfin drifted on its coupling with the leakage, to 1.07 V at ss_cold and 1.71 V at
+tt, and the sink booster and INV3 then took about 600 ns to return it: `wake` read 684, 1075 and
+555 ns (commit 1f439bd). Those inner nodes were looked at in the same way at tt and ss_cold for the
+1 us and the long power-down, and neither rang nor chattered.
 
 ## Normal mode
 
