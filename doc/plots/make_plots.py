@@ -166,6 +166,13 @@ def read_ramp(folder):
     return dict(zip(["time"] + RAMP_COLUMNS, data.T))
 
 
+def read_wake(folder):
+    data = measure.read_table(os.path.join(folder, "wake.txt"), 1 + len(post.WAKE_COLUMNS))
+    wave = dict(zip(["time"] + post.WAKE_COLUMNS, data.T))
+    fall = measure.single_crossing(wave["time"], wave["pd"], wave["pd"].max() / 2, rising=False)
+    return {"time": wave["time"] - fall, "offset": wave["rfout"] - wave["rep"]}
+
+
 def read_offsets(run, rows):
     """Mismatch samples of each row from the run's spec/values.csv, by sample number."""
     name = os.path.join(run, "spec", "values.csv")
@@ -288,6 +295,22 @@ def plot_inrush(ramp, limit, out):
     save(figure, os.path.join(out, "inrush.png"))
 
 
+def plot_wake(curves, limit_ns, out):
+    figure, axes = new_axes()
+    for name, wake in curves.items():
+        final = wake["offset"][-1]
+        axes.plot(wake["time"] * 1e9, (wake["offset"] - final) * 1e3, color=COLOURS[name], label=name)
+    for level in (-2, 2):
+        axes.axhline(level, color="k", linestyle=":", linewidth=1)
+    axes.axvline(limit_ns, color="k", linestyle="--", linewidth=1, label="row wake")
+    axes.set_ylim(-20, 20)
+    axes.set_xlim(-50, 1500)
+    axes.set_xlabel("time after pd falls (ns)")
+    axes.set_ylabel("rfout - rep, from its final value (mV)")
+    axes.legend(loc="best", fontsize=8)
+    save(figure, os.path.join(out, "wake.png"))
+
+
 # MAIN
 
 def make(runs, out):
@@ -319,6 +342,13 @@ def make(runs, out):
     ramp = read_ramp(folder)
     sources.append(("inrush.png", folder, core_netlist(folder)))
 
+    wake_path = bench_folder(runs, "wake")
+    wake_curves = {}
+    for corner in corners:
+        folder = corner_run(wake_path, corner)
+        wake_curves[corner["name"]] = read_wake(folder)
+        sources.append(("wake.png", folder, core_netlist(folder)))
+
     rows = {name: row_of(config, name) for name in ("offset_pre", "offset")}
     values, samples = read_offsets(os.path.dirname(os.path.dirname(chain_path)), rows)
     for name, row in rows.items():
@@ -338,6 +368,7 @@ def make(runs, out):
     plot_chain(chain, out)
     plot_offsets(samples, out)
     plot_inrush(ramp, row_of(config, "idd_ramp")["max"], out)
+    plot_wake(wake_curves, row_of(config, "wake")["max"], out)
     return sources
 
 

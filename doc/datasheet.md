@@ -232,8 +232,10 @@ settles with the held code.
 The current with `pd` high is the off-state leakage of the core's PMOS, which rises steeply with
 temperature, and the specification limits it at typical only. rfin is held at vss while `pd` is
 high, so the input coupling discharges and the core wakes from rfin low, the slowest case being a
-long power-down at ss_cold. The figures come from the
-benches `pd`, `wake` and `chain` on the extracted core (`doc/power_down.md`).
+long power-down at ss_cold. The figures come from the benches `pd`, `wake` and `chain` on the
+extracted core (`doc/power_down.md`), the 1 us case from copies of the wake deck run outside CI.
+
+![rfout - rep after pd falls, from a long power-down, code held](plots/wake.png)
 
 In the SAR, `pd` passes through its own two-flop synchroniser, as `en` does. While it is high
 the comparator is not strobed, since rfout and rep decay and every strobe would give the
