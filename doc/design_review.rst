@@ -320,9 +320,13 @@ ramps, mismatch at the corners and the large-signal figures of a datasheet.
        0.25 to 0.30 V, below Vgs_n, and the stuck state of DR13 returns; a second INV3 carrying DC
        at y moves rfout by about 2.7 mV sigma.
      - start-up can stick; offset moves at the switch
-     - Not built yet. The low-gain branches will carry no DC: the feedback resistor in series
-       with a MIM between switches, a second feedback inverter self-biased and MIM-coupled at both
-       ends.
+     - Not built yet. The low-gain branches carry no DC: the feedback resistor in series with a
+       MIM between switches, a second feedback inverter self-biased and MIM-coupled at both ends.
+       Two attempts on a development copy of the core found that x and y sit at 0.78 to 0.82 V, so
+       the series switches have too little gate drive at 1.62 V (step 4.2 dB at ss_cold with
+       100 um bulk switches), and switches in deep n-well that meet the step load x and y enough
+       to take the extracted active loop to 42.9 degrees at ss_cold and 41.4 at the ss crossing
+       (``doc/failures/lg-switch-headroom.rst``). The pin ``lg`` reaches only its kit buffer.
      - not built yet: ``startup`` and ``settle_stuck`` with lg high, row ``lg_move``, a planted
        fault that DC-couples the low-gain resistor
    * - DR38

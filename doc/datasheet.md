@@ -46,6 +46,7 @@ The analog IP, `sloop_front`:
 | cmp_clk | input | digital, vdd | comparator strobe, held low outside calibration |
 | cmp | output | digital, vdd | comparator decision, high when rfout is above rep at the strobe |
 | pd | input | digital, vdd | power-down of the analog blocks, high-active; tie it to `pd` of sloop_sar |
+| lg | input | digital, vdd | reserved for the low-gain mode, which is not built yet; it reaches only its kit buffer, and must be tied low |
 | vdd | supply | | 1.62 to 1.98 V |
 | vss | ground | | |
 
@@ -309,4 +310,6 @@ at 1 MHz spacing and +9.3 dBm at 10 MHz (`make buffer-iip3`), well clear of the 
   is how the LNA runs after calibration.
 - Calibration with a signal present, and couplings other than 300 pF and 1 nF.
 - Supply rejection and supply ramps other than those of the start-up benches.
-- Power-down with the low-gain pin `lg` high, and `lg` itself, which is not wired yet.
+- The low-gain mode. The pin `lg` is in place, but the mode's switches at x and y cost the normal
+  mode's active-loop margin more than it has (`doc/failures/lg-switch-headroom.rst` is kept with
+  the design work that is not in this version), so `lg` drives nothing yet.
