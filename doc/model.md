@@ -175,6 +175,12 @@ A DC sweep with KLU read -25 mV at code 43 where its neighbours gave -9 and -11 
 default solver took over 11 minutes for the sweep at ss_cold without finishing. The transient
 gives -9.98 mV at code 43.
 
+The code is held through a power-down and the circuit comes back to the same operating point, so
+the model takes the offset after wake as that of the held code, the residual that the yield
+draws. The transistors agree: `offset_held` in the chain bench, read 1 us after pd falls, is at
+most 1.84 mV over the 20 samples at tt, against 1.44 mV for `offset` before the power-down
+(`signoff sim signoff/sloop_front.toml chain --corner tt`, commit de0aeb7, extracted core).
+
 ## Figures at each corner
 
 `signoff sim signoff/sloop_front.toml model --corner tt -j 1` and the same with
