@@ -13,7 +13,8 @@ mismatch draw and two-tone transients at tt. DR31 to DR34 come from the review o
 partition and from its extraction. Figures of DR31 on are from the extracted core unless a row says
 otherwise. DR35 to DR39 come from the review of the plan beyond the specification (linearity,
 power-down and low-gain modes), and DR40 to DR43 from a review of the drawn build with slow supply
-ramps, mismatch at the corners and the large-signal figures of a datasheet.
+ramps, mismatch at the corners and the large-signal figures of a datasheet. DR45 to DR49 come
+from the review of a third low-gain plan, which was not built (``doc/failures/lg-switch-headroom.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -431,3 +432,41 @@ ramps, mismatch at the corners and the large-signal figures of a datasheet.
        their node voltages there were not read. An integrator's top-level DC analysis should
        set the same nodes, as the datasheet says.
      - ``core_s21`` at every corner; signoff's note on each run that used the fallback
+   * - DR45
+     - Third low-gain plan: a series switch in INV1's PMOS gate coupling, on in the normal mode. At
+       the ff crossing (85 C, 1.62 V) an ideal noisy 30 Ohm there gives NF 5.21 dB, the plan's
+       switch with xcin reduced 5.33 dB, against 4.95 dB today.
+     - blocks nf
+     - Not built. No series element may sit in INV1's gate paths in the normal mode, so the step
+       has to be taken after the core, where the core gain divides the noise.
+     - copies of the ``noise`` deck on the extracted core, outside CI
+   * - DR46
+     - The same switch: g1 loads it with about 1.14 pF (coupling ratio 0.856), so 30 Ohm puts a
+       pole near 4.7 GHz, and its on-resistance is worst at ff, 85 C, 1.62 V (89 Ohm at 40/80 um).
+       f3db at the ff crossing falls from 1.526 to 1.45 GHz.
+     - blocks f3db
+     - Not built, as DR45.
+     - copies of the ``sp`` deck on the extracted core, outside CI
+   * - DR47
+     - Removing the PMOS gm of INV1 and INV4 at RF costs 3.5 to 4.2 dB a stage, not 4.6, because
+       the couplings pass only 0.84 to 0.86 of the signal to the PMOS gates; the step spreads from
+       8.3 dB (ss_cold, -40 C, 1.62 V) to 12.1 dB.
+     - blocks s21_lg_step
+     - Not built. A step through gm shares follows the PMOS share over corners; the remaining
+       part needs a ratio of passives.
+     - copies of the ``sp`` deck on the extracted core, outside CI
+   * - DR48
+     - A self-biased second feedback inverter sized for 1.39 times INV3 at tt carries 4.5 uA at
+       ss, -40 C, 1.62 V and 385 uA at ff, 85 C, 1.98 V. Its gm ratio to INV3 runs from 0.16 to
+       2.0, and at ss_cold, 85 C, 1.98 V |S11| in low gain reaches 1.06 between 3.2 and 4.2 GHz
+       (k_lg -73).
+     - blocks k_lg, mu_lg
+     - Bias it from vbp at INV3's current density, as a switched copy of INV3.
+     - copies of the ``sp`` deck on the extracted core, outside CI
+   * - DR49
+     - Every switch leaves a node behind it whose DC only leakage sets: the INV1 coupling plate
+       sits at 1.19 to 1.73 V in low gain against g1 at 0.58 to 1.36 V, so closing the switch
+       moves about 7.8 pC into g1, which turns INV1's PMOS off for tens of nanoseconds.
+     - erodes lg_move and the start-up with lg high
+     - A high-value resistor across each switch keeps both sides at the same DC.
+     - operating points of the same copies; the transient was not run

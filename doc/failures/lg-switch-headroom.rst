@@ -121,6 +121,20 @@ So the switches in deep n-well fix the step on the schematic, but the drawn swit
 normal mode more than its margins hold, and no least change that gives the margin back was
 found. The way out that is left is the gain step taken elsewhere than at x and y.
 
+A third plan, reviewed and not built
+------------------------------------
+
+The third plan took most of the step where switches carry only gate current: a transmission gate
+in INV1's PMOS gate coupling and one in INV4's, opened with lg high so that both inverters lose
+their PMOS gm at RF, and a small Rf_lg (about 900 Ohm) for the rest. A review that added the
+plan's parts to copies of the extracted core's sp, stab and noise decks found that the switch in
+INV1's gate path, on in the normal mode, adds its noise and a pole to the normal mode: NF 5.33 dB
+and f3db 1.45 GHz at the ff crossing. The PMOS share removed less than predicted (3.5 to 4.2 dB a
+stage), so the step spread from 8.3 to 12.1 dB (DR45 to DR49 of ``doc/design_review.rst``). The
+plan was dropped before it was built. What the review leaves open is a step taken after the core
+from a ratio of passives, with the second feedback inverter biased from vbp as a switched copy of
+INV3.
+
 Status: the low-gain mode stays out of the core until a third attempt keeps the normal mode's
 active-loop margin. Its rows (``s21_lg_step``, ``s11_lg``, ``k_lg``, ``mu_lg``, ``loop_pm_lg``,
 ``buf_pm_lg``, ``nf_lg``, ``lg_move``, ``iip3_lg_step``, the start-up cases with lg high) and its
