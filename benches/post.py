@@ -263,18 +263,28 @@ QUIET_FROM_S = 300e-9
 QUIET_SPAN_S = 200e-9
 
 
-def pd_cal(path):
-    data = measure.read_table(os.path.join(path, "pd_cal.txt"), 1 + len(PD_CAL_COLUMNS))
+def calibration_after_pd(path, table, pd_at_start):
+    """The restarted calibration after pd falls: pd rises during the search, or, with
+    pd_at_start, pd is high from power-up and en rises while it is high."""
+    data = measure.read_table(os.path.join(path, table), 1 + len(PD_CAL_COLUMNS))
     time = data[:, 0]
     wave = dict(zip(PD_CAL_COLUMNS, data[:, 1:].T))
     supply = float(os.environ.get("SIGNOFF_VDD", "0")) or wave["clk"].max()
     half = supply / 2
     bits = [wave[f"d{k}"] for k in range(6)]
     enable = measure.single_crossing(time, wave["en"], half, rising=True)
-    rise = measure.single_crossing(time, wave["pd"], half, rising=True)
-    fall = measure.single_crossing(time, wave["pd"], half, rising=False)
-    if not enable < rise < fall:
-        raise measure.MeasureError("pd does not rise after en and fall later")
+    if pd_at_start:
+        if wave["pd"][0] < half:
+            raise measure.MeasureError("pd is low at the start of the run")
+        rise = time[0]
+        fall = measure.single_crossing(time, wave["pd"], half, rising=False)
+        if not enable < fall:
+            raise measure.MeasureError("en does not rise while pd is high")
+    else:
+        rise = measure.single_crossing(time, wave["pd"], half, rising=True)
+        fall = measure.single_crossing(time, wave["pd"], half, rising=False)
+        if not enable < rise < fall:
+            raise measure.MeasureError("pd does not rise after en and fall later")
     strobes = measure.crossings(time, wave["cmp_clk"], half)
     clock = measure.crossings(time, wave["clk"], half)
 
@@ -292,10 +302,19 @@ def pd_cal(path):
         "done_low": int(done_low),
         "rail_code": int(code in (0, 63)),
         "code": code,
-        "strobes_before_pd": int(((strobes > enable) & (strobes < rise)).sum()),
+        "strobes_before_pd": int(((strobes > enable) & (strobes < max(rise, enable))).sum()),
+        "strobes_during_pd": int(((strobes > max(rise, enable)) & (strobes < fall)).sum()),
         "strobes_after_pd": int((strobes > fall).sum()),
         "cycles_after_pd": measure.edges_between(clock, fall, done) if done is not None else 0,
     }
+
+
+def pd_cal(path):
+    return calibration_after_pd(path, "pd_cal.txt", pd_at_start=False)
+
+
+def pd_en(path):
+    return calibration_after_pd(path, "pd_en.txt", pd_at_start=True)
 
 
 NODE_NAMES = ["in", "x", "y", "z", "out"]
@@ -322,7 +341,8 @@ def nodes(path):
 
 
 BENCHES = {"sp": sp, "noise": noise, "stab": stab, "startup": startup, "chain": chain,
-           "nodes": nodes, "window": window, "pd": pd, "wake": wake, "pd_cal": pd_cal}
+           "nodes": nodes, "window": window, "pd": pd, "wake": wake, "pd_cal": pd_cal,
+           "pd_en": pd_en}
 
 
 def main(argv):

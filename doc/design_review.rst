@@ -314,8 +314,9 @@ from the review of a third low-gain plan, which was not built (``doc/failures/lg
      - ``sar_tb`` (row ``sar_bench``) raising pd in each cycle of a search, ``sar_reset`` with
        pd held high and low, the planted fault ``sar_pd_resume``; rows ``pd_during_cal``,
        ``pd_during_cal_done`` and ``pd_during_cal_rail`` (``pd_cal``, pd during the search at
-       every corner) and ``offset_held`` (``chain``, pd after done, 20 mismatch samples). pd high
-       through power-up with en rising is run in ``sar_tb`` only.
+       every corner), ``pd_during_enable``, ``pd_during_enable_done``, ``pd_during_enable_rail`` and
+       ``pd_during_enable_parked`` (``pd_en``, pd high from power-up while en rises, at every
+       corner) and ``offset_held`` (``chain``, pd after done, 20 mismatch samples).
    * - DR37
      - A low-gain mode made by switching Rf and INV3 at DC: Rf near 100 Ohm puts I(INV2) Rf at
        0.25 to 0.30 V, below Vgs_n, and the stuck state of DR13 returns; a second INV3 carrying DC

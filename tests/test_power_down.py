@@ -245,3 +245,72 @@ def test_pd_cal_pd_before_en_fails(tmp_path, monkeypatch):
 
 def test_post_pd_cal_missing_table_fails(tmp_path):
     assert run_post("pd_cal", tmp_path).returncode != 0
+
+
+# PD HIGH WHILE EN RISES
+
+def synthetic_pd_en(path, code=45, pd_fall=3.0e-6, enable_at=0.9e-6, strobe_during_pd=False,
+                    residual=0.004, end=7.6e-6):
+    """pd high from the start, en at enable_at, pd falling at pd_fall, then six strobes and done
+    39 edges after the fall."""
+    time = np.arange(0, end, 1e-9)
+    period = 100e-9
+    clk = np.where(((time - 50e-9) % period) < period / 2, VDD, 0.0) * (time >= 50e-9)
+    en = np.where(time >= enable_at, VDD, 0.0)
+    pd = np.where(time < pd_fall, VDD, 0.0)
+    edge = 50e-9 + period * math.ceil((pd_fall - 50e-9) / period)
+    done_at = edge + 38 * period + 1e-9
+    done = np.where(time >= done_at, VDD, 0.0)
+    strobe = np.zeros(time.shape)
+    starts = [edge + (16 + 4 * k) * period for k in range(6)]
+    if strobe_during_pd:
+        starts.append(enable_at + 1.6e-6)
+    for at in starts:
+        strobe[(time >= at) & (time < at + period / 2)] = VDD
+    codes = np.where(time >= done_at, code, 32)
+    bits = [np.where((codes >> k) & 1, VDD, 0.0) for k in range(6)]
+    rep = np.full(time.shape, 0.8)
+    rfout = rep + np.where(time >= done_at, residual, 0.05)
+    write_table(path / "pd_en.txt", [time, clk, en, done, strobe, rfout, rep, pd] + bits)
+
+
+def test_pd_en_known_answers(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    synthetic_pd_en(tmp_path, code=45, residual=-0.004)
+    figures = post.pd_en(str(tmp_path))
+    assert figures["offset_mv"] == pytest.approx(4.0, abs=0.01)
+    assert figures["done_low"] == 0
+    assert figures["rail_code"] == 0
+    assert figures["code"] == 45
+    assert figures["strobes_during_pd"] == 0
+    assert figures["strobes_after_pd"] == 6
+    assert figures["cycles_after_pd"] == 39
+
+
+def test_pd_en_counts_a_strobe_while_parked(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    synthetic_pd_en(tmp_path, strobe_during_pd=True)
+    figures = post.pd_en(str(tmp_path))
+    assert figures["strobes_during_pd"] == 1
+    assert figures["strobes_after_pd"] == 6
+
+
+def test_pd_en_pd_low_at_start_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    synthetic_pd_cal(tmp_path)
+    os.replace(tmp_path / "pd_cal.txt", tmp_path / "pd_en.txt")
+    with pytest.raises(measure.MeasureError, match="pd is low"):
+        post.pd_en(str(tmp_path))
+
+
+def test_pd_en_pd_falling_before_en_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    synthetic_pd_en(tmp_path, pd_fall=0.5e-6)
+    with pytest.raises(measure.MeasureError, match="en does not rise"):
+        post.pd_en(str(tmp_path))
+
+
+def test_pd_en_garbled_table_fails(tmp_path):
+    (tmp_path / "pd_en.txt").write_text("time a b\n0 1 x\n")
+    assert run_post("pd_en", tmp_path).returncode != 0
+

@@ -264,6 +264,8 @@ is high and for 1 us after it falls. The reset test holds `pd` high and low out 
 whole circuit with the SAR (bench `pd_cal`), `pd` raised for 0.5 us between the second and the
 third strobe restarts the search, which ends 39 edges after `pd` falls with code 31 and an offset
 of 0.54, 0.62 and 0.73 mV at tt, ss_cold and ff_hot, as the uninterrupted calibration does.
+With `pd` high from power-up while `en` rises (bench `pd_en`), the comparator is not strobed
+until `pd` falls, and the calibration then ends with the same code and offsets.
 
 ### Large signals
 

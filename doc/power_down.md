@@ -61,6 +61,9 @@ and `pd_during_cal` at ss_cold and ff_hot are from commit 21388c4, before it.
 | `pd_during_cal`, offset after the restarted search | pd_cal | at most 20 mV | 0.54 mV | 0.62 mV | 0.73 mV |
 | `pd_during_cal_done`, done low at the end | pd_cal | 0 | 0 | 0 | 0 |
 | `pd_during_cal_rail`, code 000000 or 111111 | pd_cal | 0 | 0 | 0 | 0 |
+| `pd_during_enable`, offset after the calibration, en rising while pd is high | pd_en | at most 20 mV | 0.54 mV | 0.62 mV | 0.73 mV |
+| `pd_during_enable_done`, `pd_during_enable_rail` | pd_en | 0 | 0, 0 | 0, 0 | 0, 0 |
+| `pd_during_enable_parked`, strobes while pd is high | pd_en | 0 | 0 | 0 | 0 |
 
 `idd_pd_corners` prints the power-down current at every corner without a limit. At ff_hot it is
 the off-state leakage of the core's PMOS with their gates at vdd, mostly in INV1 and INV2 (950 um
@@ -87,6 +90,11 @@ of l = 0.15 PMOS). Before the rfin clamp it was 37.2 uA, with INV1's NMOS held o
   between the search's second and third strobes at every corner, for 0.5 us. The SAR restarts
   from 100000: two strobes before pd and six after, done 39 clock edges after pd falls, code 31 at
   every corner (as in `chain`).
+- `pd_en` (benches/pd_en.sp) holds pd high from power-up through en rising and lets it fall at
+  3.0 us. The SAR is parked and never strobes before pd falls, then waits and searches: six
+  strobes, done 39 edges after pd falls, code 31 at every corner. Its figures come from
+  `signoff sim signoff/sloop_front.toml pd_en --corner tt,ss_cold,ff_hot -j 6` on the commit
+  that adds it, about 40 s a run.
 
 ### Deck times
 
@@ -179,6 +187,4 @@ and 1.799 mV), and without them the old ones (0.1660 and 1.2356 mV, 10.267 and 9
   not run after the change. They tie pd low, and the new devices add only their junctions and
   off-state leakage to vbp, ng, wake, vpg, ibias, nb and pbias.
 - `wake` runs at the corners' nominal points only, without mismatch.
-- `pd_during_cal` covers pd during the search. pd high through power-up with en rising is
-  covered by the SAR's testbench only.
 - The low-gain pin lg is not wired, and power-down with lg high was not run.
