@@ -1,6 +1,10 @@
 sloop-front drawn core alone: S21 at 0.9 GHz with its loops closed, biased by the bias block
 .include ip/bias.sp
 .option num_threads=1
+* Since the power-down switches joined the bias, Newton needs more than its default 100
+* iterations at ss_cold, -40 C, 1.62 V. With the default, ngspice falls back to a transient op,
+* which lands in the stuck state.
+.option itl1=1000
 
 vdd vdd 0 {vdd}
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50

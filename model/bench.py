@@ -39,12 +39,20 @@ def environment(name):
 
 
 # SIMULATION
-def run_deck(deck, folder, header, netlist, tag=None, settle_checked=False, params=None):
+def run_deck(deck, folder, header, netlist, tag=None, settle_checked=False, params=None, nodesets=None):
     """Run one deck of model/decks with signoff's header and cells, in folder.
 
-    A transient operating point fails the run unless the deck writes its own check of it."""
+    nodesets, the front's inner nodes by name, are set on the deck's instance of front_open. A
+    transient operating point fails the run unless the deck writes its own check of it."""
     with open(os.path.join(DECKS, deck)) as handle:
         lines = handle.read().splitlines()
+    if nodesets:
+        instances = [line.split()[0] for line in lines if line.split()[-1:] == ["front_open"]]
+        if len(instances) != 1:
+            raise fit.ModelError(f"{deck}: expected one instance of front_open, found {len(instances)}")
+        where = lines.index(".control")
+        lines[where:where] = [f".nodeset v({instances[0]}.{node})={value:.6g}"
+                              for node, value in nodesets.items()]
     body = [lines[0], f".include {header}", f".include {netlist}",
             f".include {os.path.join(ROOT, 'ip', 'sloop_front.sp')}"]
     body += [f".param {name}={value}" for name, value in (params or {}).items()]
@@ -67,6 +75,35 @@ def run_deck(deck, folder, header, netlist, tag=None, settle_checked=False, para
     if result.returncode != 0 or errors:
         raise fit.ModelError(f"{name}: ngspice failed ({result.returncode}): "
                              f"{errors[0] if errors else 'see ' + name + '.log'}")
+
+
+def operating_point(path):
+    """Voltages of the front's inner nodes from model/decks/operating_point.sp, by name under its
+    instance xf.
+
+    The core must be in its working state, x and y within 0.1 V of each other, and not the stuck
+    state of DR13 with x near 0 V."""
+    voltages = {}
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise fit.ModelError(f"cannot read {path}: {error}") from error
+    for line in lines:
+        name, sep, value = line.partition(" = ")
+        name = name.strip()
+        if not sep or not name.startswith("xf.") or "#" in name:
+            continue
+        try:
+            voltages[name[3:]] = float(value)
+        except ValueError as error:
+            raise fit.ModelError(f"{path}: unparsed value in {line!r}") from error
+    if not all(node in voltages for node in ("xcore.x", "xcore.y")):
+        raise fit.ModelError(f"{path}: no voltages of the core's x and y")
+    if not abs(voltages["xcore.x"] - voltages["xcore.y"]) < 0.1:
+        raise fit.ModelError(f"{path}: x at {voltages['xcore.x']:.3f} V and y at "
+                             f"{voltages['xcore.y']:.3f} V, not the core's working state")
+    return voltages
 
 
 def seeded_header(header, folder, seed):
@@ -304,7 +341,7 @@ def two_tone_levels(iip3_dbm):
     return [round(iip3_dbm) - below for below in TWO_TONE_BELOW_IIP3_DB]
 
 
-def two_tone_sweep(folder, header, netlist, offset, levels):
+def two_tone_sweep(folder, header, netlist, offset, levels, nodesets):
     """The transistors' IIP3 for tones at TONE_FREQ +/- offset, one run a level in its own folder."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -312,7 +349,8 @@ def two_tone_sweep(folder, header, netlist, offset, levels):
     tones, products = [], []
     for level in levels:
         tag = f"offset{offset / 1e6:g}meg_level{-level}"
-        run_deck("two_tone.sp", folder, header, netlist, tag, params={"level": level, "offset": offset})
+        run_deck("two_tone.sp", folder, header, netlist, tag, params={"level": level, "offset": offset},
+                 nodesets=nodesets)
         path = os.path.join(folder, f"two_tone_{tag}.txt")
         os.replace(os.path.join(folder, "two_tone.txt"), path)
         table = fit.read_table(path, ["time", "v(q)"])
@@ -331,15 +369,22 @@ def main():
         handle.write("set ngbehavior=hsa\n")
     figures = {}
 
+    # OPERATING POINT
+    # Every deck of the front starts from this one. Newton alone failed in some decks at ss_cold,
+    # -40 C, 1.62 V, and ngspice's transient fallback can leave the core in its stuck state.
+    run_deck("operating_point.sp", folder, header, netlist, settle_checked=True)
+    nodesets = operating_point(os.path.join(folder, "operating_point.txt"))
+
     # DISTORTION
-    run_deck("injection.sp", folder, header, netlist)
+    run_deck("injection.sp", folder, header, netlist, nodesets=nodesets)
     networks = injection_networks(folder)
     high, low = [], []
     for level in SINGLE_TONE_LEVELS_DBM:
         for band, freq, start, runs in (("rf", TONE_FREQ, HIGH_TONE_START, high),
                                         ("lf", LOW_TONE_FREQ, LOW_TONE_START, low)):
             tag = f"level{-level}"
-            run_deck(f"single_tone_{band}.sp", folder, header, netlist, tag, params={"level": level})
+            run_deck(f"single_tone_{band}.sp", folder, header, netlist, tag, params={"level": level},
+                     nodesets=nodesets)
             path = os.path.join(folder, f"single_tone_{band}_{tag}.txt")
             os.replace(os.path.join(folder, f"single_tone_{band}.txt"), path)
             runs.append(single_tone(path, freq, start))
@@ -361,14 +406,14 @@ def main():
     if tone_offsets:
         sweep = ThreadPoolExecutor(max_workers=1).submit(
             lambda: {offset: two_tone_sweep(os.path.join(folder, "two_tone"), header, netlist, offset,
-                                            two_tone_levels(model_iip3[offset]))
+                                            two_tone_levels(model_iip3[offset]), nodesets)
                      for offset in tone_offsets})
 
     # GAIN AND MATCH
     # One run a circuit. Each AC analysis solves its own operating point, and for the four
     # circuits in one deck that took over twice as long as four runs of one.
     for circuit in AC_VECTORS:
-        run_deck(f"small_signal_{circuit}.sp", folder, header, netlist)
+        run_deck(f"small_signal_{circuit}.sp", folder, header, netlist, nodesets=nodesets)
     curve, s21_curve, s11_curve = blocks_from_tables(folder, "sweep")
     points, s21_points, s11_points = blocks_from_tables(folder, "points")
     band = at(points, S21_FREQ)
@@ -389,7 +434,7 @@ def main():
                          f"{model.db(model.s11(block)):.4f} {model.db(s11):.4f}\n")
 
     # NOISE
-    run_deck("noise.sp", folder, header, netlist)
+    run_deck("noise.sp", folder, header, netlist, nodesets=nodesets)
     shares = model.noise_factors(fit.noise_by_block(os.path.join(folder, "noise.txt")),
                                  abs(s21_points[index]) / 2)
     figures["nf_db"] = model.noise_figure_db(shares)

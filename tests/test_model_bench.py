@@ -203,3 +203,46 @@ def test_transistor_offsets(monkeypatch):
     assert bench.transistor_offsets("ss_cold") == ()
     monkeypatch.setenv("SIGNOFF_TWO_TONE", "1.0")
     assert bench.transistor_offsets("ss_cold") == (bench.OFFSET, bench.WIDE_OFFSET)
+
+
+# OPERATING POINT
+OPERATING_POINT = """in = 8.165416e-01
+m.xf.xb0.x0.msky130_fd_pr__nfet_01v8#body = -1.87082e-08
+xf.vbp = 5.809058e-01
+xf.xcore.x = {x}
+xf.xcore.y = 8.183441e-01
+vdd#branch = -6.2e-03
+"""
+
+
+class Finished:
+    returncode, stdout, stderr = 0, "", ""
+
+
+def test_operating_point_keeps_the_front_inner_nodes(tmp_path):
+    path = tmp_path / "operating_point.txt"
+    path.write_text(OPERATING_POINT.format(x="8.160145e-01"))
+    assert bench.operating_point(str(path)) == pytest.approx(
+        {"vbp": 0.5809058, "xcore.x": 0.8160145, "xcore.y": 0.8183441})
+
+
+@pytest.mark.parametrize("x", ["5.0e-02", "eight"])
+def test_operating_point_refuses_the_stuck_state_or_a_garbled_value(tmp_path, x):
+    path = tmp_path / "operating_point.txt"
+    path.write_text(OPERATING_POINT.format(x=x))
+    with pytest.raises(fit.ModelError):
+        bench.operating_point(str(path))
+
+
+def test_operating_point_missing_table_fails(tmp_path):
+    with pytest.raises(fit.ModelError):
+        bench.operating_point(str(tmp_path / "operating_point.txt"))
+
+
+def test_run_deck_sets_the_nodesets_on_the_deck_front(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench.subprocess, "run", lambda *args, **kwargs: Finished())
+    bench.run_deck("noise.sp", str(tmp_path), "header.spice", "cells.spice", nodesets={"xcore.x": 0.816})
+    lines = (tmp_path / "noise.sp").read_text().splitlines()
+    assert lines.index(".nodeset v(xd.xcore.x)=0.816") < lines.index(".control")
+    with pytest.raises(fit.ModelError, match="front_open"):
+        bench.run_deck("trim.sp", str(tmp_path), "header.spice", "cells.spice", nodesets={"xcore.x": 0.816})

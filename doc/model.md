@@ -7,6 +7,12 @@ blocks through signoff's header and netlists, so the core is Magic's extraction 
 layout and the bias, DAC, comparator and start-up blocks are their schematics. Its decks are in
 `model/decks/`.
 
+Every deck of the front starts from one operating point, which
+`model/decks/operating_point.sp` finds once at the corner and the bench checks (x and y within
+0.1 V of each other, so not the stuck state). Its node voltages are set as nodesets in each deck,
+and a deck that still needs ngspice's transient operating point fails the bench
+(`doc/failures/operating-point-after-power-down.rst`).
+
 ## Gain and match
 
 The decks `model/decks/small_signal_gain.sp`, `_feedback.sp` and `_buffer.sp` open the loops at RF
