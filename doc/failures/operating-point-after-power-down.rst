@@ -9,8 +9,9 @@ any run that needs the fallback. The new devices are off with pd low, and removi
 them did not bring the convergence back, while removing all of them did.
 
 Cause: the bias's operating point sits near the stuck state, and the few extra nodes of the
-switches changed Newton's path enough that it ran out of its default 100 iterations. Seeding the
-decks with the operating point itself did not help the ``core`` bench.
+switches changed Newton's path enough that it ran out of its default 100 iterations. Nodesets at
+the earlier operating point's values for every node of the bias and the core did not help the
+``core`` bench.
 
 Fix:
 
