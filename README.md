@@ -44,7 +44,7 @@ own drain voltage.
 
 ## Results
 
-The tables below are the results tables of the CI run `make check` on commit e5ae5e2,
+The tables below are the results tables of the CI run `make check` on commit df3c1c4,
 2026-12-25, on a clean clone with an empty HOME, copied from that run's
 `build/signoff/NAME/spec/table.md`. Every figure of a bench that holds the core comes from the
 drawn core's extraction (Magic, capacitance only, its parallel fingers merged) with the other
@@ -55,104 +55,118 @@ notes list the blocks simulated from their SPICE netlists, and sloop_core is not
 worst case over the 27 points of each corner (three temperatures and three supplies) is shown
 where a row runs at every point.
 
-That run took 1295 s while other simulations held most of the 8 cores; the last run on an
-otherwise idle machine, of commit cf664dc with the same circuits and the model bench before its
-two-tone, took 417 s.
+That run took 734 s on an otherwise idle machine with 8 cores, and its runs add up to about
+5050 s (`tools/run_times.py`), with the three start-up decks of each corner side by side.
 
 `signoff/sloop_front.toml`, verdict `SIGNOFF PASS`, with `signoff/pending` empty. The rows of
 the model come from its own bench (`doc/model.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21, 0.3 to 1.0 GHz, at typical | at least 14 | 19.801 | dB | tt | 19.801 | 19.801 | met on the schematic |
-| gain at 0.9 GHz of the whole circuit after calibration | at least 12 | 17.157 | dB | ff_hot | 17.157 | 20.577 | met on the schematic |
-| output offset after calibration, no mismatch | at most 20 | 0.73344 | mV | ff_hot | 0.53625 | 0.73344 | met on the schematic |
-| S21, 0.3 to 1.0 GHz | at least 12 | 16.645 | dB | ff_hot temp=85 vdd=1.62 | 16.645 | 21.514 | met on the schematic |
-| upper -3 dB edge of S21 | at least 1.5 | 2.0281 | GHz | ff_hot temp=85 vdd=1.62 | 2.0281 | 2.6464 | met on the schematic |
-| noise figure at 0.9 GHz, from .noise | at most 5 | 4.6609 | dB | ss_cold temp=85 vdd=1.62 | 2.8939 | 4.6609 | met on the schematic |
-| S11, 0.3 to 1.0 GHz | at most -8 | -11.84 | dB | ff_hot temp=85 vdd=1.62 | -21.005 | -11.84 | met on the schematic |
+| S21, 0.3 to 1.0 GHz, at typical | at least 14 | 19.8 | dB | tt | 19.8 | 19.8 | met on the schematic |
+| gain at 0.9 GHz of the whole circuit after calibration | at least 12 | 17.151 | dB | ff_hot | 17.151 | 20.577 | met on the schematic |
+| output offset after calibration, no mismatch | at most 20 | 0.73354 | mV | ff_hot | 0.53626 | 0.73354 | met on the schematic |
+| S21, 0.3 to 1.0 GHz | at least 12 | 16.644 | dB | ff_hot temp=85 vdd=1.62 | 16.644 | 21.513 | met on the schematic |
+| upper -3 dB edge of S21 | at least 1.5 | 2.0277 | GHz | ff_hot temp=85 vdd=1.62 | 2.0277 | 2.646 | met on the schematic |
+| noise figure at 0.9 GHz, from .noise | at most 5 | 4.6613 | dB | ss_cold temp=85 vdd=1.62 | 2.8941 | 4.6613 | met on the schematic |
+| S11, 0.3 to 1.0 GHz | at most -8 | -11.836 | dB | ff_hot temp=85 vdd=1.62 | -20.993 | -11.836 | met on the schematic |
 | Rollett K, 10 MHz to 10 GHz | at least 1 | 5.9314 |  | ss_cold temp=-40 vdd=1.98 | 5.9314 | 13.19 | met on the schematic |
 | mu stability factor, 10 MHz to 10 GHz (any passive termination) | at least 1 | 1.8108 |  | ss_cold temp=85 vdd=1.62 | 1.8108 | 3.1801 | met on the schematic |
-| phase margin of the active-feedback loop, input port open | at least 45 | 48.027 | deg | ss_cold temp=85 vdd=1.98 | 48.027 | 66.201 | met on the schematic |
+| phase margin of the active-feedback loop, input port open | at least 45 | 48.038 | deg | ss_cold temp=85 vdd=1.98 | 48.038 | 66.208 | met on the schematic |
 | phase margin of the buffer's feedback loop, output port open | at least 45 | 68.076 | deg | ss_cold temp=27 vdd=1.98 | 68.076 | 81.428 | met on the schematic |
-| settling of rfout - rep after the supply ramps, from zero nodes and from the bias's zero-current state | at most 1000 | 823.48 | ns | ss_cold | 452.52 | 823.48 | met on the schematic |
+| settling of rfout - rep after the supply ramps, from zero nodes and from the bias's zero-current state | at most 1000 | 828.23 | ns | ss_cold | 456.52 | 828.23 | met on the schematic |
 | calibration time from en to done, 10 MHz clock | at most 64 | 39 | cycles | tt | 39 | 39 | met on the schematic |
-| output offset after calibration, 20 mismatch samples | at most 20 | 1.2356 | mV | tt sample 17 | 0.070689 | 1.2356 | met on the schematic |
-| output offset before calibration, 20 mismatch samples | no limit | 10.267 | mV | tt sample 1 | 0.63059 | 11.286 | measured on the schematic (stretch) |
-| supply current, comparator idle | at most 11 | 8.9438 | mA | tt | 8.9438 | 8.9438 | met on the schematic |
-| model against transistors, S21 at 0.9 GHz | at most 1 | 0.013234 | dB | ss_cold | 0.0088676 | 0.013234 | met on the schematic |
+| output offset after calibration, 20 mismatch samples | at most 20 | 1.4366 | mV | tt sample 5 | 0.0092146 | 1.4366 | met on the schematic |
+| output offset before calibration, 20 mismatch samples | no limit | 11.264 | mV | tt sample 1 | 0.37247 | 13.103 | measured on the schematic (stretch) |
+| supply current, comparator idle | at most 11 | 8.9436 | mA | tt | 8.9436 | 8.9436 | met on the schematic |
+| model against transistors, S21 at 0.9 GHz | at most 1 | 0.013247 | dB | ss_cold | 0.0088654 | 0.013247 | met on the schematic |
 | IIP3, two tones at 1 GHz +/- 1 MHz, from the model | at least -12 | -25.275 | dBm | ss_cold | -25.275 | -19.057 | missed on the schematic (stretch) |
 | share of 1000 model samples within 20 mV after calibration | no limit | 100 | % | tt | 100 | 100 | measured on the schematic (stretch) |
 | failed checks of the SAR's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | SAR outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations of the SAR after the OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| SAR setup slack at the slow corner, 5% derate | at least 0 | 57.547 | ns | tt | 57.547 | 57.547 | met |
-| SAR hold slack at the slow corner, 5% derate | at least 0 | 0.9032 | ns | tt | 0.9032 | 0.9032 | met |
-| SAR setup slack at the fast corner, 5% derate | at least 0 | 59.253 | ns | tt | 59.253 | 59.253 | met |
-| SAR hold slack at the fast corner, 5% derate | at least 0 | 0.0989 | ns | tt | 0.0989 | 0.0989 | met |
+| SAR setup slack at the slow corner, 5% derate | at least 0 | 58.191 | ns | tt | 58.191 | 58.191 | met |
+| SAR hold slack at the slow corner, 5% derate | at least 0 | 0.9012 | ns | tt | 0.9012 | 0.9012 | met |
+| SAR setup slack at the fast corner, 5% derate | at least 0 | 59.341 | ns | tt | 59.341 | 59.341 | met |
+| SAR hold slack at the fast corner, 5% derate | at least 0 | 0.1088 | ns | tt | 0.1088 | 0.1088 | met |
 | on-chip variation derate applied in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
 | area of the drawn core | no limit | 43280 | um2 | the bounding box of sloop_core | 43280 | 43280 | measured (stretch) |
-| largest S12, 0.3 to 1.0 GHz | no limit | -72.413 | dB | tt temp=-40 vdd=1.62 | -74.43 | -70.784 | measured on the schematic (stretch) |
-| settling of rfout - rep with rfin started at vdd, supply up | at most 1000 | 902.58 | ns | ss_cold | 504.77 | 902.58 | met on the schematic |
-| settling of rfout - rep after a 300 ns supply dip to 0 V, couplings charged | at most 1000 | 480.27 | ns | ss_cold | 393.98 | 480.27 | met on the schematic |
+| largest S12, 0.3 to 1.0 GHz | no limit | -72.416 | dB | tt temp=-40 vdd=1.62 | -74.432 | -70.786 | measured on the schematic (stretch) |
+| settling of rfout - rep with rfin started at vdd, supply up | at most 1000 | 933.17 | ns | ss_cold | 490.23 | 933.17 | met on the schematic |
+| settling of rfout - rep after a 300 ns supply dip to 0 V, couplings charged | at most 1000 | 484.88 | ns | ss_cold | 394.02 | 484.88 | met on the schematic |
 | on and off transitions of each input booster from zero nodes, the bias's zero-current state and rfin at vdd, worst case, 50 ps step | at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
 | on and off transitions of each input booster after the 300 ns supply dip, worst booster, 50 ps step | at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
-| least margin of the input boosters' detectors to their trips at rest, at the gate | at least 30 | 55.339 | mV | ss_cold | 55.339 | 94.096 | met on the schematic |
-| least margin of the input boosters' detectors to their trips at rest, 20 mismatch samples | at least 30 | 64.477 | mV | tt sample 19 | 64.477 | 76.262 | met on the schematic |
-| mean of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 60.168 | mV | tt temp=85 vdd=1.62, mean of 20 samples | 60.168 | 60.168 | met on the schematic |
-| sigma of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 2.9805 | mV | tt temp=85 vdd=1.62, sigma of 20 samples | 2.9805 | 2.9805 | met on the schematic |
-| mean of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 53.784 | mV | ss_cold temp=-40 vdd=1.62, mean of 20 samples | 53.784 | 53.784 | met on the schematic |
-| sigma of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 3.0806 | mV | ss_cold temp=-40 vdd=1.62, sigma of 20 samples | 3.0806 | 3.0806 | met on the schematic |
-| mean of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 66.834 | mV | ff_hot temp=85 vdd=1.62, mean of 20 samples | 66.834 | 66.834 | met on the schematic |
-| sigma of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 3.1048 | mV | ff_hot temp=85 vdd=1.62, sigma of 20 samples | 3.1048 | 3.1048 | met on the schematic |
-| mean of the fine source booster's detector margin at yg, 20 mismatch samples at its worst point | at least 75 | 84.456 | mV | ss_cold temp=-40 vdd=1.62, mean of 20 samples | 84.456 | 84.456 | met on the schematic |
-| sigma of the fine source booster's detector margin at yg, 20 mismatch samples at its worst point | at most 10 | 9.3167 | mV | ss_cold temp=-40 vdd=1.62, sigma of 20 samples | 9.3167 | 9.3167 | met on the schematic |
-| mean of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 79.597 | mV | tt temp=27 vdd=1.98, mean of 20 samples | 79.597 | 79.597 | met on the schematic |
-| sigma of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 4.3307 | mV | tt temp=27 vdd=1.98, sigma of 20 samples | 4.3307 | 4.3307 | met on the schematic |
-| mean of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 62.697 | mV | ss_cold temp=-40 vdd=1.98, mean of 20 samples | 62.697 | 62.697 | met on the schematic |
-| sigma of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 3.9874 | mV | ss_cold temp=-40 vdd=1.98, sigma of 20 samples | 3.9874 | 3.9874 | met on the schematic |
-| mean of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 94.674 | mV | ff_hot temp=85 vdd=1.98, mean of 20 samples | 94.674 | 94.674 | met on the schematic |
-| sigma of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 4.8905 | mV | ff_hot temp=85 vdd=1.98, sigma of 20 samples | 4.8905 | 4.8905 | met on the schematic |
+| least margin of the input boosters' detectors to their trips at rest, at the gate | at least 30 | 55.337 | mV | ss_cold | 55.337 | 94.094 | met on the schematic |
+| least margin of the input boosters' detectors to their trips at rest, 20 mismatch samples | at least 30 | 63.371 | mV | tt sample 19 | 63.371 | 76.216 | met on the schematic |
+| mean of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 60.216 | mV | tt temp=85 vdd=1.62, mean of 20 samples | 60.216 | 60.216 | met on the schematic |
+| sigma of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 2.9446 | mV | tt temp=85 vdd=1.62, sigma of 20 samples | 2.9446 | 2.9446 | met on the schematic |
+| mean of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 53.827 | mV | ss_cold temp=-40 vdd=1.62, mean of 20 samples | 53.827 | 53.827 | met on the schematic |
+| sigma of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 3.0449 | mV | ss_cold temp=-40 vdd=1.62, sigma of 20 samples | 3.0449 | 3.0449 | met on the schematic |
+| mean of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 67.098 | mV | ff_hot temp=85 vdd=1.62, mean of 20 samples | 67.098 | 67.098 | met on the schematic |
+| sigma of the source booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 2.9449 | mV | ff_hot temp=85 vdd=1.62, sigma of 20 samples | 2.9449 | 2.9449 | met on the schematic |
+| mean of the fine source booster's detector margin at yg, 20 mismatch samples at its worst point | at least 75 | 84.458 | mV | ss_cold temp=-40 vdd=1.62, mean of 20 samples | 84.458 | 84.458 | met on the schematic |
+| sigma of the fine source booster's detector margin at yg, 20 mismatch samples at its worst point | at most 10 | 9.3583 | mV | ss_cold temp=-40 vdd=1.62, sigma of 20 samples | 9.3583 | 9.3583 | met on the schematic |
+| mean of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 79.306 | mV | tt temp=27 vdd=1.98, mean of 20 samples | 79.306 | 79.306 | met on the schematic |
+| sigma of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 3.887 | mV | tt temp=27 vdd=1.98, sigma of 20 samples | 3.887 | 3.887 | met on the schematic |
+| mean of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 62.564 | mV | ss_cold temp=-40 vdd=1.98, mean of 20 samples | 62.564 | 62.564 | met on the schematic |
+| sigma of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 3.7911 | mV | ss_cold temp=-40 vdd=1.98, sigma of 20 samples | 3.7911 | 3.7911 | met on the schematic |
+| mean of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at least 52.5 | 94.091 | mV | ff_hot temp=85 vdd=1.98, mean of 20 samples | 94.091 | 94.091 | met on the schematic |
+| sigma of the sink booster's detector margin, 20 mismatch samples at the corner's worst point | at most 5 | 4.1276 | mV | ff_hot temp=85 vdd=1.98, sigma of 20 samples | 4.1276 | 4.1276 | met on the schematic |
 | largest input booster current at rest, off-state leakage of its output device | at most 3000 | 703.66 | nA | ff_hot | 3.2084e-05 | 703.66 | met on the schematic |
-| largest supply current over a 100 us supply ramp from 0 to 1.98 V, en low | at most 11 | 9.2537 | mA | tt | 9.2537 | 9.2537 | met on the schematic |
-| largest supply current over a 100 us supply ramp from 0 to 1.98 V, en low, every corner | no limit | 9.2537 | mA | tt | 6.8097 | 12.512 | measured on the schematic (stretch) |
-| bias generator start-up from its zero-current state, supply held | at most 500 | 404.84 | ns | ss_cold | 151.69 | 404.84 | met on the schematic |
-| comparator resolution of 1 mV, clock edge to q, fed through the real source impedances | at most 20 | 0.82 | ns | ss_cold | 0.44 | 0.82 | met on the schematic |
+| largest supply current over a 100 us supply ramp from 0 to 1.98 V, en low | at most 11 | 9.2538 | mA | tt | 9.2538 | 9.2538 | met on the schematic |
+| largest supply current over a 100 us supply ramp from 0 to 1.98 V, en low, every corner | no limit | 9.2538 | mA | tt | 6.8095 | 12.521 | measured on the schematic (stretch) |
+| bias generator start-up from its zero-current state, supply held | at most 500 | 404.84 | ns | ss_cold | 151.9 | 404.84 | met on the schematic |
+| comparator resolution of 1 mV, clock edge to q, fed through the real source impedances | at most 20 | 0.8 | ns | ss_cold | 0.44 | 0.8 | met on the schematic |
 | comparator trip point with its kickback, fed through 30 and 400 Ohm | at most 3 | 0.0012207 | mV | tt | 0.0012207 | 0.0012207 | met on the schematic |
-| comparator input-referred offset sigma at 0.77 V common mode, 20 mismatch samples | at most 1 | 0.53261 | mV | tt, sigma of 20 samples | 0.53261 | 0.53261 | met on the schematic |
+| comparator input-referred offset sigma at 0.77 V common mode, 20 mismatch samples | at most 1 | 0.53218 | mV | tt, sigma of 20 samples | 0.53218 | 0.53218 | met on the schematic |
 | largest step error of the trim DAC over its 64 codes | at most 0.5 | 3.8584e-07 | LSB | tt | 1.5896e-08 | 3.8584e-07 | met on the schematic |
 | IIP3 of the transistors, two tones at 1 GHz +/- 1 MHz, whole circuit | at least -12 | -22.968 | dBm | tt | -22.968 | -22.968 | missed on the schematic (stretch) |
-| model against transistors, two-tone IIP3 at 1 GHz +/- 1 MHz | at most 1 | 0.25671 | dB | tt | 0.25671 | 0.25671 | met on the schematic |
+| model against transistors, two-tone IIP3 at 1 GHz +/- 1 MHz | at most 1 | 0.25554 | dB | tt | 0.25554 | 0.25554 | met on the schematic |
+| supply current with pd high, 10 us after pd rose from the operating point | at most 1 | 0.057622 | uA | tt | 0.057622 | 0.057622 | met on the schematic |
+| supply current with pd high, 10 us after pd rose from the operating point, every corner | no limit | 0.057622 | uA | tt | 0.040179 | 25.423 | measured on the schematic (stretch) |
+| pd falling to rfout - rep within 2 mV of its final value, after a long power-down, code held | at most 1000 | 876.79 | ns | ss_cold | 492.12 | 876.79 | met on the schematic |
+| output offset with the calibrated code held, 1 us after a 0.5 us power-down, 20 mismatch samples | at most 20 | 1.8357 | mV | tt sample 4 | 0.0242 | 1.8357 | met on the schematic |
+| output offset after a calibration that pd interrupted during the search | at most 20 | 0.73414 | mV | ff_hot | 0.53743 | 0.73414 | met on the schematic |
+| done low at the end of a calibration that pd interrupted during the search | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| code at 000000 or 111111 after a calibration that pd interrupted during the search | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| output offset after a calibration whose en rose while pd was high from power-up | at most 20 | 0.73413 | mV | ff_hot | 0.53743 | 0.73413 | met on the schematic |
+| done low at the end of a calibration whose en rose while pd was high | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| code at 000000 or 111111 after a calibration whose en rose while pd was high | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| comparator strobes while pd is high after en rose | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 `signoff/crossings.toml`, transistors and passives on opposite corners (ss with low resistors and
 capacitors, ff with high ones), verdict `SIGNOFF PASS`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S11, 0.3 to 1.0 GHz, passives against transistors | at most -8 | -9.3053 | dB | ff_high temp=85 vdd=1.62 | -18.87 | -9.3053 | met on the schematic |
-| phase margin of the active-feedback loop, input port open, passives against transistors | at least 45 | 46.608 | deg | ss_low temp=85 vdd=1.98 | 46.608 | 67.552 | met on the schematic |
-| upper -3 dB edge of S21, passives against transistors | at least 1.5 | 1.5259 | GHz | ff_high temp=85 vdd=1.62 | 1.5259 | 3.0606 | met on the schematic |
-| noise figure at 0.9 GHz, from .noise, passives against transistors | at most 5 | 4.952 | dB | ff_high temp=85 vdd=1.62 | 2.8385 | 4.952 | met on the schematic |
+| S11, 0.3 to 1.0 GHz, passives against transistors | at most -8 | -9.3023 | dB | ff_high temp=85 vdd=1.62 | -18.87 | -9.3023 | met on the schematic |
+| phase margin of the active-feedback loop, input port open, passives against transistors | at least 45 | 46.62 | deg | ss_low temp=85 vdd=1.98 | 46.62 | 67.557 | met on the schematic |
+| upper -3 dB edge of S21, passives against transistors | at least 1.5 | 1.5257 | GHz | ff_high temp=85 vdd=1.62 | 1.5257 | 3.0602 | met on the schematic |
+| noise figure at 0.9 GHz, from .noise, passives against transistors | at most 5 | 4.9524 | dB | ff_high temp=85 vdd=1.62 | 2.8388 | 4.9524 | met on the schematic |
 
 `signoff/sloop_core.toml`, the drawn core alone, verdict `SIGNOFF PASS` (DRC in KLayout and
 Magic, LVS, extraction and the rows below):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21 at 0.9 GHz of the drawn core alone, loops closed, biased by the bias block | at least 12 | 17.877 | dB | ff_hot | 17.877 | 21.294 | met |
+| S21 at 0.9 GHz of the drawn core alone, loops closed, biased by the bias block | at least 12 | 17.877 | dB | ff_hot | 17.877 | 21.297 | met |
 | area of the drawn core | no limit | 43280 | um2 | the bounding box of sloop_core | 43280 | 43280 | measured (stretch) |
 
 At typical the whole circuit calibrates in 39 cycles, leaves 0.54 mV of offset without mismatch,
 and then amplifies by 19.6 dB at 0.9 GHz while drawing 8.94 mA (6.26 mA at ss_cold and 12.47 mA
 at ff_hot, where the specification sets no limit). Over the 20 mismatch samples the offset at
-rfout is 4.11 mV RMS before trim and 0.78 mV RMS after it, at most 1.45 mV; three samples end
+rfout is 6.79 mV RMS before trim and 0.79 mV RMS after it, at most 1.44 mV; two samples end
 above where they began, each of which began within one trim step. The trim step is 1.15 mV (0.86
 to 1.34 mV over the corners) and the range +/-37 mV at typical, +/-28 mV at ss_cold. The
 comparator's own offset is 0.53 mV sigma. Over a slow supply ramp the largest supply current is
 the operating current at 1.98 V (9.25 mA at tt, row `idd_ramp`), and each start-up booster's
 detector margin has its mean at least 6.5 sigma above 30 mV at every corner's worst point.
 
-The tightest margins are the start-up with rfin started at vdd at ss_cold (903 ns against 1000),
+With `pd` high the circuit draws 0.058 uA at tt (25 uA of PMOS leakage at ff_hot), and after a long
+power-down rfout - rep is back within 2 mV of its held-code value in at most 877 ns (ss_cold); the
+offset with the held code is at most 1.84 mV over the 20 samples (`doc/power_down.md`).
+
+The tightest margins are the start-up with rfin started at vdd at ss_cold (933 ns against 1000),
 the active-loop margin (48.0 degrees at ss_cold, 85 C, 1.98 V, and 46.6 at the ss crossing) and NF
 (4.66 dB at ss_cold, 85 C, 1.62 V, and 4.95 dB at the ff crossing). The two-tone IIP3 at
 1 GHz +/- 1 MHz is -22.9 dBm on the extracted core at tt (`make iip3`, `doc/iip3_sweep.md`), short

@@ -127,8 +127,8 @@ begins. Grey lines are the six strobes and the dashed line is `done`.
 Output offset |rfout - rep| before and after trim over the 20 mismatch samples at tt, rows
 `offset_pre` and `offset`, from the `chain` bench with the extracted core.
 
-The curves and the table in this revision come from the CI run (`make check`) of commit b098943
-on 2026-12-24, on a clean clone with an empty HOME.
+The curves and the table in this revision come from the CI run (`make check`) of commit df3c1c4
+on 2026-12-25, on a clean clone with an empty HOME.
 
 ## Layout
 
@@ -207,12 +207,12 @@ the tone added, run on the schematic during the design review (DR24 in
 
 The trim step at rfout is 1.15 mV at tt and 0.86 to 1.34 mV over the corners, and the range is
 +/-37 mV at tt and +/-28 mV at ss_cold. These are the `trim_step_mv` and `trim_range_mv` figures
-that the `chain` bench prints beside its rows, from the CI run of commit b098943 on the extracted
+that the `chain` bench prints beside its rows, from the CI run of commit df3c1c4 on the extracted
 core. The offset before trim over the 20 mismatch samples (row `offset_pre` in the table) lies
 well inside that range.
 
-The supply current, taken after `done` with the comparator idle, was 6.1 mA at ss_cold and
-12.3 mA at ff_hot in the same run. The specification limits it at typical only (row `idd`).
+The supply current, taken after `done` with the comparator idle, was 6.26 mA at ss_cold and
+12.47 mA at ff_hot in the same run. The specification limits it at typical only (row `idd`).
 
 ### Power-down
 
