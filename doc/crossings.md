@@ -164,3 +164,22 @@ supply changed, one rising over 2 us and one rounding its last 0.2 V over 0.5 us
 booster exactly twice and settled without a second turn-on. We read the second turn-on as the
 corner of an ideal supply ramp meeting the source's release. No crossed row counts switchings,
 and the locked corners hold them to two in CI.
+
+## Wake from power-down
+
+The `wake` and `pd` benches were run once at the two crossed corners, outside CI, from a scratch
+copy of `signoff/crossings.toml` with both benches added (`signoff sim build/crossings_pd.toml
+wake pd --corner ss_low,ff_high -j 4`, commit 902d2bb, extracted core). Every point wakes within
+1 us, but ff with high passives at -40 C, 1.62 V does so with 3 ns to spare, as its start-up from
+the zero-current state was the slowest crossed case before.
+
+| point | ss_low wake (ns) | ff_high wake (ns) |
+|---|---|---|
+| -40 C, 1.62 V | 646.5 | 997.1 |
+| -40 C, 1.98 V | 512.4 | 926.1 |
+| 85 C, 1.62 V | 499.7 | 741.8 |
+| 85 C, 1.98 V | 424.8 | 692.3 |
+
+Each booster turned on and off once at every point. The current with pd high was 0.016 to
+0.018 uA at ss_low and at most 25.6 uA at ff_high, 85 C. The locked corners' wake at -40 C and
+85 C, 1.62 V (the row runs at each corner's nominal point) read 541 to 877 ns in the same way.
