@@ -1,4 +1,4 @@
-sloop-front wake from a long power-down, code held
+sloop-front wake from a long power-down, code 111111 held
 .include ip/sloop_core.sp
 .include ip/sloop_front.sp
 .option num_threads=1
@@ -6,7 +6,9 @@ sloop-front wake from a long power-down, code held
 
 vdd vdd 0 {vdd}
 
-* CODE 100000 AND A LOW CLOCK
+* CODE 111111 AND A LOW CLOCK
+* The DAC's current into z restarts with the bias, so the code at the top of the range wakes
+* slowest; at 100000 its net current is zero.
 vhi hi 0 {vdd}
 rlo lo 0 1k
 rhi dhi hi 1k
@@ -23,7 +25,7 @@ cb1 p1 rfin 300p
 rs1 p1 0 50
 cb2 rfout p2 300p
 rl p2 0 50
-xdut rfin rfout lo lo lo lo lo dhi lo cmp pd 0 vdd 0 sloop_front
+xdut rfin rfout dhi dhi dhi dhi dhi dhi lo cmp pd 0 vdd 0 sloop_front
 
 .control
 set wr_singlescale

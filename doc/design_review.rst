@@ -14,7 +14,8 @@ partition and from its extraction. Figures of DR31 on are from the extracted cor
 otherwise. DR35 to DR39 come from the review of the plan beyond the specification (linearity,
 power-down and low-gain modes), and DR40 to DR43 from a review of the drawn build with slow supply
 ramps, mismatch at the corners and the large-signal figures of a datasheet. DR45 to DR49 come
-from the review of a third low-gain plan, which was not built (``doc/failures/lg-switch-headroom.rst``).
+from the review of a third low-gain plan, which was not built (``doc/failures/lg-switch-headroom.rst``),
+and DR50 to DR53 from a review of the power-down as built, which ran copies of its benches.
 
 .. list-table::
    :header-rows: 1
@@ -295,7 +296,7 @@ from the review of a third low-gain plan, which was not built (``doc/failures/lg
        cut left diodes charging their own gates (``doc/failures/power-down-diode-tails.rst``).
        A 1 um NMOS holds rfin at vss, since left floating it drifted to 1.07 V on its coupling
        and woke in 1075 ns at ss_cold (``doc/failures/wake-long-power-down.rst``). 0.058 uA at tt,
-       25.4 uA at ff_hot (core PMOS leakage); wake 598, 877 and 492 ns at tt, ss_cold and ff_hot
+       25.4 uA at ff_hot (core PMOS leakage); wake 607, 883 and 502 ns at tt, ss_cold and ff_hot
        (``doc/power_down.md``).
      - rows ``idd_pd``, ``idd_pd_corners`` (``pd``) and ``wake`` (``wake``); the planted fault
        ``cmp_preamp_unswitched``, which leaves the preamplifier's bias path unswitched (7.9 uA at
@@ -471,3 +472,38 @@ from the review of a third low-gain plan, which was not built (``doc/failures/lg
      - erodes lg_move and the start-up with lg high
      - A high-value resistor across each switch keeps both sides at the same DC.
      - operating points of the same copies; the transient was not run
+   * - DR50
+     - A pd pulse shorter than a clock period, between two edges of a search, never reached the
+       SAR's synchroniser, while the front collapsed and recovered over about 250 ns. At tt a
+       50 ns pulse at 3.16 us left rfout - rep 58 mV off at the next strobe, and the search ended
+       with done high at code 23 and 9.87 mV; one before the bit-4 strobe gave code 15 and
+       18.9 mV.
+     - a wrong code held as calibrated
+     - pd sets both synchroniser flops at once and is released through them, so any pulse parks
+       the search at the next edge. The same 50 ns pulse now ends with code 31 and 0.54 mV.
+     - ``sar_tb`` with 20 ns pulses between edges in eight cycles (2178 checks); the planted
+       fault ``sar_pd_resume``; a copy of ``pd_cal`` with the pulse, outside CI
+   * - DR51
+     - The wake bench held code 100000, at which the DAC's net current into z is zero, so its
+       restart never showed. Code 111111 wakes 7 ns slower at ss_cold (883 ns) and 9 ns slower at
+       ff with high passives, -40 C, 1.62 V, where it takes 1006 ns.
+     - erodes the wake margin; a crossed point misses 1 us by 6 ns
+     - The bench holds code 111111. The crossed miss is listed in ``doc/crossings.md`` and not
+       mended.
+     - row ``wake`` (``wake``); the crossed runs of ``doc/crossings.md``, outside CI
+   * - DR52
+     - With a 1 nF input coupling the clamp discharges it during a long power-down, and wake
+       takes 1330 ns at tt and 1707 ns at ss_cold, longer than the 1.6 us that a restarted
+       calibration waits before its first strobe.
+     - integration hazard
+     - The datasheet gives the 1 nF figures and asks for ``en`` to be cycled again 2 us after pd
+       falls with a coupling that large.
+     - copies of the ``wake`` deck with 1 nF, outside CI
+   * - DR53
+     - +10 dBm at 0.9 GHz at rfin while pd is high, ss_cold: the input is about 1 kOhm instead of
+       50 Ohm, rfin swings from -0.72 to +2.13 V and averages 0.65 V, so the clamp no longer holds
+       it, and the boosters switch four times at wake. 0 dBm is harmless.
+     - integration hazard (device rating)
+     - The datasheet limits the input power with pd high to 0 dBm.
+     - a copy of the ``wake`` deck with the tone, outside CI
+

@@ -43,12 +43,17 @@ module sloop_sar (
     end
 
     // PD SYNCHRONISER
-    always_ff @(posedge clk or negedge rst_n) begin
+    // pd sets both flops at once, so that a pulse shorter than a clock period, which the front
+    // still feels for microseconds, parks the search too. Its fall is released through both flops.
+    always_ff @(posedge clk or negedge rst_n or posedge pd) begin
         if (!rst_n) begin
             pd_meta <= 1'b0;
             pd_sync <= 1'b0;
+        end else if (pd) begin
+            pd_meta <= 1'b1;
+            pd_sync <= 1'b1;
         end else begin
-            pd_meta <= pd;
+            pd_meta <= 1'b0;
             pd_sync <= pd_meta;
         end
     end
@@ -67,9 +72,8 @@ module sloop_sar (
             cmp_clk <= 1'b0;
             done    <= 1'b0;
         end else if (pd_sync) begin
-            // Every state but a finished IDLE parks, FINISH included. pd reaches the analog front
-            // two edges before pd_sync, so the last decision is kept only if pd_sync is still low
-            // on the edge after it.
+            // Every state but a finished IDLE parks, FINISH included, so a search is kept only if
+            // done rose before pd.
             cmp_clk <= 1'b0;
             if (state != IDLE || !en_last) state <= PARK;
         end else begin

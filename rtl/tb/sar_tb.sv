@@ -9,8 +9,7 @@ module sar_tb;
     localparam int DROP_EDGE = 3;       // done falls on the third edge after en falls
     localparam int FIRST_STROBE = 17;
     localparam int BIT_CYCLES = 4;
-    localparam int LAST_STROBE = FIRST_STROBE + 5 * BIT_CYCLES;
-    localparam int PARK_EDGE = 3;       // cmp_clk is low from the third edge after pd rises
+    localparam int PARK_EDGE = 1;       // cmp_clk is low from the first edge after pd rises
     localparam int PD_CYCLES = 5;
 
     logic       clk = 1'b0;
@@ -218,10 +217,12 @@ module sar_tb;
     endtask
 
     // pd rises in the given cycle of a search, counted from en (0 is with en), and stays high
-    // for PD_CYCLES cycles. A search whose last strobe rose before pd is kept, and any other
-    // restarts when pd falls, with the timing and code of an undisturbed search.
+    // for PD_CYCLES cycles, or for pulse_ns when that is given. A search whose done rose before pd
+    // is kept, and any other restarts when pd falls, with the timing and code of an undisturbed
+    // search.
     task automatic run_interrupted(input int cycle, input real offset_mv, input logic stuck,
-                                   input real phase_ns, input string label);
+                                   input real phase_ns, input string label,
+                                   input real pulse_ns = 0.0);
         logic [5:0] code;
         bit         kept;
         int         strobes_before;
@@ -241,15 +242,19 @@ module sar_tb;
             #(phase_ns);
         end
         pd = 1'b1;
-        kept = (cycle >= LAST_STROBE);
+        kept = (cycle >= DONE_EDGE);
         strobes_before = strobes;
         check(width_errors == 0 && position_errors == 0 && settle_errors == 0 && trial_errors == 0,
               $sformatf("%s search went wrong before pd", label));
 
-        wait_edges(PARK_EDGE);
-        check(cmp_clk === 1'b0, $sformatf("%s cmp_clk not low on the third edge of pd", label));
-        wait_edges(PD_CYCLES - PARK_EDGE);
-        #(phase_ns);
+        if (pulse_ns > 0.0) begin
+            #(pulse_ns);
+        end else begin
+            wait_edges(PARK_EDGE);
+            check(cmp_clk === 1'b0, $sformatf("%s cmp_clk not low on the first edge of pd", label));
+            wait_edges(PD_CYCLES - PARK_EDGE);
+            #(phase_ns);
+        end
         if (!kept) begin
             check(done === 1'b0, $sformatf("%s done rose on an interrupted search", label));
             check(strobes - strobes_before <= 1,
@@ -276,6 +281,7 @@ module sar_tb;
     // CASES
     real offsets[$];
     real phases[4] = '{1.0, 30.0, 50.0, 99.0};
+    int short_cycles[8] = '{1, 10, 17, 18, 36, 37, 38, 39};
 
     initial begin
         logic [5:0] code;
@@ -315,6 +321,12 @@ module sar_tb;
         for (int cycle = 0; cycle <= DONE_EDGE + 2; cycle++) begin
             run_interrupted(cycle, ((cycle * 23) % 64 + 0.5 - 32.0) * front.step_mv, cycle % 2,
                             phases[cycle % 4], $sformatf("pd in cycle %0d", cycle));
+        end
+
+        // pd pulses shorter than a cycle, between two edges
+        foreach (short_cycles[i]) begin
+            run_interrupted(short_cycles[i], ((short_cycles[i] * 29) % 64 + 0.5 - 32.0) * front.step_mv,
+                            i % 2, 60.0, $sformatf("20 ns pd in cycle %0d", short_cycles[i]), 20.0);
         end
 
         // pd before en, through power-up

@@ -163,7 +163,7 @@ the operating current at 1.98 V (9.25 mA at tt, row `idd_ramp`), and each start-
 detector margin has its mean at least 6.5 sigma above 30 mV at every corner's worst point.
 
 With `pd` high the circuit draws 0.058 uA at tt (25 uA of PMOS leakage at ff_hot), and after a long
-power-down rfout - rep is back within 2 mV of its held-code value in at most 877 ns (ss_cold); the
+power-down rfout - rep is back within 2 mV of its held-code value in at most 883 ns (ss_cold); the
 offset with the held code is at most 1.84 mV over the 20 samples (`doc/power_down.md`).
 
 The tightest margins are the start-up with rfin started at vdd at ss_cold (933 ns against 1000),

@@ -169,17 +169,21 @@ and the locked corners hold them to two in CI.
 
 The `wake` and `pd` benches were run once at the two crossed corners, outside CI, from a scratch
 copy of `signoff/crossings.toml` with both benches added (`signoff sim build/crossings_pd.toml
-wake pd --corner ss_low,ff_high -j 4`, commit 902d2bb, extracted core). Every point wakes within
-1 us, but ff with high passives at -40 C, 1.62 V does so with 3 ns to spare, as its start-up from
-the zero-current state was the slowest crossed case before.
+wake pd --corner ss_low,ff_high -j 4`, extracted core), first with code 100000 held (commit
+902d2bb) and then with code 111111, which the `wake` bench now holds because the DAC's restart
+makes it the slowest code.
 
-| point | ss_low wake (ns) | ff_high wake (ns) |
-|---|---|---|
-| -40 C, 1.62 V | 646.5 | 997.1 |
-| -40 C, 1.98 V | 512.4 | 926.1 |
-| 85 C, 1.62 V | 499.7 | 741.8 |
-| 85 C, 1.98 V | 424.8 | 692.3 |
+| point | ss_low, 100000 | ss_low, 111111 | ff_high, 100000 | ff_high, 111111 |
+|---|---|---|---|---|
+| -40 C, 1.62 V | 646.5 ns | 649.9 ns | 997.1 ns | 1006.4 ns, missed |
+| -40 C, 1.98 V | 512.4 ns | 516.3 ns | 926.1 ns | 935.2 ns |
+| 85 C, 1.62 V | 499.7 ns | 506.1 ns | 741.8 ns | 757.8 ns |
+| 85 C, 1.98 V | 424.8 ns | 431.0 ns | 692.3 ns | 707.9 ns |
 
-Each booster turned on and off once at every point. The current with pd high was 0.016 to
-0.018 uA at ss_low and at most 25.6 uA at ff_high, 85 C. The locked corners' wake at -40 C and
-85 C, 1.62 V (the row runs at each corner's nominal point) read 541 to 877 ns in the same way.
+ff with high passives at -40 C, 1.62 V misses 1 us by 6 ns with code 111111. It is listed here and
+not mended: the bias takes about 200 ns to release vbp after pd falls, and the last millivolts
+settle as in that corner's start-up from the zero-current state, the slowest crossed start-up
+before (914 ns). Each booster turned on and off once at every point. The current with pd high
+was 0.016 to 0.018 uA at ss_low and at most 25.6 uA at ff_high, 85 C. The locked corners' wake
+at -40 C and 85 C, 1.62 V (the row runs at each corner's nominal point) read 541 to 877 ns with
+code 100000.

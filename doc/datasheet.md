@@ -227,7 +227,7 @@ settles with the held code.
 |---|---|---|---|
 | supply current with `pd` high (row `idd_pd`, at most 1 uA at tt) | 0.058 uA | 0.040 uA | 25.4 uA |
 | `pd` falling to rfout - rep within 2 mV after 1 us of power-down, code held | 570 ns | 819 ns | 488 ns |
-| the same after a long power-down (row `wake`, at most 1 us) | 598 ns | 877 ns | 492 ns |
+| the same after a long power-down, code 111111 (row `wake`, at most 1 us) | 607 ns | 883 ns | 502 ns |
 | offset with the held code 1 us after `pd` falls, 20 mismatch samples (row `offset_held`) | at most 1.84 mV | | |
 
 The current with `pd` high is the off-state leakage of the core's PMOS, which rises steeply with
@@ -238,9 +238,10 @@ extracted core (`doc/power_down.md`), the 1 us case from copies of the wake deck
 
 ![rfout - rep after pd falls, from a long power-down, code held](plots/wake.png)
 
-In the SAR, `pd` passes through its own two-flop synchroniser, as `en` does. While it is high
-the comparator is not strobed, since rfout and rep decay and every strobe would give the
-latch's own answer.
+In the SAR, `pd` sets its two-flop synchroniser at once and is released through it, as a reset
+is, so that a pulse shorter than a clock period, which the front still feels for hundreds of
+nanoseconds, parks the search as well. While it is high the comparator is not strobed, since
+rfout and rep decay and every strobe would give the latch's own answer.
 
 | SAR when pd rises | while pd is high | after pd falls |
 |---|---|---|
@@ -252,20 +253,32 @@ A restarted calibration strobes first 17 edges after `pd` falls and raises `done
 after it, so the front has at least 1.6 us to settle before the first strobe. `en` low returns
 the SAR to idle and clears `done` whether `pd` is high or not.
 
-The SAR acts on `pd` at the third edge after it rises, while the front sees it at once.
-Decisions taken in between are thrown away. A calibration is kept only when its last strobe,
-on edge 37 after `en`, rose before `pd` did. A `pd` in any earlier cycle restarts it, and `done`
-does not rise until the restarted search ends.
+The SAR acts on `pd` at the first edge after it rises, and a decision pending then is thrown
+away. A calibration is kept only when `done`, on edge 39 after `en`, rose before `pd` did. A `pd`
+in any earlier cycle, however short, restarts it, and `done` does not rise until the restarted
+search ends.
 
 The SAR's testbench (`rtl/tb/sar_tb.sv`) raises `pd` for five cycles in each cycle from the one
-in which `en` rises to two cycles after `done`, and also before `en`, in two one-cycle pulses, and
-after every finished search. Its front model answers every strobe with a fixed value while `pd`
+in which `en` rises to two cycles after `done`, for 20 ns between two edges in eight cycles around
+the first and last strobes, and also before `en`, in two one-cycle pulses, and after every
+finished search. Its front model answers every strobe with a fixed value while `pd`
 is high and for 1 us after it falls. The reset test holds `pd` high and low out of reset. In the
 whole circuit with the SAR (bench `pd_cal`), `pd` raised for 0.5 us between the second and the
 third strobe restarts the search, which ends 39 edges after `pd` falls with code 31 and an offset
 of 0.54, 0.62 and 0.73 mV at tt, ss_cold and ff_hot, as the uninterrupted calibration does.
 With `pd` high from power-up while `en` rises (bench `pd_en`), the comparator is not strobed
-until `pd` falls, and the calibration then ends with the same code and offsets.
+until `pd` falls, and the calibration then ends with the same code and offsets. A 50 ns pulse
+between two edges of that search (a copy of the `pd_cal` deck at tt, run outside CI) restarts it
+and ends with code 31 and 0.54 mV; before the SAR captured `pd` at once, the same pulse went
+unseen and the search ended at code 23 with 9.9 mV.
+
+The power-down figures hold for the 300 pF input coupling of the benches. The coupling discharges
+through the rfin clamp while `pd` is high, so a larger one wakes more slowly: with 1 nF, 1.33 us
+at tt and 1.71 us at ss_cold (copies of the wake deck, outside CI). A calibration that `pd`
+interrupts strobes first about 1.7 us after `pd` falls, so with 1 nF it can take its first
+decision before the front has settled, and `en` should be cycled again 2 us after `pd` falls. With `pd` high the input is no
+longer matched, and the input power must stay at or below 0 dBm: at +10 dBm rfin swings from
+-0.7 to 2.1 V, beyond the devices' rating, and the clamp no longer holds it at vss.
 
 ### Large signals
 

@@ -55,7 +55,7 @@ and `pd_during_cal` at ss_cold and ff_hot are from commit 21388c4, before it.
 | row | bench | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | `idd_pd`, supply current with pd high | pd | at most 1 uA at tt | 0.058 uA | 0.040 uA | 25.4 uA |
-| `wake`, pd falling to rfout - rep within 2 mV, after a long power-down | wake | at most 1000 ns | 598 ns | 877 ns | 492 ns |
+| `wake`, pd falling to rfout - rep within 2 mV, after a long power-down, code 111111 | wake | at most 1000 ns | 607 ns | 883 ns | 502 ns |
 | `offset_held`, nominal | chain | | 0.83 mV | 0.19 mV | 0.93 mV |
 | `offset_held`, 20 mismatch samples | chain | at most 20 mV | 0.024 to 1.84 mV | | |
 | `pd_during_cal`, offset after the restarted search | pd_cal | at most 20 mV | 0.54 mV | 0.62 mV | 0.73 mV |
@@ -80,7 +80,7 @@ of l = 0.15 PMOS). Before the rfin clamp it was 37.2 uA, with INV1's NMOS held o
   10 us.
 - `wake` (benches/wake.sp) starts at the operating point with pd high, which is the state after a
   long power-down, lets pd fall at 50 ns and reads the settling of rfout - rep from that edge over
-  the next 1.5 us at a 50 ps step limit, as the start-up decks do. The code is held at 100000 on
+  the next 1.5 us at a 50 ps step limit, as the start-up decks do. The code is held at 111111 on
   the pins. The post fails the run unless pd was high at its start.
 - `chain` (benches/chain.sp) raises pd for 0.5 us after its tone, on the IP and on the SAR, and
   reads the offset with the held code from 1.0 to 1.2 us after pd falls. The tone is stopped by a
@@ -124,9 +124,13 @@ operating point with pd high, the state after a long power-down, with rfin at vs
 | 0.3 us | 549 ns | 736 ns | 448 ns |
 | 1 us | 570 ns | 819 ns | 488 ns |
 | 3 us | 580 ns | 845 ns | 493 ns |
-| long (operating point with pd high), the row | 598 ns | 877 ns | 492 ns |
+| long (operating point with pd high), code 100000 | 598 ns | 877 ns | 492 ns |
+| long, code 111111, the row | 607 ns | 883 ns | 502 ns |
 
-The shorter power-downs are copies of the wake deck with pd raised from the normal operating point
+The code matters a little: the DAC's current into z restarts with the bias, and at code 100000
+its net current is zero, so code 111111 wakes slowest (883 ns at ss_cold, 868.7 ns at 000000),
+and the row holds 111111. The shorter power-downs, at code 100000, are copies of the wake deck
+with pd raised from the normal operating point
 (with the nodesets of `benches/pd.sp`), run outside CI with a 50 ps step limit. Their operating
 point at ss_cold came from ngspice's transient fallback; rfout - rep read -0.28 mV before pd rose.
 
