@@ -44,7 +44,7 @@ own drain voltage.
 
 ## Results
 
-The tables below are the results tables of the CI run `make check` on commit df3c1c4,
+The tables below are the results tables of the CI run `make check` on commit 17fa636,
 2026-12-25, on a clean clone with an empty HOME, copied from that run's
 `build/signoff/NAME/spec/table.md`. Every figure of a bench that holds the core comes from the
 drawn core's extraction (Magic, capacitance only, its parallel fingers merged) with the other
@@ -55,8 +55,8 @@ notes list the blocks simulated from their SPICE netlists, and sloop_core is not
 worst case over the 27 points of each corner (three temperatures and three supplies) is shown
 where a row runs at every point.
 
-That run took 734 s on an otherwise idle machine with 8 cores, and its runs add up to about
-5050 s (`tools/run_times.py`), with the three start-up decks of each corner side by side.
+That run took 755 s on an otherwise idle machine with 8 cores, and its runs add up to about
+5170 s (`tools/run_times.py`), with the three start-up decks of each corner side by side.
 
 `signoff/sloop_front.toml`, verdict `SIGNOFF PASS`, with `signoff/pending` empty. The rows of
 the model come from its own bench (`doc/model.md`).
@@ -85,10 +85,10 @@ the model come from its own bench (`doc/model.md`).
 | failed checks of the SAR's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | SAR outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations of the SAR after the OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| SAR setup slack at the slow corner, 5% derate | at least 0 | 58.191 | ns | tt | 58.191 | 58.191 | met |
-| SAR hold slack at the slow corner, 5% derate | at least 0 | 0.9012 | ns | tt | 0.9012 | 0.9012 | met |
-| SAR setup slack at the fast corner, 5% derate | at least 0 | 59.341 | ns | tt | 59.341 | 59.341 | met |
-| SAR hold slack at the fast corner, 5% derate | at least 0 | 0.1088 | ns | tt | 0.1088 | 0.1088 | met |
+| SAR setup slack at the slow corner, 5% derate | at least 0 | 58.216 | ns | tt | 58.216 | 58.216 | met |
+| SAR hold slack at the slow corner, 5% derate | at least 0 | 0.9092 | ns | tt | 0.9092 | 0.9092 | met |
+| SAR setup slack at the fast corner, 5% derate | at least 0 | 59.369 | ns | tt | 59.369 | 59.369 | met |
+| SAR hold slack at the fast corner, 5% derate | at least 0 | 0.1011 | ns | tt | 0.1011 | 0.1011 | met |
 | on-chip variation derate applied in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
 | area of the drawn core | no limit | 43280 | um2 | the bounding box of sloop_core | 43280 | 43280 | measured (stretch) |
 | largest S12, 0.3 to 1.0 GHz | no limit | -72.416 | dB | tt temp=-40 vdd=1.62 | -74.432 | -70.786 | measured on the schematic (stretch) |
@@ -124,7 +124,7 @@ the model come from its own bench (`doc/model.md`).
 | model against transistors, two-tone IIP3 at 1 GHz +/- 1 MHz | at most 1 | 0.25554 | dB | tt | 0.25554 | 0.25554 | met on the schematic |
 | supply current with pd high, 10 us after pd rose from the operating point | at most 1 | 0.057622 | uA | tt | 0.057622 | 0.057622 | met on the schematic |
 | supply current with pd high, 10 us after pd rose from the operating point, every corner | no limit | 0.057622 | uA | tt | 0.040179 | 25.423 | measured on the schematic (stretch) |
-| pd falling to rfout - rep within 2 mV of its final value, after a long power-down, code held | at most 1000 | 876.79 | ns | ss_cold | 492.12 | 876.79 | met on the schematic |
+| pd falling to rfout - rep within 2 mV of its final value, after a long power-down, code held | at most 1000 | 883.44 | ns | ss_cold | 502.27 | 883.44 | met on the schematic |
 | output offset with the calibrated code held, 1 us after a 0.5 us power-down, 20 mismatch samples | at most 20 | 1.8357 | mV | tt sample 4 | 0.0242 | 1.8357 | met on the schematic |
 | output offset after a calibration that pd interrupted during the search | at most 20 | 0.73414 | mV | ff_hot | 0.53743 | 0.73414 | met on the schematic |
 | done low at the end of a calibration that pd interrupted during the search | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
