@@ -308,8 +308,8 @@ and DR50 to DR53 from a review of the power-down as built, which ran copies of i
      - a wrong code held as calibrated
      - Built in the SAR. pd enters through its own synchroniser and parks the search with
        cmp_clk low and the code held. An unfinished search restarts from 100000 after pd falls
-       and the settling wait, and a finished code keeps done. A search whose last strobe rose
-       after pd is unfinished, because the SAR acts on pd three edges after the front. In the
+       and the settling wait, and a finished code keeps done. A search whose done had not risen
+       when pd rose is unfinished; pd sets the synchroniser at once (DR50). In the
        whole circuit a pd during the search restarts it and ends with the uninterrupted code, and
        a pd after done keeps the code and done.
      - ``sar_tb`` (row ``sar_bench``) raising pd in each cycle of a search, ``sar_reset`` with
