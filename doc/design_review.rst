@@ -482,7 +482,8 @@ and DR50 to DR53 from a review of the power-down as built, which ran copies of i
      - pd sets both synchroniser flops at once and is released through them, so any pulse parks
        the search at the next edge. The same 50 ns pulse now ends with code 31 and 0.54 mV.
      - ``sar_tb`` with 20 ns pulses between edges in eight cycles (2178 checks); the planted
-       fault ``sar_pd_resume``; a copy of ``pd_cal`` with the pulse, outside CI
+       fault ``sar_pd_sampled``, which samples pd on the clock only; a copy of ``pd_cal`` with
+       the pulse, outside CI
    * - DR51
      - The wake bench held code 100000, at which the DAC's net current into z is zero, so its
        restart never showed. Code 111111 wakes 7 ns slower at ss_cold (883 ns) and 9 ns slower at

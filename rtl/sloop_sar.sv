@@ -44,7 +44,8 @@ module sloop_sar (
 
     // PD SYNCHRONISER
     // pd sets both flops at once, so that a pulse shorter than a clock period, which the front
-    // still feels for microseconds, parks the search too. Its fall is released through both flops.
+    // still feels for hundreds of nanoseconds, parks the search too. Its fall is released through
+    // both flops.
     always_ff @(posedge clk or negedge rst_n or posedge pd) begin
         if (!rst_n) begin
             pd_meta <= 1'b0;
