@@ -44,7 +44,7 @@ own drain voltage.
 
 ## Results
 
-The tables below are the results tables of the CI run `make check` on commit 17fa636,
+The tables below are the results tables of the CI run `make check` on commit b11e1f7,
 2026-12-25, on a clean clone with an empty HOME, copied from that run's
 `build/signoff/NAME/spec/table.md`. Every figure of a bench that holds the core comes from the
 drawn core's extraction (Magic, capacitance only, its parallel fingers merged) with the other
@@ -55,8 +55,8 @@ notes list the blocks simulated from their SPICE netlists, and sloop_core is not
 worst case over the 27 points of each corner (three temperatures and three supplies) is shown
 where a row runs at every point.
 
-That run took 755 s on an otherwise idle machine with 8 cores, and its runs add up to about
-5170 s (`tools/run_times.py`), with the three start-up decks of each corner side by side.
+That run took 723 s on an otherwise idle machine with 8 cores, and its runs add up to about
+4840 s (`tools/run_times.py`), with the three start-up decks of each corner side by side.
 
 `signoff/sloop_front.toml`, verdict `SIGNOFF PASS`, with `signoff/pending` empty. The rows of
 the model come from its own bench (`doc/model.md`).

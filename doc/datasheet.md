@@ -127,7 +127,7 @@ begins. Grey lines are the six strobes and the dashed line is `done`.
 Output offset |rfout - rep| before and after trim over the 20 mismatch samples at tt, rows
 `offset_pre` and `offset`, from the `chain` bench with the extracted core.
 
-The curves and the table in this revision come from the CI run (`make check`) of commit 17fa636
+The curves and the table in this revision come from the CI run (`make check`) of commit b11e1f7
 on 2026-12-25, on a clean clone with an empty HOME.
 
 ## Layout
@@ -207,7 +207,7 @@ the tone added, run on the schematic during the design review (DR24 in
 
 The trim step at rfout is 1.15 mV at tt and 0.86 to 1.34 mV over the corners, and the range is
 +/-37 mV at tt and +/-28 mV at ss_cold. These are the `trim_step_mv` and `trim_range_mv` figures
-that the `chain` bench prints beside its rows, from the CI run of commit 17fa636 on the extracted
+that the `chain` bench prints beside its rows, from the CI run of commit b11e1f7 on the extracted
 core. The offset before trim over the 20 mismatch samples (row `offset_pre` in the table) lies
 well inside that range.
 
