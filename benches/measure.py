@@ -146,18 +146,24 @@ def phase_margin(freq, loop):
 
 # SETTLING
 
+def time_series(time, signal, needs):
+    """time and signal as arrays, checked to match, to hold three points or more and to have
+    increasing time; needs names the measurement in the error."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 3:
+        raise MeasureError(f"{needs} three points or more")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    return time, signal
+
 def settle_time(time, signal, start, tolerance, level=None, floor=None, tail=200e-9):
     """Time from start after which signal stays within tolerance of its final value.
 
     A run that ends still moving (spread over the tail wider than the tolerance), or whose
     level ends below floor (an operating point that was never reached), counts as never
     settled and gives the whole time from start to the end of the run."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape or time.size < 3:
-        raise MeasureError("settling needs matching time and signal of three points or more")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time is not increasing")
+    time, signal = time_series(time, signal, "settling needs matching time and signal of")
     if not 0 <= start < time[-1]:
         raise MeasureError(f"start {start:g} s lies outside the run")
     never = time[-1] - start
@@ -350,12 +356,7 @@ def settled_mean(time, signal, stop, span, tolerance, floor=0.0):
 
     The mean over that span and over the span before it must agree within tolerance, a share of
     the later mean, plus floor. A signal that still moves by more fails, whichever way it moves."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape or time.size < 3:
-        raise MeasureError("a settled mean needs matching time and signal of three points or more")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time is not increasing")
+    time, signal = time_series(time, signal, "a settled mean needs matching time and signal of")
     if not (span > 0 and time[0] <= stop - 2 * span and stop <= time[-1]):
         raise MeasureError(f"two spans of {span:g} s before {stop:g} s do not fit in the run")
     late = window_mean(time, signal, stop - span, stop)
@@ -426,12 +427,7 @@ def compression_point(levels, gains_db, drop=1.0, flat=0.25):
 
 def period_average(time, signal, period):
     """Running mean over one period, from one period after the start of the run."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape or time.size < 3:
-        raise MeasureError("an average needs matching time and signal of three points or more")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time is not increasing")
+    time, signal = time_series(time, signal, "an average needs matching time and signal of")
     if not 0 < period < time[-1] - time[0]:
         raise MeasureError(f"period {period:g} s does not fit in the run")
     integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)])

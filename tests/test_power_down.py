@@ -186,26 +186,34 @@ def test_post_wake_garbled_or_missing_table_fails(tmp_path):
 
 # PD DURING CALIBRATION
 
-def synthetic_pd_cal(path, code=45, pd_at=3.2e-6, pd_fall=3.7e-6, enable_at=0.9e-6, done_cycles=39,
-                     residual=0.003, end=8.3e-6):
-    """en at enable_at, two strobes, pd from pd_at to pd_fall, then six strobes and done
-    done_cycles edges after the fall with the given code and rfout - rep."""
+def synthetic_calibration(path, table, pd_at, pd_fall, early_strobes, code, enable_at, done_cycles,
+                          residual, end):
+    """en at enable_at, strobes at early_strobes, pd from pd_at (high from the start if None) to
+    pd_fall, then six strobes and done done_cycles edges after the fall with the given code and
+    rfout - rep."""
     time = np.arange(0, end, 1e-9)
     period = 100e-9
     clk = np.where(((time - 50e-9) % period) < period / 2, VDD, 0.0) * (time >= 50e-9)
     en = np.where(time >= enable_at, VDD, 0.0)
-    pd = np.where((time >= pd_at) & (time < pd_fall), VDD, 0.0)
+    pd = np.where(((time >= pd_at) if pd_at is not None else True) & (time < pd_fall), VDD, 0.0)
     edge = 50e-9 + period * math.ceil((pd_fall - 50e-9) / period)
     done_at = edge + (done_cycles - 1) * period + 1e-9
     done = np.where(time >= done_at, VDD, 0.0)
     strobe = np.zeros(time.shape)
-    for at in [enable_at + 1.6e-6, enable_at + 2.0e-6] + [edge + (16 + 4 * k) * period for k in range(6)]:
+    for at in list(early_strobes) + [edge + (16 + 4 * k) * period for k in range(6)]:
         strobe[(time >= at) & (time < at + period / 2)] = VDD
     codes = np.where(time >= done_at, code, 32)
     bits = [np.where((codes >> k) & 1, VDD, 0.0) for k in range(6)]
     rep = np.full(time.shape, 0.8)
     rfout = rep + np.where(time >= done_at, residual, 0.05)
-    write_table(path / "pd_cal.txt", [time, clk, en, done, strobe, rfout, rep, pd] + bits)
+    write_table(path / table, [time, clk, en, done, strobe, rfout, rep, pd] + bits)
+
+
+def synthetic_pd_cal(path, code=45, pd_at=3.2e-6, pd_fall=3.7e-6, enable_at=0.9e-6, done_cycles=39,
+                     residual=0.003, end=8.3e-6):
+    """en at enable_at, two strobes, pd from pd_at to pd_fall, then the restarted search."""
+    synthetic_calibration(path, "pd_cal.txt", pd_at, pd_fall, [enable_at + 1.6e-6, enable_at + 2.0e-6],
+                          code, enable_at, done_cycles, residual, end)
 
 
 def test_pd_cal_known_answers(tmp_path, monkeypatch):
@@ -251,27 +259,9 @@ def test_post_pd_cal_missing_table_fails(tmp_path):
 
 def synthetic_pd_en(path, code=45, pd_fall=3.0e-6, enable_at=0.9e-6, strobe_during_pd=False,
                     residual=0.004, end=7.6e-6):
-    """pd high from the start, en at enable_at, pd falling at pd_fall, then six strobes and done
-    39 edges after the fall."""
-    time = np.arange(0, end, 1e-9)
-    period = 100e-9
-    clk = np.where(((time - 50e-9) % period) < period / 2, VDD, 0.0) * (time >= 50e-9)
-    en = np.where(time >= enable_at, VDD, 0.0)
-    pd = np.where(time < pd_fall, VDD, 0.0)
-    edge = 50e-9 + period * math.ceil((pd_fall - 50e-9) / period)
-    done_at = edge + 38 * period + 1e-9
-    done = np.where(time >= done_at, VDD, 0.0)
-    strobe = np.zeros(time.shape)
-    starts = [edge + (16 + 4 * k) * period for k in range(6)]
-    if strobe_during_pd:
-        starts.append(enable_at + 1.6e-6)
-    for at in starts:
-        strobe[(time >= at) & (time < at + period / 2)] = VDD
-    codes = np.where(time >= done_at, code, 32)
-    bits = [np.where((codes >> k) & 1, VDD, 0.0) for k in range(6)]
-    rep = np.full(time.shape, 0.8)
-    rfout = rep + np.where(time >= done_at, residual, 0.05)
-    write_table(path / "pd_en.txt", [time, clk, en, done, strobe, rfout, rep, pd] + bits)
+    """pd high from the start, en at enable_at, pd falling at pd_fall, then the search."""
+    early = [enable_at + 1.6e-6] if strobe_during_pd else []
+    synthetic_calibration(path, "pd_en.txt", None, pd_fall, early, code, enable_at, 39, residual, end)
 
 
 def test_pd_en_known_answers(tmp_path, monkeypatch):
