@@ -129,6 +129,12 @@ def window(path):
     return figures
 
 
+def waves(name, columns):
+    """Time and each named column of a transient table that wrdata wrote."""
+    data = measure.read_table(name, 1 + len(columns))
+    return data[:, 0], dict(zip(columns, data[:, 1:].T))
+
+
 CHAIN_COLUMNS = ["clk", "en", "done", "cmp_clk", "rfout", "rep", "p2", "src", "idd",
                  "d0", "d1", "d2", "d3", "d4", "d5", "pd"]
 TONE_HZ = 0.9e9
@@ -139,9 +145,7 @@ HELD_SPAN_S = 0.2e-6
 
 
 def chain(path, tone_start=TONE_START_S, tone_stop=TONE_STOP_S):
-    data = measure.read_table(os.path.join(path, "chain.txt"), 1 + len(CHAIN_COLUMNS))
-    time = data[:, 0]
-    wave = dict(zip(CHAIN_COLUMNS, data[:, 1:].T))
+    time, wave = waves(os.path.join(path, "chain.txt"), CHAIN_COLUMNS)
     supply = float(os.environ.get("SIGNOFF_VDD", "0")) or wave["clk"].max()
     half = supply / 2
     offset = wave["rfout"] - wave["rep"]
@@ -221,9 +225,7 @@ def pd(path):
 
     The run must be at its operating point before pd rises, so that a failed operating point
     cannot read as a power-down."""
-    data = measure.read_table(os.path.join(path, "pd.txt"), 1 + len(PD_COLUMNS))
-    time = data[:, 0]
-    wave = dict(zip(PD_COLUMNS, data[:, 1:].T))
+    time, wave = waves(os.path.join(path, "pd.txt"), PD_COLUMNS)
     supply = float(os.environ.get("SIGNOFF_VDD", "0")) or wave["pd"].max()
     rise = measure.single_crossing(time, wave["pd"], supply / 2, rising=True)
     if wave["pd"][-1] < supply / 2:
@@ -241,9 +243,7 @@ def pd(path):
 
 def wake(path):
     """Settling of rfout - rep after pd falls, in a run that starts powered down."""
-    data = measure.read_table(os.path.join(path, "wake.txt"), 1 + len(WAKE_COLUMNS))
-    time = data[:, 0]
-    wave = dict(zip(WAKE_COLUMNS, data[:, 1:].T))
+    time, wave = waves(os.path.join(path, "wake.txt"), WAKE_COLUMNS)
     supply = float(os.environ.get("SIGNOFF_VDD", "0")) or wave["pd"].max()
     fall = measure.single_crossing(time, wave["pd"], supply / 2, rising=False)
     if wave["pd"][0] < supply / 2:
@@ -266,9 +266,7 @@ QUIET_SPAN_S = 200e-9
 def calibration_after_pd(path, table, pd_at_start):
     """The restarted calibration after pd falls: pd rises during the search, or, with
     pd_at_start, pd is high from power-up and en rises while it is high."""
-    data = measure.read_table(os.path.join(path, table), 1 + len(PD_CAL_COLUMNS))
-    time = data[:, 0]
-    wave = dict(zip(PD_CAL_COLUMNS, data[:, 1:].T))
+    time, wave = waves(os.path.join(path, table), PD_CAL_COLUMNS)
     supply = float(os.environ.get("SIGNOFF_VDD", "0")) or wave["clk"].max()
     half = supply / 2
     bits = [wave[f"d{k}"] for k in range(6)]

@@ -167,10 +167,9 @@ def read_ramp(folder):
 
 
 def read_wake(folder):
-    data = measure.read_table(os.path.join(folder, "wake.txt"), 1 + len(post.WAKE_COLUMNS))
-    wave = dict(zip(["time"] + post.WAKE_COLUMNS, data.T))
-    fall = measure.single_crossing(wave["time"], wave["pd"], wave["pd"].max() / 2, rising=False)
-    return {"time": wave["time"] - fall, "offset": wave["rfout"] - wave["rep"]}
+    time, wave = post.waves(os.path.join(folder, "wake.txt"), post.WAKE_COLUMNS)
+    fall = measure.single_crossing(time, wave["pd"], wave["pd"].max() / 2, rising=False)
+    return {"time": time - fall, "offset": wave["rfout"] - wave["rep"]}
 
 
 def read_offsets(run, rows):
